@@ -1,0 +1,34 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+export PYTHONPATH := $(CURDIR)/python
+
+.PHONY: all decks typical check test signoff gmid plots clean
+
+all: decks typical
+
+decks: bench/func_tt.sp bench/func.sp
+
+bench/func_tt.sp bench/func.sp: python/snostep/funcdeck.py
+	$(PYTHON) -m snostep.funcdeck --out bench
+
+typical: decks
+	$(SIGNOFF) sim signoff/snostep.toml func_tt --corner tt
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: decks
+	@set -e; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config; \
+	done
+
+gmid:
+	$(PYTHON) -m snostep.gmid --out build/gmid
+
+clean:
+	rm -rf build

@@ -1,0 +1,248 @@
+"""Command benches and post scripts of the sign-off configuration."""
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from snostep import harness, measure, trim
+
+BASE = 15
+BAND = [2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.6e9]
+CENTRE = 2.4e9
+MONOTONIC = [0, 2, 4]
+STATES = range(64)
+DIRECTIONS = (0, 1)
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# AC two-port runs
+
+def ac_runs(corner, name, runs, frequencies, temp=None, vdd=None):
+    """One deck of AC runs. runs is a list of (tag, pins); each is driven from port A and from
+    port B. Returns {tag: S matrix per frequency}."""
+    vdd = corner.vdd if vdd is None else vdd
+    points = len(frequencies)
+    if points == 1:
+        sweep = f"ac lin 1 {frequencies[0]:g} {frequencies[0]:g}"
+    else:
+        sweep = f"ac lin {points} {frequencies[0]:g} {frequencies[-1]:g}"
+    control = ["save v(rfa) v(rfb)"]
+    for index, (_, pins) in enumerate(runs):
+        control += harness.alter_lines(pins, vdd)
+        for port, other in (("a", "b"), ("b", "a")):
+            control += [f"alter vs{port} acmag=2", f"alter vs{other} acmag=0", sweep,
+                        f"wrdata {name}_{index}_{port}.txt v(rfa) v(rfb)", "destroy all"]
+    first = runs[0][1]
+    text = harness.deck(f"{name} AC runs", corner.models(temp, vdd), corner.netlist,
+                        harness.two_port_body(vdd, first), "\n".join(control))
+    harness.run(corner.folder, name, text)
+    result = {}
+    for index, (tag, _) in enumerate(runs):
+        _, (a1, a2) = measure.read_ac(corner.folder / f"{name}_{index}_a.txt", 2, points)
+        _, (b1, b2) = measure.read_ac(corner.folder / f"{name}_{index}_b.txt", 2, points)
+        result[tag] = measure.sparams(a1, a2, b1, b2)
+    return result
+
+
+def through(s, direction):
+    """Transmission in the direction that DIR selects."""
+    return s[1, 0] if direction == 0 else s[0, 1]
+
+
+def reference_gains(corner, name, code, temp=None, vdd=None):
+    runs = [(direction, harness.levels(0, direction, code)) for direction in DIRECTIONS]
+    result = ac_runs(corner, name, runs, [CENTRE], temp, vdd)
+    return tuple(float(measure.db(through(result[d], d))[0]) for d in DIRECTIONS)
+
+
+def trim_search(corner):
+    """The production trim at 27 C and 1.8 V, at this corner's process and mismatch sample."""
+    trimmed = trim.run(lambda code: reference_gains(corner, f"trim_code{code}", code,
+                                                    harness.TRIM_TEMP, harness.TRIM_VDD), BASE)
+    say("trim_code", trimmed.code)
+    say("trim_exact", trimmed.exact)
+    say("trim_slope_db_per_neper", trimmed.slope_db_per_neper)
+    if trimmed.clamped:
+        say("trim_clamped", 1)
+    return trimmed.code
+
+
+# benches
+
+def states(corner):
+    code = trim_search(corner)
+    runs = [((direction, state), harness.levels(state, direction, code))
+            for direction in DIRECTIONS for state in STATES]
+    result = ac_runs(corner, "states", runs, BAND)
+    centre = BAND.index(CENTRE)
+    errors, phases, steps, losses = [], [], [], []
+    for direction in DIRECTIONS:
+        table = np.array([through(result[(direction, state)], direction) for state in STATES])
+        errors.append(float(measure.rms_error_db(table[:, centre])))
+        phases.append(float(measure.rms_phase_deg(table[:, centre])))
+        steps.append(measure.min_step_db(table[:, MONOTONIC]))
+        worst = min(float(np.min(measure.return_loss_db(result[(direction, state)][port, port])))
+                    for state in STATES for port in (0, 1))
+        losses.append(worst)
+        label = "fwd" if direction == 0 else "rev"
+        say(f"rms_error_{label}_db", errors[-1])
+        say(f"rms_phase_{label}_deg", phases[-1])
+        say(f"gain_{label}_db", float(measure.db(table[0, centre])))
+        reference = result[(direction, 0)]
+        say(f"return_loss_ref_{label}_db", min(float(np.min(measure.return_loss_db(reference[p, p]))) for p in (0, 1)))
+        attenuation = measure.relative_attenuation(table[:, centre])
+        for bit in range(6):
+            state = 1 << bit
+            say(f"step_b{bit}_{label}_db", float(attenuation[state]))
+            say(f"phase_b{bit}_{label}_deg", float(np.angle(table[state, centre] / table[0, centre], deg=True)))
+    say("rms_error_db", max(errors))
+    say("rms_phase_deg", max(phases))
+    say("min_step_db", min(steps))
+    say("return_loss_db", min(losses))
+
+
+def trim_bench(corner):
+    code = trim_search(corner)
+    forward, reverse = reference_gains(corner, "trimmed", code)
+    before = reference_gains(corner, "untrimmed", trim.NOMINAL)
+    say("gain_fwd_db", forward)
+    say("gain_rev_db", reverse)
+    say("gain_diff_db", forward - reverse)
+    say("gain_untrimmed_fwd_db", before[0])
+    say("gain_untrimmed_rev_db", before[1])
+    neighbours = [c for c in (code - 1, code + 1) if 0 <= c <= 15]
+    steps = []
+    for other in neighbours:
+        gains = reference_gains(corner, f"step{other}", other)
+        steps.append(abs(0.5 * (gains[0] + gains[1]) - 0.5 * (forward + reverse)))
+    say("trim_step_db", max(steps))
+
+
+def stability(corner):
+    frequencies = np.logspace(np.log10(10e6), np.log10(20e9), 61)
+    worst = math.inf
+    for direction in DIRECTIONS:
+        for state in (0, 63):
+            name = f"mu_{direction}_{state}"
+            runs = [(0, harness.levels(state, direction, 15))]
+            result = log_ac_runs(corner, name, runs, frequencies)
+            value = measure.mu_min(result[0])
+            say(f"mu_{'fwd' if direction == 0 else 'rev'}_state{state}", value)
+            worst = min(worst, value)
+    say("mu_min", worst)
+
+
+def log_ac_runs(corner, name, runs, frequencies):
+    """AC runs on a logarithmic sweep; frequencies must be logspace over whole decades' points."""
+    decades = math.log10(frequencies[-1] / frequencies[0])
+    per_decade = (len(frequencies) - 1) / decades
+    control = ["save v(rfa) v(rfb)"]
+    for index, (_, pins) in enumerate(runs):
+        control += harness.alter_lines(pins, corner.vdd)
+        for port, other in (("a", "b"), ("b", "a")):
+            control += [f"alter vs{port} acmag=2", f"alter vs{other} acmag=0",
+                        f"ac dec {per_decade:g} {frequencies[0]:g} {frequencies[-1]:g}",
+                        f"wrdata {name}_{index}_{port}.txt v(rfa) v(rfb)", "destroy all"]
+    text = harness.deck(f"{name} AC runs", corner.models(), corner.netlist,
+                        harness.two_port_body(corner.vdd, runs[0][1]), "\n".join(control))
+    harness.run(corner.folder, name, text)
+    result = {}
+    for index, (tag, _) in enumerate(runs):
+        _, (a1, a2) = measure.read_ac(corner.folder / f"{name}_{index}_a.txt", 2)
+        _, (b1, b2) = measure.read_ac(corner.folder / f"{name}_{index}_b.txt", 2)
+        result[tag] = measure.sparams(a1, a2, b1, b2)
+    return result
+
+
+# large signal
+
+CYCLES = 5
+SETTLE = 2.5e-9
+
+
+def power_sweep(corner, name, pins, direction, powers_dbm):
+    """Transient runs at 2.4 GHz, one per available input power; returns output power in dBm."""
+    port, other = ("a", "b") if direction == 0 else ("b", "a")
+    period = 1 / CENTRE
+    stop = SETTLE + CYCLES * period
+    control = [f"save v(rf{port}) v(rf{other})"]
+    for index, power in enumerate(powers_dbm):
+        amplitude = math.sqrt(8 * measure.Z0 * 1e-3 * 10 ** (power / 10))
+        control += [f"alter @vs{port}[sin] = [ 0 {amplitude:.6g} {CENTRE:g} 0 0 0 ]",
+                    f"tran 2p {stop:.6g} 0 2p",
+                    f"wrdata {name}_{index}.txt v(rf{other})", "destroy all"]
+    body = harness.two_port_body(corner.vdd, pins).replace(
+        f"vs{port} s{port} 0 dc 0 ac 0", f"vs{port} s{port} 0 dc 0 ac 0 sin(0 1m {CENTRE:g} 0 0 0)")
+    text = harness.deck(f"{name} power sweep", corner.models(), corner.netlist, body, "\n".join(control))
+    harness.run(corner.folder, name, text)
+    outputs = []
+    for index in range(len(powers_dbm)):
+        time, (signal,) = measure.read_tran(corner.folder / f"{name}_{index}.txt", 1)
+        amplitude, _ = measure.tone(time, signal, CENTRE, SETTLE, CYCLES)
+        outputs.append(measure.dbm(amplitude))
+    return outputs
+
+
+def p1db(corner):
+    code = trim_search(corner)
+    powers = [-25, -15, -11, -8, -6, -4, -2, 0, 2, 4, 6]
+    for direction in DIRECTIONS:
+        label = "fwd" if direction == 0 else "rev"
+        outputs = power_sweep(corner, f"p1db_{label}", harness.levels(0, direction, code), direction, powers)
+        for power, output in zip(powers, outputs):
+            print(f"# {label} pin {power:g} dBm pout {output:.3f} dBm")
+        ip, op = measure.p1db(powers, outputs)
+        say(f"ip1db_{label}_dbm", ip)
+        say(f"op1db_{label}_dbm", op)
+
+
+def ip1db(corner):
+    powers = [-10, 0, 4, 6, 8, 10, 12, 14, 16, 18]
+    outputs = power_sweep(corner, "ip1db", harness.levels(63, 0, trim.NOMINAL), 0, powers)
+    for power, output in zip(powers, outputs):
+        print(f"# pin {power:g} dBm pout {output:.3f} dBm")
+    ip, _ = measure.p1db(powers, outputs)
+    say("att_ip1db_dbm", ip)
+
+
+def noise(corner):
+    worst = -math.inf
+    for direction in DIRECTIONS:
+        label = "fwd" if direction == 0 else "rev"
+        port, other = ("a", "b") if direction == 0 else ("b", "a")
+        pins = harness.levels(0, direction, trim.NOMINAL)
+        control = [f"noise v(rf{other}) vs{port} lin 1 {CENTRE:g} {CENTRE:g}",
+                   "setplot noise1", f"wrdata noise_{label}.txt inoise_spectrum"]
+        body = harness.two_port_body(corner.vdd, pins).replace(f"vs{port} s{port} 0 dc 0 ac 0",
+                                                                f"vs{port} s{port} 0 dc 0 ac 1")
+        text = harness.deck(f"noise {label}", corner.models(), corner.netlist, body, "\n".join(control))
+        harness.run(corner.folder, f"noise_{label}", text)
+        data = measure.read_columns(corner.folder / f"noise_{label}.txt", 2, 1)
+        figure = float(measure.noise_figure_db(data[0, 1], temperature_c=corner.temp))
+        say(f"nf_{label}_db", figure)
+        worst = max(worst, figure)
+    say("nf_db", worst)
+
+
+COMMANDS = {"states": states, "trim": trim_bench, "p1db": p1db, "stability": stability,
+            "noise": noise, "ip1db": ip1db}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(COMMANDS))
+    args = parser.parse_args(argv)
+    try:
+        COMMANDS[args.bench](harness.Corner())
+    except (measure.MeasureError, harness.ngspice.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
