@@ -197,3 +197,13 @@ def test_noise_figure_of_a_noiseless_two_port():
     source = math.sqrt(4 * measure.BOLTZMANN * 300.15 * 50)
     assert measure.noise_figure_db(source, temperature_c=27.0) == pytest.approx(0.0, abs=1e-9)
     assert measure.noise_figure_db(source * math.sqrt(2), temperature_c=27.0) == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_transient_breakpoints_and_reversed_time(tmp_path):
+    rows = [[0.0, 0.0], [1.0, 1.0], [1.0, 2.0], [2.0, 3.0]]
+    np.savetxt(tmp_path / "t.txt", rows)
+    time, (signal,) = measure.read_tran(tmp_path / "t.txt", 1)
+    assert list(time) == [0.0, 1.0, 2.0] and list(signal) == [0.0, 2.0, 3.0]
+    np.savetxt(tmp_path / "back.txt", [[0.0, 0.0], [2.0, 1.0], [1.0, 2.0]])
+    with pytest.raises(measure.MeasureError):
+        measure.read_tran(tmp_path / "back.txt", 1)

@@ -50,9 +50,11 @@ def read_tran(path, signals):
     """Read wrdata of transient signals: time and one real array per signal."""
     data = read_columns(path, 2 * signals)
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return time, [data[:, 2 * k + 1] for k in range(signals)]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice repeats the time point of a breakpoint: keep the last of each
+    keep = np.append(np.diff(time) > 0, True)
+    return time[keep], [data[keep, 2 * k + 1] for k in range(signals)]
 
 
 # two-ports
