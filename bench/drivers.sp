@@ -1,0 +1,111 @@
+drivers: logic levels, vsw dip on a full code step and vsw ripple
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/drivers.spice
+.param vdd=1.8
+
+* 50 mvpp, 10 mhz ripple on vdd from 30 us
+vdd vdd_dc 0 {vdd}
+vripple vdd vdd_dc sin(0 25m 10meg 30u)
+
+* nine input states of 2 us, the first two steps toggle every bit
+ven en 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+vdir dir 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0 12u 0 12.001u {vdd} 14u {vdd} 14.001u 0 16u 0 16.001u {vdd})
+vatt0 att0 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0 14u 0 14.001u {vdd})
+vatt1 att1 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 8u 0 8.001u {vdd} 10u {vdd} 10.001u 0 12u 0 12.001u {vdd} 14u {vdd} 14.001u 0 16u 0 16.001u {vdd})
+vatt2 att2 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0 14u 0 14.001u {vdd})
+vatt3 att3 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 8u 0 8.001u {vdd} 10u {vdd} 10.001u 0 12u 0 12.001u {vdd} 14u {vdd} 14.001u 0 16u 0 16.001u {vdd})
+vatt4 att4 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0 14u 0 14.001u {vdd})
+vatt5 att5 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 8u 0 8.001u {vdd} 10u {vdd} 10.001u 0 12u 0 12.001u {vdd} 14u {vdd} 14.001u 0 16u 0 16.001u {vdd})
+
+xdut att0 att1 att2 att3 att4 att5 dir en a0 a1 a2 a3 a3b a4 a4b a5 a5b ai aib bo bob bi bib ao aob vsw vdd 0 drivers
+
+* switch-cell gate loads
+rg_a0 a0 g_a0 20k
+cg_a0 g_a0 0 0.3p
+rg_a1 a1 g_a1 20k
+cg_a1 g_a1 0 0.3p
+rg_a2 a2 g_a2 20k
+cg_a2 g_a2 0 0.3p
+rg_a3 a3 g_a3 20k
+cg_a3 g_a3 0 0.3p
+rg_a3b a3b g_a3b 20k
+cg_a3b g_a3b 0 0.3p
+rg_a4 a4 g_a4 20k
+cg_a4 g_a4 0 0.3p
+rg_a4b a4b g_a4b 20k
+cg_a4b g_a4b 0 0.3p
+rg_a5 a5 g_a5 20k
+cg_a5 g_a5 0 0.3p
+rg_a5b a5b g_a5b 20k
+cg_a5b g_a5b 0 0.3p
+rg_ai ai g_ai 20k
+cg_ai g_ai 0 0.3p
+rg_aib aib g_aib 20k
+cg_aib g_aib 0 0.3p
+rg_bo bo g_bo 20k
+cg_bo g_bo 0 0.3p
+rg_bob bob g_bob 20k
+cg_bob g_bob 0 0.3p
+rg_bi bi g_bi 20k
+cg_bi g_bi 0 0.3p
+rg_bib bib g_bib 20k
+cg_bib g_bib 0 0.3p
+rg_ao ao g_ao 20k
+cg_ao g_ao 0 0.3p
+rg_aob aob g_aob 20k
+cg_aob g_aob 0 0.3p
+
+.control
+set num_threads=1
+save v(vsw) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_a3b) v(g_a4) v(g_a4b) v(g_a5) v(g_a5b) v(g_ai) v(g_aib) v(g_bo) v(g_bob) v(g_bi) v(g_bib) v(g_ao) v(g_aob)
+tran 1n 38u 0 10n
+
+* vsw level, dip and ripple
+meas tran vsw_dc avg v(vsw) from=1u to=1.9u
+meas tran vsw_low min v(vsw) from=2u to=18u
+meas tran ripple_max max v(vsw) from=36u to=38u
+meas tran ripple_min min v(vsw) from=36u to=38u
+let vsw_v = vsw_dc
+let vsw_ripple_mv = 1000*(ripple_max - ripple_min)
+let vsw_dip_pct = 100*(vsw_dc - vsw_low)/vsw_dc
+
+* levels 1 us after each step, within 10 % of the rails
+compose expect_a0 values 0 1 0 1 0 1 1 1 1
+compose expect_a1 values 0 1 0 0 1 1 1 1 1
+compose expect_a2 values 0 1 0 1 0 1 1 1 1
+compose expect_a3 values 0 1 0 0 1 1 1 1 1
+compose expect_a3b values 1 0 1 1 0 0 0 0 0
+compose expect_a4 values 0 1 0 1 0 1 1 1 1
+compose expect_a4b values 1 0 1 0 1 0 0 0 0
+compose expect_a5 values 0 1 0 0 1 1 1 1 1
+compose expect_a5b values 1 0 1 1 0 0 0 0 0
+compose expect_ai values 1 0 1 0 1 0 0 0 0
+compose expect_aib values 0 1 0 1 0 1 1 1 1
+compose expect_bo values 1 0 1 0 1 0 0 0 0
+compose expect_bob values 0 1 0 1 0 1 1 1 1
+compose expect_bi values 0 1 0 1 0 0 0 0 0
+compose expect_bib values 1 0 1 0 1 1 1 1 1
+compose expect_ao values 0 1 0 1 0 0 0 0 0
+compose expect_aob values 1 0 1 0 1 1 1 1 1
+let errors = 0
+foreach out a0 a1 a2 a3 a3b a4 a4b a5 a5b ai aib bo bob bi bib ao aob
+  let row = expect_$out
+  let state = 0
+  repeat 9
+    let check = (2*state + 1)*1u
+    let before = time lt check
+    let level = v(g_$out)[length(before)*mean(before)]
+    let wanted = row[state]
+    let high = level gt 0.9*vsw_dc
+    let low = level lt 0.1*vsw_dc
+    let errors = errors + (wanted*(1 - high) + (1 - wanted)*(1 - low))
+    let state = state + 1
+  end
+end
+
+echo "vsw_v = $&vsw_v"
+echo "vsw_ripple_mv = $&vsw_ripple_mv"
+echo "vsw_dip_pct = $&vsw_dip_pct"
+echo "errors = $&errors"
+.endc
+.end
