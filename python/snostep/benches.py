@@ -168,7 +168,7 @@ def power_sweep(corner, name, pins, direction, powers_dbm):
     """Transient runs at 2.4 GHz, one per available input power; returns output power in dBm."""
     port, other = ("a", "b") if direction == 0 else ("b", "a")
     period = 1 / CENTRE
-    stop = SETTLE + CYCLES * period
+    stop = SETTLE + (CYCLES + 0.1) * period
     control = [f"save v(rf{port}) v(rf{other})"]
     for index, power in enumerate(powers_dbm):
         amplitude = math.sqrt(8 * measure.Z0 * 1e-3 * 10 ** (power / 10))

@@ -1,5 +1,6 @@
 """Writes the whole-circuit function decks bench/func_tt.sp and bench/func.sp."""
 import argparse
+import math
 from pathlib import Path
 
 CARRIER = 2.4e9
@@ -15,6 +16,13 @@ CODES = {
     "func": [0, 32, 63],
 }
 TRIM_CODE = 8
+
+
+def carrier_cycle(points=16):
+    """One carrier cycle as PWL points."""
+    period = 1 / CARRIER
+    return " ".join(f"{k * period / points:.9g} {AMPLITUDE * math.sin(2 * math.pi * k / points):.6f}"
+                    for k in range(points + 1))
 
 
 def schedule(bench):
@@ -96,18 +104,21 @@ def deck(bench):
     lines += [
         "",
         "* carrier into the input port once the bias has settled",
+        "* a repeated pwl cycle, because its corners are breakpoints that hold the time step",
+        "* near 26 ps under the carrier and leave it long during power-up",
+        f"vcarrier carrier 0 pwl({carrier_cycle()} r=0 td={CARRIER_ON - 2 * EDGE:.9g})",
         f"vgatea gatea 0 pwl({pwl(forward_gate)})",
         f"vgateb gateb 0 pwl({pwl(reverse_gate)})",
-        f"bsa sa 0 v = v(gatea)*{AMPLITUDE:g}*sin(6.283185307*{CARRIER:g}*time)",
+        "bsa sa 0 v = v(gatea)*v(carrier)",
         "rsa sa rfa 50",
-        f"bsb sb 0 v = v(gateb)*{AMPLITUDE:g}*sin(6.283185307*{CARRIER:g}*time)",
+        "bsb sb 0 v = v(gateb)*v(carrier)",
         "rsb sb rfb 50",
         "xdut rfa rfb att0 att1 att2 att3 att4 att5 dir en trim0 trim1 trim2 trim3 vdd 0 snostep",
         "",
         ".control",
         "set num_threads=1",
         "save v(rfa) v(rfb)",
-        f"tran 5p {stop:.6g} {CARRIER_ON - 1e-9:.6g}",
+        f"tran 1n {stop:.9g} {CARRIER_ON - 1e-9:.9g}",
         f"wrdata {bench}.txt v(rfa) v(rfb)",
         ".endc",
         ".end",

@@ -142,7 +142,8 @@ def tone(time, signal, frequency, start, cycles):
     on a uniform grid."""
     period = 1 / frequency
     stop = start + cycles * period
-    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+    slack = 1e-3 * period
+    if time[0] > start + slack or time[-1] < stop - slack:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
     samples = max(64, int(cycles * 64))
     grid = start + (stop - start) * np.arange(samples) / samples
