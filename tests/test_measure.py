@@ -207,3 +207,15 @@ def test_transient_breakpoints_and_reversed_time(tmp_path):
     np.savetxt(tmp_path / "back.txt", [[0.0, 0.0], [2.0, 1.0], [1.0, 2.0]])
     with pytest.raises(measure.MeasureError):
         measure.read_tran(tmp_path / "back.txt", 1)
+
+
+def test_gain_change_point_expansion_and_compression():
+    pin = np.arange(-10.0, 20.0, 2.0)
+    expanding = pin - 31.5 + np.where(pin > 8, (pin - 8) / 4, 0.0)
+    point, sign = measure.gain_change_point(pin, expanding)
+    assert point == pytest.approx(12.0) and sign == 1
+    compressing = pin - 31.5 - np.where(pin > 8, (pin - 8) / 2, 0.0)
+    point, sign = measure.gain_change_point(pin[::-1], compressing[::-1])
+    assert point == pytest.approx(10.0) and sign == -1
+    with pytest.raises(measure.MeasureError):
+        measure.gain_change_point(pin, pin - 31.5)

@@ -53,16 +53,17 @@ def through(s, direction):
     return s[1, 0] if direction == 0 else s[0, 1]
 
 
-def reference_gains(corner, name, code, temp=None, vdd=None):
-    runs = [(direction, harness.levels(0, direction, code)) for direction in DIRECTIONS]
+def reference_gains(corner, name, codes, temp=None, vdd=None):
+    """Reference-state gain at 2.4 GHz, forward and reverse, for each code, from one deck."""
+    runs = [((code, direction), harness.levels(0, direction, code)) for code in codes for direction in DIRECTIONS]
     result = ac_runs(corner, name, runs, [CENTRE], temp, vdd)
-    return tuple(float(measure.db(through(result[d], d))[0]) for d in DIRECTIONS)
+    return {code: tuple(float(measure.db(through(result[(code, d)], d))[0]) for d in DIRECTIONS) for code in codes}
 
 
 def trim_search(corner):
     """The production trim at 27 C and 1.8 V, at this corner's process and mismatch sample."""
-    trimmed = trim.run(lambda code: reference_gains(corner, f"trim_code{code}", code,
-                                                    harness.TRIM_TEMP, harness.TRIM_VDD), BASE)
+    probes = reference_gains(corner, "trim_probes", trim.PROBES, harness.TRIM_TEMP, harness.TRIM_VDD)
+    trimmed = trim.run(lambda code: probes[code], BASE)
     say("trim_code", trimmed.code)
     say("trim_exact", trimmed.exact)
     say("trim_slope_db_per_neper", trimmed.slope_db_per_neper)
@@ -105,21 +106,26 @@ def states(corner):
     say("return_loss_db", min(losses))
 
 
+def mean(gains):
+    return 0.5 * (gains[0] + gains[1])
+
+
 def trim_bench(corner):
     code = trim_search(corner)
-    forward, reverse = reference_gains(corner, "trimmed", code)
-    before = reference_gains(corner, "untrimmed", trim.NOMINAL)
+    neighbours = [c for c in (code - 1, code + 1) if 0 <= c <= 15]
+    at_trim = reference_gains(corner, "at_trim", sorted({0, trim.NOMINAL, 15, code, *neighbours}),
+                              harness.TRIM_TEMP, harness.TRIM_VDD)
+    say("trim_residual_db", mean(at_trim[code]))
+    say("trim_step_db", max(abs(mean(at_trim[c]) - mean(at_trim[code])) for c in neighbours))
+    say("trim_range_low_db", mean(at_trim[0]) - mean(at_trim[trim.NOMINAL]))
+    say("trim_range_high_db", mean(at_trim[15]) - mean(at_trim[trim.NOMINAL]))
+    held = reference_gains(corner, "held", sorted({code, trim.NOMINAL}))
+    forward, reverse = held[code]
     say("gain_fwd_db", forward)
     say("gain_rev_db", reverse)
     say("gain_diff_db", forward - reverse)
-    say("gain_untrimmed_fwd_db", before[0])
-    say("gain_untrimmed_rev_db", before[1])
-    neighbours = [c for c in (code - 1, code + 1) if 0 <= c <= 15]
-    steps = []
-    for other in neighbours:
-        gains = reference_gains(corner, f"step{other}", other)
-        steps.append(abs(0.5 * (gains[0] + gains[1]) - 0.5 * (forward + reverse)))
-    say("trim_step_db", max(steps))
+    say("gain_untrimmed_fwd_db", held[trim.NOMINAL][0])
+    say("gain_untrimmed_rev_db", held[trim.NOMINAL][1])
 
 
 def stability(corner):
@@ -201,12 +207,14 @@ def p1db(corner):
 
 
 def ip1db(corner):
-    powers = [-10, 0, 4, 6, 8, 10, 12, 14, 16, 18]
+    powers = [-10, 0, 4, 6, 8, 10, 12, 14, 16, 18, 20, 22]
     outputs = power_sweep(corner, "ip1db", harness.levels(63, 0, trim.NOMINAL), 0, powers)
     for power, output in zip(powers, outputs):
         print(f"# pin {power:g} dBm pout {output:.3f} dBm")
-    ip, _ = measure.p1db(powers, outputs)
-    say("att_ip1db_dbm", ip)
+    # the 31.5 dB state can expand rather than compress, as the off bypass switches open up
+    point, sign = measure.gain_change_point(powers, outputs)
+    print(f"# gain {'expands' if sign > 0 else 'compresses'} by 1 dB at {point:.2f} dBm in")
+    say("att_ip1db_dbm", point)
 
 
 def noise(corner):

@@ -182,6 +182,27 @@ def p1db(input_dbm, output_dbm):
     return float(input_point), float(input_point + small_signal - 1.0)
 
 
+def gain_change_point(input_dbm, output_dbm, limit=1.0):
+    """Input power at which the gain has moved by `limit` dB from its small-signal value, up or
+    down, and the sign of the move (+1 expansion, -1 compression)."""
+    pin = np.asarray(input_dbm, dtype=float)
+    pout = np.asarray(output_dbm, dtype=float)
+    if len(pin) != len(pout) or len(pin) < 3:
+        raise MeasureError("a power sweep needs at least three points")
+    order = np.argsort(pin)
+    pin, pout = pin[order], pout[order]
+    change = (pout - pin) - (pout[0] - pin[0])
+    beyond = np.nonzero(np.abs(change) >= limit)[0]
+    if len(beyond) == 0:
+        raise MeasureError(f"gain moved only {np.abs(change).max():.2f} dB over the sweep")
+    k = beyond[0]
+    if k == 0:
+        raise MeasureError("the gain moved at the lowest power")
+    a, b = abs(change[k - 1]), abs(change[k])
+    point = pin[k - 1] + (limit - a) / (b - a) * (pin[k] - pin[k - 1])
+    return float(point), int(np.sign(change[k]))
+
+
 def sideband_dbc(time, signal, carrier, offset, start, duration):
     """Larger of the two sidebands at carrier +- offset relative to the carrier, over a window
     that holds whole periods of the carrier and the offset."""

@@ -1,0 +1,28 @@
+.subckt sw d s g vsw vss w=100 nf=20 gate_res_l=40 body_res_l=40 well_res_l=40
+
+* drawn geometry, um
+.param finger = {w/nf}
+.param diffusion = 0.29
+.param active_l = {nf*(0.15+diffusion)+diffusion}
+.param well_x = {active_l+3.0}
+.param well_y = {finger+3.0}
+.param tub_x = {well_x+2.4}
+.param tub_y = {well_y+2.4}
+
+* switch device: triode at vds 0, sized from ron*coff, not from gm/id
+xm d gate s well sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
++ ad={floor((nf+1)/2)*finger*diffusion} as={floor((nf+2)/2)*finger*diffusion}
++ pd={2*floor((nf+1)/2)*(finger+diffusion)} ps={2*floor((nf+2)/2)*(finger+diffusion)}
+
+* bias resistors, about 19 kohm each so the gate, p-well and tub float at rf
+* do not raise them much: near 90 kohm the pw2dn model, whose series resistance is picoohms,
+* makes the matrix ill-conditioned and the operating point puts a false 0.5 v on the p-well
+xrgate g gate vss sky130_fd_pr__res_high_po w=0.69 l={gate_res_l}
+xrbody well vss vss sky130_fd_pr__res_high_po w=0.69 l={body_res_l}
+xrwell tub vsw vss sky130_fd_pr__res_high_po w=0.69 l={well_res_l}
+
+* tub diodes: p-well ring 1.5 um round the active, deep n-well 1.2 um beyond it
+xdwell well tub sky130_fd_pr__model__parasitic__diode_pw2dn area={well_x*well_y} perim={2*(well_x+well_y)}
+xdtub vss tub sky130_fd_pr__model__parasitic__diode_ps2dn area={tub_x*tub_y} perim={2*(tub_x+tub_y)}
+
+.ends sw

@@ -1,0 +1,84 @@
+# snostep
+
+snostep is a SKY130 hard macro for one element of a 2.4 GHz phased-array radar transceiver. It
+contains a 6-bit step attenuator (0 to 31.5 dB in 0.5 dB steps) and one gain stage between two
+50 ohm ports, RFA and RFB, and either port can be the input. The attenuator core is passive and
+reciprocal. The gain stage is unidirectional, so a bridge of four switch arms turns it round when
+DIR changes. Every switch is an nfet_01v8 in a deep n-well with its gate, p-well and deep n-well
+each fed through a res_high_po (the double-well body-floating switch of the X-band bi-directional
+T/R module article, Section 2.1.2). The gain is trimmed once in production through TRIM[3:0].
+
+```
+ RFA -- P16 -- P0.5 -- P4 -- P1 -- P8 -- P2 -- MID        (attenuator core, passive)
+
+ MID -- arm_ai --+                     +-- arm_bo -- RFB   DIR=0: ai, bo closed, RFA to RFB
+                 AIN --> amp --> AOUT                      DIR=1: bi, ao closed, RFB to RFA
+ RFB -- arm_bi --+                     +-- arm_ao -- MID
+
+ ATT, DIR, EN --> drivers (logic on VDD, gate levels on the RC-filtered VSW) --> pads and arms
+ cgm_ref (constant gm, start-up, EN power-down) --> trim_dac (TRIM) --> amp bias
+```
+
+## Results
+
+RESULTS
+
+## Pins
+
+| pin | type | function |
+|---|---|---|
+| RFA, RFB | analog | 50 ohm ports, 2.2 to 2.6 GHz, held at 0 V DC inside the macro through 2 kohm each |
+| ATT[5:0] | input | attenuation in 0.5 dB steps, ATT[5] is the 16 dB pad |
+| DIR | input | 0: RFA is the input, 1: RFB is the input |
+| EN | input | 1: enabled, 0: bias and amplifier off, all four arms open, attenuator at 31.5 dB |
+| TRIM[3:0] | input | amplifier current code of the production gain trim |
+| VDD, VSS | supply | 1.62 to 1.98 V, shared with the beamformer's logic and carrying its ripple |
+
+All control pins are static CMOS levels on VDD.
+
+## Blocks
+
+| block | file |
+|---|---|
+| switch cell | spice/sw.spice |
+| shunt-switched T pad (0.5, 1 and 2 dB) | spice/pad_t.spice |
+| series-bypass pi pad with phase correction (4, 8 and 16 dB) | spice/pad_pi.spice |
+| bridge arm | spice/arm.spice |
+| attenuator core: six pads, four arms, port bleed resistors | spice/core.spice |
+| cascode shunt-feedback amplifier | spice/amp.spice |
+| constant-gm reference | spice/cgm_ref.spice |
+| trim DAC, base 16 plus 1, 2, 4 and 8 units | spice/trim_dac.spice |
+| drivers and control gates, VSW filter | spice/drivers.spice |
+| top level | spice/snostep.spice |
+
+## Production trim
+
+The gain of the reference state is measured at TRIM codes 4 and 12 at 27 C and 1.8 V, in both
+directions. The mean of both directions is interpolated to 0 dB against ln(16 + code), because the
+DAC scales the amplifier current by (16 + code)/(16 + 8), and the result is rounded to the nearest
+code. python/snostep/trim.py is the procedure, and the trim, states and p1db benches run it first at
+every corner and mismatch sample.
+
+## Verification
+
+Sign-off uses the `signoff` command, which this project needs installed and does not contain. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending, the list of rows not yet met and parts not yet built, which CI
+prints.
+
+On a fresh machine with ngspice, the SKY130 PDK under PDK_ROOT and `signoff` installed:
+
+| command | what it does |
+|---|---|
+| `make` | writes the generated decks and runs the whole circuit at typical (bench func_tt), printing its figures |
+| `make check` | runs the tests of the Python code, then `signoff run` on each configuration in signoff/ |
+| `make gmid` | writes the gm/ID tables of nfet_01v8 and pfet_01v8 to build/gmid/ |
+
+CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+CI_TIME
+
+The benches are in bench/ and signoff/snostep.toml. states, trim, p1db, ip1db, stability and noise
+are command benches (python/snostep/benches.py) that write their own decks around the macro, and the
+others are plain ngspice decks, some with a post script (python/snostep/posts.py). bench/switch.sp,
+bench/pads.sp, bench/amp.sp, bench/bias.sp and bench/drivers.sp characterise single blocks and are
+run by hand.
