@@ -4,6 +4,84 @@ Design failures
 Each entry is a failure met while designing, with its cause and the fix that was kept.
 Figures are from schematic simulations at the corner named.
 
+Switch cell and attenuator core
+-------------------------------
+
+False operating point on the p-well
+   The kit's pw2dn diode has a series resistance of picoohms when its area is given in um2. With
+   well and body resistors near 94 kohm, the operating point put a false 0.52 V on the p-well and
+   broke the current balance, and a lone diode behind 94 kohm hung the operating point. The bias
+   resistors are 19 kohm, and the p-wells are checked in the operating point (under 1 uV at ss,
+   85 C).
+
+Switch loss scaled from one width
+   Scaling the admittance of a 100 um switch to other widths overstated the well loss (0.28 dB
+   against 0.19 dB for 400 um). Every width that is used is characterised on its own.
+
+Phase capacitor at the pi pad midpoint
+   A capacitor from the midpoint of a split series resistor would have needed about 350 fF at
+   16 dB and loaded the reference state. The phase capacitor is placed across each shunt leg
+   resistor, where the off leg switch's Coff is in series with it.
+
+T bits follow the resistor corner
+   Steps set by a shunt leg scale as 1/R, so the T bits move by about 16 % with the resistor
+   corner, and a matched T is worse. This cannot be removed and is carried in the RMS error at the
+   corners (0.375 dB at ff, -40 C, with ideal amplifier ports).
+
+16 dB step moving with the leg switches
+   The 16 dB step moved by 0.3 to 0.4 dB with the on resistance of its leg switches over the
+   corners. The pad is built near 65 ohm, so that the resistor corner cancels part of that.
+
+Pads sized for ideal ports
+   The first sizing used ideal 50 ohm ports and lost accuracy in the reverse direction. The pads
+   are sized with a 40 ohm AOUT in the loop.
+
+Gain stage and trim DAC
+-----------------------
+
+Supply ripple through the feedback path
+   The load resistor puts VDD ripple on the drain, and the feedback capacitor carries it to the
+   gate, which gave sidebands of -43.5 dBc at tt. An NMOS on the cascode node whose gate is coupled
+   to VDD cancels most of it (-54 dBc at tt). At ss, -40 C its gm falls to half of 1/R, and the
+   sidebands are still -41.9 dBc there.
+
+Feedback taken after the output coupling capacitor
+   mu fell to 0.54 to 0.74 at 30 to 40 MHz, because the coupling capacitor and the feedback
+   resistor made an RC phase-shift loop. The feedback is taken from the drain.
+
+Finger width outside its model bin
+   A multi-finger device (w = 4 um, nf = 2, l = 1 um) stopped ngspice with a fatal "Dsub negative"
+   error, because the model bin is chosen by total width and the finger width fell outside it.
+   Every multi-finger device uses 7 um fingers.
+
+Compression read from a compressed reference point
+   P1dB read about 0.8 dB optimistic when the small-signal gain was taken at -20 dBm, where the
+   stage was already 0.2 dB compressed. The sweeps start at -25 dBm or lower.
+
+Trim step at the lowest code
+   A DAC base of 14 gave a 0.28 dB step from code 0 to 1, because the gain slope against ln(I) is
+   largest at low current (4.1 dB per neper at tt). The base is 16.
+
+Benches
+-------
+
+Duplicate subcircuits in the command benches
+   Listing every leaf cell in a command bench gave each parent its own copy of its children, and
+   ngspice's parameter substitution broke on the repeated definitions of the switch cell. The
+   command benches list only the top-level blocks, which carry their children once.
+
+Function run at a fixed 5 ps step
+   The first function deck set a 5 ps step for the whole 12 us run, because ngspice takes the
+   print step as the largest step. A sine source does not hold the step either (seven points a
+   cycle were seen). The carrier is a PWL cycle repeated after the power-up, so its corners are
+   breakpoints, and the run takes 3.5 minutes. Relative attenuation agreed with a 2 ps run within
+   0.001 dB at 16 dB.
+
+Attenuator compression point
+   At 31.5 dB the attenuator expands rather than compresses, because the off bypass switches open
+   up at large swing, so a compression search found no point. The stretch figure is the input
+   power at which the gain has moved by 1 dB either way.
+
 Constant-gm reference
 ---------------------
 

@@ -104,6 +104,8 @@ def states(corner):
     say("rms_phase_deg", max(phases))
     say("min_step_db", min(steps))
     say("return_loss_db", min(losses))
+    say("return_loss_ref_db", min(min(float(np.min(measure.return_loss_db(result[(d, 0)][p, p]))) for p in (0, 1))
+                                  for d in DIRECTIONS))
 
 
 def mean(gains):
