@@ -30,5 +30,9 @@ signoff: decks
 gmid:
 	$(PYTHON) -m snostep.gmid --out build/gmid
 
+# after a whole signoff run of signoff/snostep.toml
+plots:
+	$(PYTHON) -m snostep.plots --run build/signoff/snostep/spec --out doc/plots
+
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ its log at that corner.
        Pads sized in the whole 64-state cascade, with the switches' Ron and Coff and the estimated
        metal resistance.
      - bench/pads.sp: 19.6 ohm from RFA to AIN at tt (budget 20), 26.5 ohm at ss, 85 C (budget 26,
-       missed). states: rms_error 0.28 dB. Reference-state return loss 9.0 dB forward, 9.3 dB reverse
+       missed). states: rms_error 0.29 dB. Reference-state return loss 9.0 dB forward, 9.3 dB reverse
        (row return_loss_reference, 12 dB, pending, see C2).
    * - R2
      - mu falls below 1 between 20 and 100 MHz, where the coupling capacitors leave the ports nearly
@@ -33,7 +33,7 @@ its log at that corner.
      - 2 kohm bleed resistors from RFA and RFB to VSS, feedback capacitor as large as the coupling
        capacitors, mu swept from 10 MHz.
      - stability at code 15, 10 MHz to 20 GHz, reference and 31.5 dB states: mu_min 1.059 at tt,
-       1.054 worst over the four corners.
+       1.054 worst over the four corners (ss_hot).
    * - R3
      - A linear DAC cannot give the trim range in 0.25 dB steps, and a straight-line interpolation
        is biased.
@@ -42,7 +42,7 @@ its log at that corner.
        of gain against ln(current) is largest at low current. The trim interpolates against
        ln(16 + code) and rounds.
      - tests/test_trim.py on a known log law. trim at tt: slope 3.35 dB per neper, step 0.16 dB at
-       the chosen code, residual after rounding 0.05 dB, range -1.63 to +0.79 dB about code 8.
+       the chosen code, residual after rounding 0.07 dB, range -1.63 to +0.79 dB about code 8.
        The upper end is short of +1.0 dB because the gain flattens at high current and code 15
        is held near 14 mA.
    * - R4
@@ -51,14 +51,15 @@ its log at that corner.
      - A MIM capacitor across each shunt leg resistor of every pad, in series with the leg switch's
        Coff in the reference state, sized from the switch cell's measured Coff.
      - bench/switch.sp: Coff 95 fF for the 300 um bypass switch. bench/pads.sp: relative phase
-       -0.96 to 0.45 deg over the six bits. states: rms_phase 1.47 deg.
+       -0.96 to 0.45 deg over the six bits. states: -0.87 to 1.20 deg with the whole circuit,
+       rms_phase 1.11 deg.
    * - R5
      - Forward minus reverse gain and the switch drift use up the gain row at ss, 1.62 V, 85 C.
      - high
      - Forward minus reverse held to 0.2 dB and printed at every point.
      - row direction_difference: -0.07 to -0.19 dB over all corners, supplies and temperatures
-       (signoff run). The drift is not held yet: gain_fwd and gain_rev miss by up to 0.82 dB at
-       the hot, low-supply points (pending).
+       (signoff run). The drift is not held yet: gain_fwd and gain_rev reach -1.56 dB at
+       ff, 85 C, 1.62 V (pending).
    * - R6
      - Amplifier headroom is worst at ss, 85 C, and compression at ss, -40 C.
      - medium
@@ -83,7 +84,8 @@ its log at that corner.
      - medium
      - The function benches keep the carrier off until 12 us, and the carrier is a repeated PWL cycle
        whose corners hold the time step under the carrier only.
-     - func_tt 3.5 minutes. The whole signoff run took 15.5 minutes on 8 cores.
+     - func_tt 3.5 minutes. The whole signoff run took 15 minutes on 8 cores, with the two faults
+       another 1.6 minutes.
    * - R10
      - Kind models runs no DRC or LVS, so the layout checks and the layout fault had nothing to run.
      - medium

@@ -1,0 +1,105 @@
+"""Datasheet plots from the run folders of a whole sign-off run (build/signoff/snostep)."""
+import argparse
+import re
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from snostep import benches, measure  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+
+
+def state_tables(folder):
+    """S matrices of the states bench per (direction, state), from its AC records."""
+    tables = {}
+    for direction in benches.DIRECTIONS:
+        for state in benches.STATES:
+            index = direction * len(benches.STATES) + state
+            _, (a1, a2) = measure.read_ac(folder / f"states_{index}_a.txt", 2, len(benches.BAND))
+            _, (b1, b2) = measure.read_ac(folder / f"states_{index}_b.txt", 2, len(benches.BAND))
+            tables[(direction, state)] = measure.sparams(a1, a2, b1, b2)
+    return tables
+
+
+def attenuation_error(run, out):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    centre = benches.BAND.index(benches.CENTRE)
+    for axis, direction in zip(axes, benches.DIRECTIONS):
+        for corner in CORNERS:
+            tables = state_tables(run / "states" / corner)
+            s21 = np.array([benches.through(tables[(direction, state)], direction)[centre]
+                            for state in benches.STATES])
+            error = measure.relative_attenuation(s21) - 0.5 * np.arange(64)
+            axis.plot(benches.STATES, error, marker=".", linewidth=0.8, label=corner)
+        axis.set_title("RFA to RFB" if direction == 0 else "RFB to RFA")
+        axis.set_xlabel("ATT code")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("attenuation error at 2.4 GHz (dB)")
+    axes[1].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "attenuation_error.png", dpi=90)
+
+
+def return_loss(run, out):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        tables = state_tables(run / "states" / corner)
+        worst = np.min([[measure.return_loss_db(tables[(d, s)][p, p]) for p in (0, 1)]
+                        for d in benches.DIRECTIONS for s in benches.STATES], axis=(0, 1))
+        reference = np.min([[measure.return_loss_db(tables[(d, 0)][p, p]) for p in (0, 1)]
+                            for d in benches.DIRECTIONS], axis=(0, 1))
+        line, = axis.plot(np.array(benches.BAND) / 1e9, worst, marker="o", label=f"{corner}, every state")
+        axis.plot(np.array(benches.BAND) / 1e9, reference, linestyle="--", color=line.get_color(),
+                  label=f"{corner}, reference state")
+    axis.axhline(10, color="k", linewidth=0.8)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("worst return loss, RFA and RFB (dB)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out / "return_loss.png", dpi=90)
+
+
+def compression(run, out):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    pattern = re.compile(r"^# (fwd|rev) pin (\S+) dBm pout (\S+) dBm$")
+    for corner in CORNERS:
+        sweeps = {"fwd": ([], []), "rev": ([], [])}
+        for line in (run / "p1db" / corner / "command.log").read_text().splitlines():
+            match = pattern.match(line)
+            if match:
+                sweeps[match[1]][0].append(float(match[2]))
+                sweeps[match[1]][1].append(float(match[3]))
+        for label, (pin, pout) in sweeps.items():
+            if not pin:
+                raise measure.MeasureError(f"no {label} sweep in the p1db log at {corner}")
+            axis.plot(pin, pout, marker=".", linestyle="-" if label == "fwd" else "--", label=f"{corner} {label}")
+    axis.axhline(-8, color="k", linewidth=0.8)
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("output power (dBm)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "compression.png", dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/snostep/spec")
+    parser.add_argument("--out", default="doc/plots")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    run = Path(args.run)
+    attenuation_error(run, out)
+    return_loss(run, out)
+    compression(run, out)
+
+
+if __name__ == "__main__":
+    main()

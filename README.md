@@ -21,7 +21,37 @@ T/R module article, Section 2.1.2). The gain is trimmed once in production throu
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (no part is drawn yet), from one whole
+`signoff run signoff/snostep.toml` of this tree in a clean clone, at the corners tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_cold (ff, 1.98 V, -40 C), with the
+resistor and capacitor corners following the process. "Worst" is the worst corner, and a row marked
+open is listed in signoff/pending with its reason.
+
+| row | limit | tt | worst (corner) | status |
+|---|---|---|---|---|
+| RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.29 dB | 0.32 dB (ss_hot) | met |
+| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.65 dB (sample 18) | open |
+| RMS relative phase, 64 states | at most 6 deg | 1.11 deg | 2.44 deg (ss_cold) | met |
+| smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.23 dB | 0.13 dB (ff_cold) | met |
+| return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 8.4 dB | 7.1 dB (ss_hot) | open |
+| gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -0.70 to +0.80 dB | -1.56 dB (ff_cold, 85 C, 1.62 V) | open |
+| gain after trim, RFB to RFA | 0 +- 0.75 dB | -0.57 to +0.92 dB | -1.48 dB (ff_cold, 85 C, 1.62 V) | open |
+| output P1dB, RFA to RFB | at least -8 dBm | -5.3 dBm | -8.6 dBm (ss_cold) | open |
+| output P1dB, RFB to RFA | at least -8 dBm | -7.1 dBm | -10.5 dBm (ss_cold) | open |
+| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -53.9 dBc | -41.9 dBc (ss_cold) | open |
+| power, code 15 | at most 36 mW | 26.1 mW | | met |
+| stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.059 | 1.054 (ss_hot) | met |
+| start-up time | at most 10 us | 6.1 us | 8.9 us (ss_hot) | met |
+| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.57 dB | | met |
+| whole circuit from power-up, codes 0, 32, 63 | at most 1 dB | 0.54 dB | 0.85 dB (ss_hot) | met |
+| attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 14.2 dBm | 14.2 dBm (ff_cold) | met |
+| noise figure, reference state (stretch) | at most 10 dB | 8.2 dB | 9.4 dB (ss_hot) | met |
+| model against transistors | at most 0.15 dB | | | open, no model yet |
+| control logic bench, slack and routing | | | | open, no RTL yet |
+
+At 31.5 dB the attenuator expands rather than compresses, so its stretch figure is the input power at
+which the gain has moved by 1 dB. The gain rows at tt give the range over the four supply and
+temperature points. The datasheet (doc/datasheet.md) has the plots.
 
 ## Pins
 

@@ -1,0 +1,57 @@
+# snostep datasheet
+
+snostep is a 6-bit step attenuator (0 to 31.5 dB in 0.5 dB steps) with one bidirectional gain stage
+between two 50 ohm ports, for one element of a 2.4 GHz phased-array radar on SKY130. Pins and blocks
+are described in the README. Every figure on this page is a schematic figure from one whole
+`signoff run signoff/snostep.toml` of this tree. The plots are drawn from that run's records by
+python/snostep/plots.py (`make plots`), and are generated files.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| RF frequency | 2.2 | 2.4 | 2.6 | GHz |
+| port impedance | | 50 | | ohm |
+
+## Electrical characteristics
+
+Limits are the specification's. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C),
+ss_hot (ss, 1.62 V, 85 C) and ff_cold (ff, 1.98 V, -40 C). Rows that are not met yet are marked and
+are listed in signoff/pending.
+
+| parameter | condition | tt | worst | limit | unit |
+|---|---|---|---|---|---|
+| RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.29 | 0.32 (ss_hot) | 0.5 max | dB |
+| RMS attenuation error, mismatch | 30 samples at tt | | 0.65 (not met) | 0.5 max | dB |
+| RMS relative phase | 64 states, 2.4 GHz | 1.11 | 2.44 (ss_cold) | 6 max | deg |
+| smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.23 | 0.13 (ff_cold) | 0 min | dB |
+| return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 8.4 (not met) | 7.1 (ss_hot) | 10 min | dB |
+| reference-state gain after trim | over supply and temperature, both directions | -0.70 to +0.92 (not met) | -1.56 (ff_cold, 85 C, 1.62 V) | 0 +- 0.75 | dB |
+| forward minus reverse gain | trimmed code | -0.12 to -0.14 | -0.19 (ss_cold) | +-0.2 (project budget) | dB |
+| output P1dB, RFA to RFB | reference state | -5.3 | -8.6 (ss_cold, not met) | -8 min | dBm |
+| output P1dB, RFB to RFA | reference state | -7.1 | -10.5 (ss_cold, not met) | -8 min | dBm |
+| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -53.9 | -41.9 (ss_cold, not met) | -45 max | dBc |
+| power | EN high, code 15 | 26.1 | | 36 max | mW |
+| stability factor mu | 10 MHz to 20 GHz, code 15 | 1.059 | 1.054 (ss_hot) | 1.0 min | |
+| start-up time | VDD ramp of 1 us or 100 us, or EN | 6.1 | 8.9 (ss_hot) | 10 max | us |
+| noise figure | reference state, 2.4 GHz | 8.2 | 9.4 (ss_hot) | 10 max (stretch) | dB |
+| attenuator 1 dB gain change | 31.5 dB state, input power | 14.2 | 14.2 (ff_cold) | 8 min (stretch) | dBm |
+| trim step | at the chosen code, tt | 0.16 | | 0.25 max (project budget) | dB |
+| trim range about code 8 | tt | -1.63 to +0.79 | | | dB |
+
+## Curves
+
+Attenuation error against the ideal 0.5 dB per code at 2.4 GHz, at the trimmed code, both directions:
+
+![attenuation error](plots/attenuation_error.png)
+
+Worst return loss at RFA and RFB over every state and in the reference state:
+
+![return loss](plots/return_loss.png)
+
+Output power against available input power in the reference state (solid RFA to RFB, dashed RFB to
+RFA):
+
+![compression](plots/compression.png)
