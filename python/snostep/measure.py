@@ -160,47 +160,42 @@ def dbm(amplitude, resistance=Z0):
     return 10 * math.log10(power / 1e-3)
 
 
-def p1db(input_dbm, output_dbm):
-    """Input and output 1 dB compression points from a power sweep, by interpolation of the gain."""
+def gain_sweep(input_dbm, output_dbm):
+    """Input power and gain of a power sweep, in rising input power."""
     pin = np.asarray(input_dbm, dtype=float)
     pout = np.asarray(output_dbm, dtype=float)
     if len(pin) != len(pout) or len(pin) < 3:
         raise MeasureError("a power sweep needs at least three points")
     order = np.argsort(pin)
-    pin, pout = pin[order], pout[order]
-    gain = pout - pin
-    small_signal = gain[0]
-    drop = small_signal - gain
-    beyond = np.nonzero(drop >= 1.0)[0]
+    return pin[order], pout[order] - pin[order]
+
+
+def first_reach(pin, deviation, limit):
+    """Input power at which a deviation first reaches the limit, interpolated, and its index."""
+    beyond = np.nonzero(deviation >= limit)[0]
     if len(beyond) == 0:
-        raise MeasureError(f"gain fell only {drop.max():.2f} dB over the sweep")
+        raise MeasureError(f"the gain moved only {deviation.max():.2f} dB over the sweep")
     k = beyond[0]
     if k == 0:
-        raise MeasureError("compressed at the lowest power")
-    fraction = (1.0 - drop[k - 1]) / (drop[k] - drop[k - 1])
-    input_point = pin[k - 1] + fraction * (pin[k] - pin[k - 1])
-    return float(input_point), float(input_point + small_signal - 1.0)
+        raise MeasureError("the gain had moved at the lowest power")
+    fraction = (limit - deviation[k - 1]) / (deviation[k] - deviation[k - 1])
+    return float(pin[k - 1] + fraction * (pin[k] - pin[k - 1])), k
+
+
+def p1db(input_dbm, output_dbm):
+    """Input and output 1 dB compression points from a power sweep, by interpolation of the gain."""
+    pin, gain = gain_sweep(input_dbm, output_dbm)
+    point, _ = first_reach(pin, gain[0] - gain, 1.0)
+    return point, point + gain[0] - 1.0
 
 
 def gain_change_point(input_dbm, output_dbm, limit=1.0):
     """Input power at which the gain has moved by `limit` dB from its small-signal value, up or
     down, and the sign of the move (+1 expansion, -1 compression)."""
-    pin = np.asarray(input_dbm, dtype=float)
-    pout = np.asarray(output_dbm, dtype=float)
-    if len(pin) != len(pout) or len(pin) < 3:
-        raise MeasureError("a power sweep needs at least three points")
-    order = np.argsort(pin)
-    pin, pout = pin[order], pout[order]
-    change = (pout - pin) - (pout[0] - pin[0])
-    beyond = np.nonzero(np.abs(change) >= limit)[0]
-    if len(beyond) == 0:
-        raise MeasureError(f"gain moved only {np.abs(change).max():.2f} dB over the sweep")
-    k = beyond[0]
-    if k == 0:
-        raise MeasureError("the gain moved at the lowest power")
-    a, b = abs(change[k - 1]), abs(change[k])
-    point = pin[k - 1] + (limit - a) / (b - a) * (pin[k] - pin[k - 1])
-    return float(point), int(np.sign(change[k]))
+    pin, gain = gain_sweep(input_dbm, output_dbm)
+    change = gain - gain[0]
+    point, k = first_reach(pin, np.abs(change), limit)
+    return point, int(np.sign(change[k]))
 
 
 def sideband_dbc(time, signal, carrier, offset, start, duration):
