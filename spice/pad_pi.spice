@@ -10,7 +10,7 @@ xbypass a bypass attb vsw vss sw w={bypass_w} nf={bypass_nf}
 rbypass bypass b sky130_fd_pr__res_generic_m1 w=2 l=6.4
 
 * shunt legs, ground returns about 0.5 ohm
-* the mim across each leg resistor cancels the lead from the bypass coff, and is in series with the leg coff when off
+* the mim across each leg resistor cancels the phase lead of the bypass coff, and is in series with the leg coff when off
 xshunt_a a leg_a sky130_fd_pr__res_generic_po w={shunt_w} l={shunt_l}
 xphase_a a leg_a sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l}
 xleg_a leg_a ground_a att vsw vss sw w={leg_w} nf={leg_nf}
