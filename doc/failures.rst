@@ -62,6 +62,25 @@ Trim step at the lowest code
    A DAC base of 14 gave a 0.28 dB step from code 0 to 1, because the gain slope against ln(I) is
    largest at low current (4.1 dB per neper at tt). The base is 16.
 
+Input match of the gain stage
+   In the whole circuit the input side was capacitive (35.7 - j28.3 ohm at RFA in the forward
+   reference state at tt), and the return loss was 8.4 dB. The stage now runs 12.6 mA at code 8
+   (mirror ratio 70) with a 47 ohm load and a 125 ohm feedback resistor, and the feedback
+   capacitor's bottom plate sits on the drain. This gives 10.3 dB at tt.
+
+Smaller input coupling capacitor
+   Shrinking the input coupling capacitor to 60 um square lowered the forward return loss at tt by
+   0.8 dB, because its series reactance grew by more than its bottom plate saved. It stays 90 um.
+
+Output match at ff, -40 C
+   With 9 ohm in series with AOUT and the lower feedback resistor, the trim picked code 10 at
+   ff, -40 C, the forward match at RFB fell to 8.4 dB and the attenuation stopped being monotonic
+   (-0.018 dB). The series resistor is 10 ohm, which restores monotonicity by a thin margin.
+
+Narrower input device
+   A narrower input device at the same current lost 0.7 dB of gain for 0.4 dB of return loss.
+   The width is kept and the current raised instead.
+
 Benches
 -------
 

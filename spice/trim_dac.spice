@@ -5,8 +5,8 @@
 xdiode iin iin vss vss sky130_fd_pr__nfet_01v8 w=14 l=3 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * base and binary branches, one instance each
-* base of 16 units: near code 0 the amplifier gain moves b = 4.1 db per neper of
-* current (amp.sp, tt), and 16 is the least base with b*ln(17/16) under 0.25 db
+* base of 16 units, the least base with b*ln(17/16) under 0.25 db for a gain slope b of up
+* to 4.1 db per neper of current, the largest seen near code 0
 xbase nbase iin vss vss sky130_fd_pr__nfet_01v8 w=112 l=3 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22
 xbit0 n0 iin vss vss sky130_fd_pr__nfet_01v8 w=7 l=3 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xbit1 n1 iin vss vss sky130_fd_pr__nfet_01v8 w=14 l=3 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
@@ -21,7 +21,6 @@ xs2 sum t2 n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.5
 xs3 sum t3 n3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output mirror, 16 of 22 fingers, gm/id 11 at code 8
-* the ratio holds the amplifier under 14 mA at code 15
 xpdiode sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=154 l=0.6 nf=22 ad=22.33 as=24.36 pd=160.38 ps=174.96
 xpout iout sum vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.6 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22
 

@@ -29,23 +29,25 @@ open is listed in signoff/pending with its reason.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.29 dB | 0.32 dB (ss_hot) | met |
-| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.65 dB (sample 18) | open |
-| RMS relative phase, 64 states | at most 6 deg | 1.11 deg | 2.44 deg (ss_cold) | met |
-| smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.23 dB | 0.13 dB (ff_cold) | met |
-| return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 8.4 dB | 7.1 dB (ss_hot) | open |
-| gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -0.70 to +0.80 dB | -1.56 dB (ff_cold, 85 C, 1.62 V) | open |
-| gain after trim, RFB to RFA | 0 +- 0.75 dB | -0.57 to +0.92 dB | -1.48 dB (ff_cold, 85 C, 1.62 V) | open |
-| output P1dB, RFA to RFB | at least -8 dBm | -5.3 dBm | -8.6 dBm (ss_cold) | open |
-| output P1dB, RFB to RFA | at least -8 dBm | -7.1 dBm | -10.5 dBm (ss_cold) | open |
-| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -53.9 dBc | -41.9 dBc (ss_cold) | open |
-| power, code 15 | at most 36 mW | 26.1 mW | | met |
-| stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.059 | 1.054 (ss_hot) | met |
-| start-up time | at most 10 us | 6.1 us | 8.9 us (ss_hot) | met |
-| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.57 dB | | met |
-| whole circuit from power-up, codes 0, 32, 63 | at most 1 dB | 0.54 dB | 0.85 dB (ss_hot) | met |
+| RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.36 dB | 0.37 dB (ss_hot) | met |
+| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.71 dB (sample 18), 2 of 30 over | open |
+| RMS relative phase, 64 states | at most 6 deg | 0.93 deg | 2.45 deg (ss_cold) | met |
+| smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.12 dB | 0.004 dB (ff_cold) | met |
+| return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 10.3 dB | 8.5 dB (ff_cold) | open |
+| gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -0.75 to +0.65 dB | -1.53 dB (ff_cold, 85 C, 1.62 V) | open |
+| gain after trim, RFB to RFA | 0 +- 0.75 dB | -0.73 to +0.69 dB | -1.55 dB (ff_cold, 85 C, 1.62 V) | open |
+| output P1dB, RFA to RFB | at least -8 dBm | -3.1 dBm | -7.0 dBm (ss_cold) | met |
+| output P1dB, RFB to RFA | at least -8 dBm | -5.0 dBm | -8.8 dBm (ss_cold) | open |
+| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -53.5 dBc | -42.2 dBc (ss_cold) | open |
+| power, code 15 | at most 36 mW | 31.6 mW | | met |
+| stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.059 | 1.053 (ss_hot) | met |
+| start-up time | at most 10 us | 5.7 us | 8.5 us (ss_hot) | met |
+| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.66 dB | | met |
+| whole circuit from power-up, codes 0, 32, 63 | at most 1 dB | 0.62 dB | 0.93 dB (ss_hot) | met |
 | attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 14.2 dBm | 14.2 dBm (ff_cold) | met |
-| noise figure, reference state (stretch) | at most 10 dB | 8.2 dB | 9.4 dB (ss_hot) | met |
+| noise figure, reference state (stretch) | at most 10 dB | 8.2 dB | 9.1 dB (ss_hot) | met |
+| forward minus reverse gain (project budget) | +-0.2 dB | -0.03 to -0.04 dB | -0.07 dB (ss_cold) | met |
+| reference-state return loss (project budget) | at least 12 dB | 10.4 dB | 8.7 dB (ff_cold) | open |
 | model against transistors | at most 0.15 dB | | | open, no model yet |
 | control logic bench, slack and routing | | | | open, no RTL yet |
 
@@ -105,7 +107,9 @@ On a fresh machine with ngspice, the SKY130 PDK under PDK_ROOT and `signoff` ins
 | `make gmid` | writes the gm/ID tables of nfet_01v8 and pfet_01v8 to build/gmid/ |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`.
-CI_TIME
+A whole CI run took about 15 minutes on an 8-core machine: 12.5 minutes of benches and 1.4 minutes
+for the two planted faults in the signoff run. The benches take about 90 CPU minutes, so a 2-core
+machine needs about 50 minutes.
 
 The benches are in bench/ and signoff/snostep.toml. states, trim, p1db, ip1db, stability and noise
 are command benches (python/snostep/benches.py) that write their own decks around the macro, and the

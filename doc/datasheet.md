@@ -23,23 +23,24 @@ are listed in signoff/pending.
 
 | parameter | condition | tt | worst | limit | unit |
 |---|---|---|---|---|---|
-| RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.29 | 0.32 (ss_hot) | 0.5 max | dB |
-| RMS attenuation error, mismatch | 30 samples at tt | | 0.65 (not met) | 0.5 max | dB |
-| RMS relative phase | 64 states, 2.4 GHz | 1.11 | 2.44 (ss_cold) | 6 max | deg |
-| smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.23 | 0.13 (ff_cold) | 0 min | dB |
-| return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 8.4 (not met) | 7.1 (ss_hot) | 10 min | dB |
-| reference-state gain after trim | over supply and temperature, both directions | -0.70 to +0.92 (not met) | -1.56 (ff_cold, 85 C, 1.62 V) | 0 +- 0.75 | dB |
-| forward minus reverse gain | trimmed code | -0.12 to -0.14 | -0.19 (ss_cold) | +-0.2 (project budget) | dB |
-| output P1dB, RFA to RFB | reference state | -5.3 | -8.6 (ss_cold, not met) | -8 min | dBm |
-| output P1dB, RFB to RFA | reference state | -7.1 | -10.5 (ss_cold, not met) | -8 min | dBm |
-| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -53.9 | -41.9 (ss_cold, not met) | -45 max | dBc |
-| power | EN high, code 15 | 26.1 | | 36 max | mW |
-| stability factor mu | 10 MHz to 20 GHz, code 15 | 1.059 | 1.054 (ss_hot) | 1.0 min | |
-| start-up time | VDD ramp of 1 us or 100 us, or EN | 6.1 | 8.9 (ss_hot) | 10 max | us |
-| noise figure | reference state, 2.4 GHz | 8.2 | 9.4 (ss_hot) | 10 max (stretch) | dB |
+| RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.36 | 0.37 (ss_hot) | 0.5 max | dB |
+| RMS attenuation error, mismatch | 30 samples at tt | | 0.71 (not met) | 0.5 max | dB |
+| RMS relative phase | 64 states, 2.4 GHz | 0.93 | 2.45 (ss_cold) | 6 max | deg |
+| smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.12 | 0.004 (ff_cold) | 0 min | dB |
+| return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 10.3 | 8.5 (ff_cold, not met) | 10 min | dB |
+| reference-state gain after trim | over supply and temperature, both directions | -0.75 to +0.69 | -1.55 (ff_cold, 85 C, 1.62 V, not met) | 0 +- 0.75 | dB |
+| forward minus reverse gain | trimmed code | -0.03 to -0.04 | -0.07 (ss_cold) | +-0.2 (project budget) | dB |
+| output P1dB, RFA to RFB | reference state | -3.1 | -7.0 (ss_cold) | -8 min | dBm |
+| output P1dB, RFB to RFA | reference state | -5.0 | -8.8 (ss_cold, not met) | -8 min | dBm |
+| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -53.5 | -42.2 (ss_cold, not met) | -45 max | dBc |
+| power | EN high, code 15 | 31.6 | | 36 max | mW |
+| stability factor mu | 10 MHz to 20 GHz, code 15 | 1.059 | 1.053 (ss_hot) | 1.0 min | |
+| start-up time | VDD ramp of 1 us or 100 us, or EN | 5.7 | 8.5 (ss_hot) | 10 max | us |
+| noise figure | reference state, 2.4 GHz | 8.2 | 9.1 (ss_hot) | 10 max (stretch) | dB |
 | attenuator 1 dB gain change | 31.5 dB state, input power | 14.2 | 14.2 (ff_cold) | 8 min (stretch) | dBm |
-| trim step | at the chosen code, tt | 0.16 | | 0.25 max (project budget) | dB |
-| trim range about code 8 | tt | -1.63 to +0.79 | | | dB |
+| trim code chosen | trim at 27 C, 1.8 V | 11 | 11 at every corner | 0 to 15 | |
+| trim step | at the chosen code, tt | 0.10 | | 0.25 max (project budget) | dB |
+| trim range about code 8 | tt | -1.38 to +0.66 | | | dB |
 
 ## Curves
 
