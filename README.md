@@ -114,5 +114,5 @@ machine needs about 50 minutes.
 The benches are in bench/ and signoff/snostep.toml. states, trim, p1db, ip1db, stability and noise
 are command benches (python/snostep/benches.py) that write their own decks around the macro, and the
 others are plain ngspice decks, some with a post script (python/snostep/posts.py). bench/switch.sp,
-bench/pads.sp, bench/amp.sp, bench/bias.sp and bench/drivers.sp characterise single blocks and are
-run by hand.
+bench/pads.sp, bench/amp.sp, bench/bias.sp and bench/drivers.sp characterise single blocks at tt and are
+run by hand from bench/ (`cd bench && ngspice -b switch.sp`). They are not part of the sign-off run.
