@@ -83,7 +83,7 @@ its log at that corner.
      - medium
      - The function benches keep the carrier off until 12 us, and the carrier is a repeated PWL cycle
        whose corners hold the time step under the carrier only.
-     - func_tt 3.5 minutes. The whole signoff run took 12.5 minutes on 8 cores, with the two faults
+     - func 3.3 minutes alone at tt, func_tt 7.7 minutes within the whole run. The whole signoff run took 12.5 minutes on 8 cores, with the two faults
        another 1.4 minutes.
    * - R10
      - Kind models runs no DRC or LVS, so the layout checks and the layout fault had nothing to run.

@@ -93,7 +93,7 @@ Function run at a fixed 5 ps step
    The first function deck set a 5 ps step for the whole 12 us run, because ngspice takes the
    print step as the largest step. A sine source does not hold the step either (seven points a
    cycle were seen). The carrier is a PWL cycle repeated after the power-up, so its corners are
-   breakpoints, and the run takes 3.5 minutes. Relative attenuation agreed with a 2 ps run within
+   breakpoints, and the func deck takes 3.3 minutes at tt. Relative attenuation agreed with a 2 ps run within
    0.001 dB at 16 dB.
 
 Attenuator compression point
