@@ -21,24 +21,22 @@ def say(name, value):
 
 # AC two-port runs
 
-def ac_runs(corner, name, runs, frequencies, temp=None, vdd=None):
-    """One deck of AC runs. runs is a list of (tag, pins); each is driven from port A and from
-    port B. Returns {tag: S matrix per frequency}."""
+def lin_sweep(frequencies):
+    return f"ac lin {len(frequencies)} {frequencies[0]:g} {frequencies[-1]:g}"
+
+
+def ac_runs(corner, name, runs, sweep, points=None, temp=None, vdd=None):
+    """One deck of AC runs over one sweep command. runs is a list of (tag, pins); each is driven
+    from port A and from port B. Returns {tag: S matrix per frequency}."""
     vdd = corner.vdd if vdd is None else vdd
-    points = len(frequencies)
-    if points == 1:
-        sweep = f"ac lin 1 {frequencies[0]:g} {frequencies[0]:g}"
-    else:
-        sweep = f"ac lin {points} {frequencies[0]:g} {frequencies[-1]:g}"
     control = ["save v(rfa) v(rfb)"]
     for index, (_, pins) in enumerate(runs):
         control += harness.alter_lines(pins, vdd)
         for port, other in (("a", "b"), ("b", "a")):
             control += [f"alter vs{port} acmag=2", f"alter vs{other} acmag=0", sweep,
                         f"wrdata {name}_{index}_{port}.txt v(rfa) v(rfb)", "destroy all"]
-    first = runs[0][1]
     text = harness.deck(f"{name} AC runs", corner.models(temp, vdd), corner.netlist,
-                        harness.two_port_body(vdd, first), "\n".join(control))
+                        harness.two_port_body(vdd, runs[0][1]), "\n".join(control))
     harness.run(corner.folder, name, text)
     result = {}
     for index, (tag, _) in enumerate(runs):
@@ -56,7 +54,7 @@ def through(s, direction):
 def reference_gains(corner, name, codes, temp=None, vdd=None):
     """Reference-state gain at 2.4 GHz, forward and reverse, for each code, from one deck."""
     runs = [((code, direction), harness.levels(0, direction, code)) for code in codes for direction in DIRECTIONS]
-    result = ac_runs(corner, name, runs, [CENTRE], temp, vdd)
+    result = ac_runs(corner, name, runs, lin_sweep([CENTRE]), 1, temp, vdd)
     return {code: tuple(float(measure.db(through(result[(code, d)], d))[0]) for d in DIRECTIONS) for code in codes}
 
 
@@ -78,9 +76,9 @@ def states(corner):
     code = trim_search(corner)
     runs = [((direction, state), harness.levels(state, direction, code))
             for direction in DIRECTIONS for state in STATES]
-    result = ac_runs(corner, "states", runs, BAND)
+    result = ac_runs(corner, "states", runs, lin_sweep(BAND), len(BAND))
     centre = BAND.index(CENTRE)
-    errors, phases, steps, losses = [], [], [], []
+    errors, phases, steps, losses, references = [], [], [], [], []
     for direction in DIRECTIONS:
         table = np.array([through(result[(direction, state)], direction) for state in STATES])
         errors.append(float(measure.rms_error_db(table[:, centre])))
@@ -94,7 +92,8 @@ def states(corner):
         say(f"rms_phase_{label}_deg", phases[-1])
         say(f"gain_{label}_db", float(measure.db(table[0, centre])))
         reference = result[(direction, 0)]
-        say(f"return_loss_ref_{label}_db", min(float(np.min(measure.return_loss_db(reference[p, p]))) for p in (0, 1)))
+        references.append(min(float(np.min(measure.return_loss_db(reference[p, p]))) for p in (0, 1)))
+        say(f"return_loss_ref_{label}_db", references[-1])
         attenuation = measure.relative_attenuation(table[:, centre])
         for bit in range(6):
             state = 1 << bit
@@ -104,8 +103,7 @@ def states(corner):
     say("rms_phase_deg", max(phases))
     say("min_step_db", min(steps))
     say("return_loss_db", min(losses))
-    say("return_loss_ref_db", min(min(float(np.min(measure.return_loss_db(result[(d, 0)][p, p]))) for p in (0, 1))
-                                  for d in DIRECTIONS))
+    say("return_loss_ref_db", min(references))
 
 
 def mean(gains):
@@ -131,39 +129,15 @@ def trim_bench(corner):
 
 
 def stability(corner):
-    frequencies = np.logspace(np.log10(10e6), np.log10(20e9), 61)
+    cases = [(direction, state) for direction in DIRECTIONS for state in (0, 63)]
+    runs = [(case, harness.levels(case[1], case[0], 15)) for case in cases]
+    result = ac_runs(corner, "mu", runs, "ac dec 20 10meg 20g")
     worst = math.inf
-    for direction in DIRECTIONS:
-        for state in (0, 63):
-            name = f"mu_{direction}_{state}"
-            runs = [(0, harness.levels(state, direction, 15))]
-            result = log_ac_runs(corner, name, runs, frequencies)
-            value = measure.mu_min(result[0])
-            say(f"mu_{'fwd' if direction == 0 else 'rev'}_state{state}", value)
-            worst = min(worst, value)
+    for direction, state in cases:
+        value = measure.mu_min(result[(direction, state)])
+        say(f"mu_{'fwd' if direction == 0 else 'rev'}_state{state}", value)
+        worst = min(worst, value)
     say("mu_min", worst)
-
-
-def log_ac_runs(corner, name, runs, frequencies):
-    """AC runs on a logarithmic sweep; frequencies must be logspace over whole decades' points."""
-    decades = math.log10(frequencies[-1] / frequencies[0])
-    per_decade = (len(frequencies) - 1) / decades
-    control = ["save v(rfa) v(rfb)"]
-    for index, (_, pins) in enumerate(runs):
-        control += harness.alter_lines(pins, corner.vdd)
-        for port, other in (("a", "b"), ("b", "a")):
-            control += [f"alter vs{port} acmag=2", f"alter vs{other} acmag=0",
-                        f"ac dec {per_decade:g} {frequencies[0]:g} {frequencies[-1]:g}",
-                        f"wrdata {name}_{index}_{port}.txt v(rfa) v(rfb)", "destroy all"]
-    text = harness.deck(f"{name} AC runs", corner.models(), corner.netlist,
-                        harness.two_port_body(corner.vdd, runs[0][1]), "\n".join(control))
-    harness.run(corner.folder, name, text)
-    result = {}
-    for index, (tag, _) in enumerate(runs):
-        _, (a1, a2) = measure.read_ac(corner.folder / f"{name}_{index}_a.txt", 2)
-        _, (b1, b2) = measure.read_ac(corner.folder / f"{name}_{index}_b.txt", 2)
-        result[tag] = measure.sparams(a1, a2, b1, b2)
-    return result
 
 
 # large signal

@@ -26,12 +26,11 @@ def state_tables(folder):
     return tables
 
 
-def attenuation_error(run, out):
+def attenuation_error(tables_by_corner, out):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     centre = benches.BAND.index(benches.CENTRE)
     for axis, direction in zip(axes, benches.DIRECTIONS):
-        for corner in CORNERS:
-            tables = state_tables(run / "states" / corner)
+        for corner, tables in tables_by_corner.items():
             s21 = np.array([benches.through(tables[(direction, state)], direction)[centre]
                             for state in benches.STATES])
             error = measure.relative_attenuation(s21) - 0.5 * np.arange(64)
@@ -45,10 +44,9 @@ def attenuation_error(run, out):
     figure.savefig(out / "attenuation_error.png", dpi=90)
 
 
-def return_loss(run, out):
+def return_loss(tables_by_corner, out):
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    for corner in CORNERS:
-        tables = state_tables(run / "states" / corner)
+    for corner, tables in tables_by_corner.items():
         worst = np.min([[measure.return_loss_db(tables[(d, s)][p, p]) for p in (0, 1)]
                         for d in benches.DIRECTIONS for s in benches.STATES], axis=(0, 1))
         reference = np.min([[measure.return_loss_db(tables[(d, 0)][p, p]) for p in (0, 1)]
@@ -96,8 +94,9 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     run = Path(args.run)
-    attenuation_error(run, out)
-    return_loss(run, out)
+    tables_by_corner = {corner: state_tables(run / "states" / corner) for corner in CORNERS}
+    attenuation_error(tables_by_corner, out)
+    return_loss(tables_by_corner, out)
     compression(run, out)
 
 
