@@ -4,7 +4,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all decks typical check test signoff gmid plots clean
+.PHONY: all decks typical check test signoff gmid plots crossed clean
+CORNER ?= tt
+BLOCKS := switch pads amp bias drivers
 
 all: decks typical
 
@@ -25,6 +27,16 @@ signoff: decks
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \
+	done
+
+# a block bench at a named corner, for example make block-amp CORNER=ss_hot
+block-%:
+	$(PYTHON) -m snostep.blockbench $* --corner $(CORNER)
+
+# every block bench at the crossed corners, outside CI
+crossed:
+	@set -e; for corner in $$($(PYTHON) -c 'from snostep import corners; print(*corners.CROSSED)'); do \
+		for block in $(BLOCKS); do $(PYTHON) -m snostep.blockbench $$block --corner $$corner; done; \
 	done
 
 gmid:

@@ -1,5 +1,4 @@
 power at the highest trim code
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/snostep.spice
 
 vvdd vdd 0 dc {vdd}

@@ -1,5 +1,4 @@
 supply ripple sidebands
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/snostep.spice
 
 * 50 mVpp at 10 MHz on the supply

@@ -1,4 +1,4 @@
-.subckt trim_dac iin iout t0 t1 t2 t3 vdd vss
+.subckt trim_dac iin iout t0 t1 t2 t3 vdd vss base=16
 
 * reference diode, two unit fingers
 * unit: 7 um by 3 um at 10 uA, gm/id 10.6

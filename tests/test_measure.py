@@ -193,10 +193,13 @@ def test_truncated_output_fails(tmp_path):
         measure.read_ac(tmp_path / "missing.txt", 2, 3)
 
 
-def test_noise_figure_of_a_noiseless_two_port():
-    source = math.sqrt(4 * measure.BOLTZMANN * 300.15 * 50)
-    assert measure.noise_figure_db(source, temperature_c=27.0) == pytest.approx(0.0, abs=1e-9)
-    assert measure.noise_figure_db(source * math.sqrt(2), temperature_c=27.0) == pytest.approx(3.0103, abs=1e-3)
+def test_noise_figure_referred_to_290_k():
+    source = math.sqrt(4 * measure.BOLTZMANN * 290.0 * 50)
+    assert measure.noise_figure_db(source) == pytest.approx(3.0103, abs=1e-3)
+    assert measure.noise_figure_db(source * math.sqrt(9)) == pytest.approx(10.0, abs=1e-9)
+    assert measure.noise_figure_db(1e-3 * source) == pytest.approx(10 * math.log10(1 + 1e-6), rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(0.0)
 
 
 def test_transient_breakpoints_and_reversed_time(tmp_path):

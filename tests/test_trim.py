@@ -4,7 +4,7 @@ import pytest
 
 from snostep import trim
 
-BASE = 15
+BASE = 16
 
 
 def law(offset, slope):
@@ -61,3 +61,16 @@ def test_run_uses_mean_of_directions():
     trimmed = trim.run(lambda code: (gain(code) + 0.1, gain(code) - 0.1), BASE)
     assert trimmed.code == trim.choose({4: gain(4), 12: gain(12)}, BASE).code
     assert trimmed.probe_gains[4] == pytest.approx(gain(4))
+
+
+def test_dac_base_from_the_subckt_line(tmp_path):
+    path = tmp_path / "dac.spice"
+    path.write_text(".subckt trim_dac iin iout t0 t1 t2 t3 vdd vss base=12 unit=7\nxbase a b c d x w={7*base}\n.ends\n")
+    assert trim.dac_base(path) == 12
+    path.write_text(".subckt trim_dac iin iout t0 t1 t2 t3 vdd vss\n* base of 16 units\n.ends\n")
+    with pytest.raises(ValueError):
+        trim.dac_base(path)
+
+
+def test_dac_base_of_the_design():
+    assert 8 <= trim.dac_base() <= 24

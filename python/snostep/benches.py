@@ -7,7 +7,6 @@ import numpy as np
 
 from snostep import harness, measure, trim
 
-BASE = 15
 BAND = [2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.6e9]
 CENTRE = 2.4e9
 MONOTONIC = [0, 2, 4]
@@ -25,25 +24,28 @@ def lin_sweep(frequencies):
     return f"ac lin {len(frequencies)} {frequencies[0]:g} {frequencies[-1]:g}"
 
 
-def ac_runs(corner, name, runs, sweep, points=None, temp=None, vdd=None):
+def ac_runs(corner, name, runs, sweep, points=None, temp=None, vdd=None, probes=()):
     """One deck of AC runs over one sweep command. runs is a list of (tag, pins); each is driven
-    from port A and from port B. Returns {tag: S matrix per frequency}."""
+    from port A and from port B. Returns {tag: S matrix per frequency}, and with probes also
+    {tag: {port: probe voltages}} for the inner nets named in probes."""
     vdd = corner.vdd if vdd is None else vdd
-    control = ["save v(rfa) v(rfb)"]
+    nets = " ".join(f"v({net})" for net in ("rfa", "rfb", *probes))
+    control = [f"save {nets}"]
     for index, (_, pins) in enumerate(runs):
         control += harness.alter_lines(pins, vdd)
         for port, other in (("a", "b"), ("b", "a")):
             control += [f"alter vs{port} acmag=2", f"alter vs{other} acmag=0", sweep,
-                        f"wrdata {name}_{index}_{port}.txt v(rfa) v(rfb)", "destroy all"]
+                        f"wrdata {name}_{index}_{port}.txt {nets}", "destroy all"]
     text = harness.deck(f"{name} AC runs", corner.models(temp, vdd), corner.netlist,
                         harness.two_port_body(vdd, runs[0][1]), "\n".join(control))
     harness.run(corner.folder, name, text)
-    result = {}
+    result, inner = {}, {}
     for index, (tag, _) in enumerate(runs):
-        _, (a1, a2) = measure.read_ac(corner.folder / f"{name}_{index}_a.txt", 2, points)
-        _, (b1, b2) = measure.read_ac(corner.folder / f"{name}_{index}_b.txt", 2, points)
+        _, (a1, a2, *a_probes) = measure.read_ac(corner.folder / f"{name}_{index}_a.txt", 2 + len(probes), points)
+        _, (b1, b2, *b_probes) = measure.read_ac(corner.folder / f"{name}_{index}_b.txt", 2 + len(probes), points)
         result[tag] = measure.sparams(a1, a2, b1, b2)
-    return result
+        inner[tag] = {"a": a_probes, "b": b_probes}
+    return (result, inner) if probes else result
 
 
 def through(s, direction):
@@ -51,17 +53,40 @@ def through(s, direction):
     return s[1, 0] if direction == 0 else s[0, 1]
 
 
+def reference_runs(codes):
+    return [((code, direction), harness.levels(0, direction, code)) for code in codes for direction in DIRECTIONS]
+
+
 def reference_gains(corner, name, codes, temp=None, vdd=None):
     """Reference-state gain at 2.4 GHz, forward and reverse, for each code, from one deck."""
-    runs = [((code, direction), harness.levels(0, direction, code)) for code in codes for direction in DIRECTIONS]
-    result = ac_runs(corner, name, runs, lin_sweep([CENTRE]), 1, temp, vdd)
+    result = ac_runs(corner, name, reference_runs(codes), lin_sweep([CENTRE]), 1, temp, vdd)
     return {code: tuple(float(measure.db(through(result[(code, d)], d))[0]) for d in DIRECTIONS) for code in codes}
+
+
+def gain_shares(corner, name, code):
+    """Reference-state gain at 2.4 GHz split into its parts, by direction: the path from the input
+    port to AIN (against the incident wave), the amplifier from AIN to AOUT in the circuit, and the
+    path from AOUT to the output port. The three add up to S21 in dB."""
+    result, inner = ac_runs(corner, name, reference_runs([code]), lin_sweep([CENTRE]), 1,
+                            probes=("xdut.ain", "xdut.aout"))
+    shares = {}
+    for direction in DIRECTIONS:
+        ain, aout = inner[(code, direction)]["a" if direction == 0 else "b"]
+        # a 2 V open-circuit source makes a 1 V incident wave, so the output port's voltage is S21
+        s21 = through(result[(code, direction)], direction)
+        shares[direction] = {
+            "gain": float(measure.db(s21)[0]),
+            "path_in": float(measure.db(ain)[0]),
+            "amp": float(measure.db(aout / ain)[0]),
+            "path_out": float(measure.db(s21 / aout)[0]),
+        }
+    return shares
 
 
 def trim_search(corner):
     """The production trim at 27 C and 1.8 V, at this corner's process and mismatch sample."""
     probes = reference_gains(corner, "trim_probes", trim.PROBES, harness.TRIM_TEMP, harness.TRIM_VDD)
-    trimmed = trim.run(lambda code: probes[code], BASE)
+    trimmed = trim.run(lambda code: probes[code], trim.dac_base())
     say("trim_code", trimmed.code)
     say("trim_exact", trimmed.exact)
     say("trim_slope_db_per_neper", trimmed.slope_db_per_neper)
@@ -119,13 +144,17 @@ def trim_bench(corner):
     say("trim_step_db", max(abs(mean(at_trim[c]) - mean(at_trim[code])) for c in neighbours))
     say("trim_range_low_db", mean(at_trim[0]) - mean(at_trim[trim.NOMINAL]))
     say("trim_range_high_db", mean(at_trim[15]) - mean(at_trim[trim.NOMINAL]))
-    held = reference_gains(corner, "held", sorted({code, trim.NOMINAL}))
-    forward, reverse = held[code]
+    held = reference_gains(corner, "held", [trim.NOMINAL])
+    shares = gain_shares(corner, "shares", code)
+    forward, reverse = shares[0]["gain"], shares[1]["gain"]
     say("gain_fwd_db", forward)
     say("gain_rev_db", reverse)
     say("gain_diff_db", forward - reverse)
     say("gain_untrimmed_fwd_db", held[trim.NOMINAL][0])
     say("gain_untrimmed_rev_db", held[trim.NOMINAL][1])
+    for direction, label in zip(DIRECTIONS, ("fwd", "rev")):
+        for part in ("path_in", "amp", "path_out"):
+            say(f"{part}_{label}_db", shares[direction][part])
 
 
 def stability(corner):
@@ -201,12 +230,12 @@ def noise(corner):
         pins = harness.levels(0, direction, trim.NOMINAL)
         control = [f"noise v(rf{other}) vs{port} lin 1 {CENTRE:g} {CENTRE:g}",
                    "setplot noise1", f"wrdata noise_{label}.txt inoise_spectrum"]
-        body = harness.two_port_body(corner.vdd, pins).replace(f"vs{port} s{port} 0 dc 0 ac 0",
-                                                                f"vs{port} s{port} 0 dc 0 ac 1")
+        body = harness.two_port_body(corner.vdd, pins, noiseless=True).replace(
+            f"vs{port} s{port} 0 dc 0 ac 0", f"vs{port} s{port} 0 dc 0 ac 1")
         text = harness.deck(f"noise {label}", corner.models(), corner.netlist, body, "\n".join(control))
         harness.run(corner.folder, f"noise_{label}", text)
         data = measure.read_columns(corner.folder / f"noise_{label}.txt", 2, 1)
-        figure = float(measure.noise_figure_db(data[0, 1], temperature_c=corner.temp))
+        figure = float(measure.noise_figure_db(data[0, 1]))
         say(f"nf_{label}_db", figure)
         worst = max(worst, figure)
     say("nf_db", worst)

@@ -77,14 +77,16 @@ quit
 """
 
 
-def two_port_body(vdd, pins):
-    """The macro between two 50 ohm ports, each driven from its own source for AC."""
+def two_port_body(vdd, pins, noiseless=False):
+    """The macro between two 50 ohm ports, each driven from its own source for AC. Noiseless
+    port resistors leave only the noise that the macro adds."""
+    noisy = " noisy=0" if noiseless else ""
     return f"""vvdd vdd 0 dc {{vdd}}
 {control_sources(pins, vdd)}
 vsa sa 0 dc 0 ac 0
-rsa sa rfa 50
+rsa sa rfa 50{noisy}
 vsb sb 0 dc 0 ac 0
-rsb sb rfb 50
+rsb sb rfb 50{noisy}
 xdut {PORTS.replace('vss', '0')} snostep"""
 
 

@@ -257,11 +257,11 @@ def ready_time(time, current, start, band=0.02, tail=0.05, floor=0.0):
 
 # noise
 
-def noise_figure_db(input_noise_density, source_resistance=Z0, temperature_c=27.0):
-    """Noise figure from the input-referred noise voltage density of a run whose source
-    resistance is noisy at the circuit temperature, so the ratio is total over source noise."""
-    density = np.asarray(input_noise_density, dtype=float)
+def noise_figure_db(added_noise_density, source_resistance=Z0, reference_k=290.0):
+    """Noise figure from the input-referred noise voltage density that the two-port adds, from a
+    run whose source and load resistors are noiseless, against the source's noise at 290 K."""
+    density = np.asarray(added_noise_density, dtype=float)
     if np.any(density <= 0):
         raise MeasureError("no input noise")
-    source = 4 * BOLTZMANN * (temperature_c + 273.15) * source_resistance
-    return 10 * np.log10(density ** 2 / source)
+    source = 4 * BOLTZMANN * reference_k * source_resistance
+    return 10 * np.log10(1 + density ** 2 / source)

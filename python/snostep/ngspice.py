@@ -3,8 +3,6 @@ import re
 import subprocess
 from pathlib import Path
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-COMBINED = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE | re.MULTILINE)
 
 
@@ -13,7 +11,10 @@ class SimulationError(RuntimeError):
 
 
 def model_lib(corner="tt"):
-    return f".lib {COMBINED} {corner}"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit cannot be found")
+    return f".lib {Path(root) / 'sky130A' / 'libs.tech' / 'combined' / 'sky130.lib.spice'} {corner}"
 
 
 def run(deck, folder, name="run", timeout=1800):

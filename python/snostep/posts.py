@@ -72,7 +72,8 @@ def function(folder, bench):
         begin, cycles = funcdeck.window(start)
         output = port_b if direction == 0 else port_a
         amplitude, _ = measure.tone(time, output, CARRIER, begin, cycles)
-        gains[direction][code] = measure.db(amplitude / funcdeck.AMPLITUDE)
+        # against the available source power: a 50 ohm load sees half the open-circuit amplitude
+        gains[direction][code] = measure.db(2 * amplitude / funcdeck.AMPLITUDE)
     worst = 0.0
     for direction, table in gains.items():
         label = "fwd" if direction == 0 else "rev"

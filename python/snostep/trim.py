@@ -1,10 +1,13 @@
 """Production gain trim: two probe codes, interpolation against ln(base + code), rounding."""
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 CODES = range(16)
 NOMINAL = 8
 PROBES = (4, 12)
+DAC = Path(__file__).resolve().parents[2] / "spice" / "trim_dac.spice"
 
 
 @dataclass
@@ -14,6 +17,15 @@ class Trim:
     slope_db_per_neper: float
     probe_gains: dict
     clamped: bool
+
+
+def dac_base(path=DAC):
+    """The DAC's base in units, from the base parameter of its .subckt line."""
+    match = re.search(r"^\.subckt\s+trim_dac\b[^\n]*\sbase\s*=\s*(\d+)\b", Path(path).read_text(),
+                      re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise ValueError(f"{path}: no base parameter on the trim_dac .subckt line")
+    return int(match.group(1))
 
 
 def log_law(probe_gains, base):
