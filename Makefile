@@ -35,7 +35,7 @@ block-%:
 
 # every block bench at the crossed corners, outside CI
 crossed:
-	@set -e; for corner in $$($(PYTHON) -c 'from snostep import corners; print(*corners.CROSSED)'); do \
+	@set -e; for corner in $$($(PYTHON) -c 'from snostep import corners; print(*corners.named(corners.CROSSED))'); do \
 		for block in $(BLOCKS); do $(PYTHON) -m snostep.blockbench $$block --corner $$corner; done; \
 	done
 

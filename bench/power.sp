@@ -28,8 +28,11 @@ set num_threads=1
 save v(vdd) i(vvdd)
 tran 10n 6u
 let supply = -v(vdd)*i(vvdd)
+meas tran early_w avg supply from=2u to=4u
 meas tran supply_w avg supply from=4u to=6u
+let early_mw = early_w*1000
 let total_mw = supply_w*1000
+echo "total_2u_to_4u_mw = $&early_mw"
 let supply_ma = -mean(i(vvdd))*1000
 echo "total_mw = $&total_mw"
 .endc

@@ -32,12 +32,12 @@ xdut rfa rfb att0 att1 att2 att3 att4 att5 dir en trim0 trim1 trim2 trim3 vdd 0 
 .control
 set num_threads=1
 save v(rfa) v(rfb)
-tran 10p 300n 190n 10p
+tran 10p 300n 95n 10p
 wrdata ripple_fwd.txt v(rfb)
 destroy all
 alterparam reverse=1
 reset
-tran 10p 300n 190n 10p
+tran 10p 300n 95n 10p
 wrdata ripple_rev.txt v(rfa)
 .endc
 .end

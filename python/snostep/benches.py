@@ -1,5 +1,6 @@
 """Command benches and post scripts of the sign-off configuration."""
 import argparse
+import concurrent.futures
 import math
 import sys
 
@@ -172,53 +173,69 @@ def stability(corner):
 # large signal
 
 CYCLES = 5
-SETTLE = 2.5e-9
+EDGE = 1e-9
+STEP = 20e-12
+TAU = 10e-9  # slowest bias time constant of the gain stage, at its gate
 
 
-def power_sweep(corner, name, pins, direction, powers_dbm):
-    """Transient runs at 2.4 GHz, one per available input power; returns output power in dBm."""
+def staircase(corner, name, pins, direction, powers_dbm, hold):
+    """One transient at 2.4 GHz whose available input power steps through powers_dbm, each level
+    held for `hold` and reached with a 1 ns edge, so that the bias state carries over from one level
+    to the next. The first level is small enough to leave the operating point as it is, so it is
+    held only for its windows. Returns the output power in dBm of each level in two windows, at the
+    middle and at the end of its hold."""
     port, other = ("a", "b") if direction == 0 else ("b", "a")
     period = 1 / CENTRE
-    stop = SETTLE + (CYCLES + 0.1) * period
-    control = [f"save v(rf{port}) v(rf{other})"]
+    points, windows, time = [], [], 0.0
     for index, power in enumerate(powers_dbm):
         amplitude = math.sqrt(8 * measure.Z0 * 1e-3 * 10 ** (power / 10))
-        control += [f"alter @vs{port}[sin] = [ 0 {amplitude:.6g} {CENTRE:g} 0 0 0 ]",
-                    f"tran 2p {stop:.6g} 0 2p",
-                    f"wrdata {name}_{index}.txt v(rf{other})", "destroy all"]
+        length = hold if index else 2 * (CYCLES * period + 1e-9)
+        points += [(time + (EDGE if index else 0.0), amplitude), (time + length, amplitude)]
+        windows.append((time + length / 2 - CYCLES * period, time + length - 0.5e-9 - CYCLES * period))
+        time += length
+    table = ", ".join(f"{t:.6g}, {a:.6g}" for t, a in points)
     body = harness.two_port_body(corner.vdd, pins).replace(
-        f"vs{port} s{port} 0 dc 0 ac 0", f"vs{port} s{port} 0 dc 0 ac 0 sin(0 1m {CENTRE:g} 0 0 0)")
-    text = harness.deck(f"{name} power sweep", corner.models(), corner.netlist, body, "\n".join(control))
+        f"vs{port} s{port} 0 dc 0 ac 0",
+        f"bs{port} s{port} 0 v = pwl(time, {table}) * sin({2 * math.pi * CENTRE:.9g} * time)")
+    control = [f"save v(rf{other})", f"tran {STEP:g} {time:.6g} 0 {STEP:g}", f"wrdata {name}.txt v(rf{other})"]
+    text = harness.deck(f"{name} power staircase", corner.models(), corner.netlist, body, "\n".join(control))
     harness.run(corner.folder, name, text)
-    outputs = []
-    for index in range(len(powers_dbm)):
-        time, (signal,) = measure.read_tran(corner.folder / f"{name}_{index}.txt", 1)
-        amplitude, _ = measure.tone(time, signal, CENTRE, SETTLE, CYCLES)
-        outputs.append(measure.dbm(amplitude))
-    return outputs
+    record, (signal,) = measure.read_tran(corner.folder / f"{name}.txt", 1)
+    return [[measure.dbm(measure.tone(record, signal, CENTRE, start, CYCLES)[0]) for start in pair]
+            for pair in windows]
 
 
 def p1db(corner):
     code = trim_search(corner)
-    powers = [-25, -15, -11, -8, -6, -4, -2, 0, 2, 4, 6]
-    for direction in DIRECTIONS:
-        label = "fwd" if direction == 0 else "rev"
-        outputs = power_sweep(corner, f"p1db_{label}", harness.levels(0, direction, code), direction, powers)
-        for power, output in zip(powers, outputs):
-            print(f"# {label} pin {power:g} dBm pout {output:.3f} dBm")
-        ip, op = measure.p1db(powers, outputs)
+    powers = [-25, -12, -9, -7, -5, -3, -1, 1, 3]
+    print(f"# each level after the first is held for {5 * TAU * 1e9:.0f} ns, five of the slowest bias time constants")
+    labels = {direction: "fwd" if direction == 0 else "rev" for direction in DIRECTIONS}
+    # one ngspice a direction, side by side, because each record is long
+    with concurrent.futures.ThreadPoolExecutor(len(DIRECTIONS)) as pool:
+        records = {direction: pool.submit(staircase, corner, f"p1db_{label}", harness.levels(0, direction, code),
+                                          direction, powers, 5 * TAU)
+                   for direction, label in labels.items()}
+    for direction, label in labels.items():
+        outputs = records[direction].result()
+        for power, (middle, end) in zip(powers, outputs):
+            print(f"# {label} pin {power:g} dBm pout {middle:.3f} dBm at mid-hold, {end:.3f} dBm at its end")
+        _, op_middle = measure.p1db(powers, [middle for middle, _ in outputs])
+        ip, op = measure.p1db(powers, [end for _, end in outputs])
+        say(f"op1db_{label}_mid_hold_dbm", op_middle)
         say(f"ip1db_{label}_dbm", ip)
         say(f"op1db_{label}_dbm", op)
 
 
 def ip1db(corner):
-    powers = [-10, 0, 4, 6, 8, 10, 12, 14, 16, 18, 20, 22]
-    outputs = power_sweep(corner, "ip1db", harness.levels(63, 0, trim.NOMINAL), 0, powers)
-    for power, output in zip(powers, outputs):
-        print(f"# pin {power:g} dBm pout {output:.3f} dBm")
+    powers = [-10, 4, 8, 10, 12, 14, 16, 18, 20, 22]
+    outputs = staircase(corner, "ip1db", harness.levels(63, 0, trim.NOMINAL), 0, powers, 5 * TAU)
+    for power, (middle, end) in zip(powers, outputs):
+        print(f"# pin {power:g} dBm pout {middle:.3f} dBm at mid-hold, {end:.3f} dBm at its end")
     # the 31.5 dB state can expand rather than compress, as the off bypass switches open up
-    point, sign = measure.gain_change_point(powers, outputs)
+    point_middle, _ = measure.gain_change_point(powers, [middle for middle, _ in outputs])
+    point, sign = measure.gain_change_point(powers, [end for _, end in outputs])
     print(f"# gain {'expands' if sign > 0 else 'compresses'} by 1 dB at {point:.2f} dBm in")
+    say("att_ip1db_mid_hold_dbm", point_middle)
     say("att_ip1db_dbm", point)
 
 

@@ -6,17 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "snostep.limits.toml"
 
-# crossings of process, resistor and capacitor corner, supply and temperature that the locked
-# corners leave out; run by hand outside CI
-CROSSED = {
-    "ss_cold_reslow": {"process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
-    "ss_hot_reslow": {"process": "ss", "vdd": 1.62, "temp": 85, "res": "low", "cap": "low"},
-    "ff_hot_lowvdd": {"process": "ff", "vdd": 1.62, "temp": 85, "res": "low", "cap": "low"},
-    "ff_hot_reshigh": {"process": "ff", "vdd": 1.62, "temp": 85, "res": "high", "cap": "high"},
-    "ff_cold_reshigh": {"process": "ff", "vdd": 1.98, "temp": -40, "res": "high", "cap": "high"},
-    "tt_hot_lowvdd": {"process": "tt", "vdd": 1.62, "temp": 85},
-    "tt_cold_highvdd": {"process": "tt", "vdd": 1.98, "temp": -40},
-}
+CROSSED = ROOT / "bench" / "crossed.toml"
 
 RESCAP = {"typical": "typical", "nom": "typical", "high": "high", "low": "low"}
 
@@ -31,10 +21,13 @@ def kit():
     return combined
 
 
+def named(path):
+    return {entry["name"]: entry for entry in tomllib.loads(path.read_text())["corner"]}
+
+
 def corners():
     """Every named corner: the locked ones first, then the crossed ones."""
-    locked = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
-    return {**locked, **CROSSED}
+    return {**named(LIMITS), **named(CROSSED)}
 
 
 def header(name):

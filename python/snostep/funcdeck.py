@@ -36,10 +36,11 @@ def schedule(bench):
     return holds
 
 
-def window(start):
-    """The measuring window at the end of a hold: whole carrier cycles."""
+def windows(start):
+    """Start times of the two measuring windows of a hold, at its middle and at its end, each of
+    CYCLES whole carrier cycles."""
     length = CYCLES / CARRIER
-    return start + HOLD - length - 0.5e-9, CYCLES
+    return start + HOLD / 2 - length, start + HOLD - length - 0.5e-9
 
 
 def stop_time(bench):

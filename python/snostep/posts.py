@@ -20,8 +20,10 @@ def ripple(folder):
     worst = -np.inf
     for label in ("fwd", "rev"):
         time, (signal,) = measure.read_tran(folder / f"ripple_{label}.txt", 1)
-        start = time[-1] - 1 / RIPPLE
-        value = measure.sideband_dbc(time, signal, CARRIER, RIPPLE, start, 1 / RIPPLE)
+        end = time[-1] - 1 / RIPPLE
+        before = measure.sideband_dbc(time, signal, CARRIER, RIPPLE, end - 1 / RIPPLE, 1 / RIPPLE)
+        value = measure.sideband_dbc(time, signal, CARRIER, RIPPLE, end, 1 / RIPPLE)
+        say(f"sideband_{label}_previous_period_dbc", before)
         say(f"sideband_{label}_dbc", value)
         worst = max(worst, value)
     say("sideband_dbc", worst)
@@ -67,22 +69,26 @@ def startup(folder):
 
 def function(folder, bench):
     time, (port_a, port_b) = measure.read_tran(folder / f"{bench}.txt", 2)
-    gains = {0: {}, 1: {}}
-    for start, direction, code in funcdeck.schedule(bench):
-        begin, cycles = funcdeck.window(start)
-        output = port_b if direction == 0 else port_a
-        amplitude, _ = measure.tone(time, output, CARRIER, begin, cycles)
-        # against the available source power: a 50 ohm load sees half the open-circuit amplitude
-        gains[direction][code] = measure.db(2 * amplitude / funcdeck.AMPLITUDE)
-    worst = 0.0
-    for direction, table in gains.items():
-        label = "fwd" if direction == 0 else "rev"
-        for code, gain in table.items():
-            say(f"gain_{label}_code{code}_db", gain)
-        error = measure.worst_step_error_db(table)
-        say(f"worst_error_{label}_db", error)
-        worst = max(worst, error)
-    say("worst_error_db", worst)
+    worst = {}
+    for window, suffix in ((0, "_mid_hold"), (1, "")):
+        gains = {0: {}, 1: {}}
+        for start, direction, code in funcdeck.schedule(bench):
+            begin = funcdeck.windows(start)[window]
+            output = port_b if direction == 0 else port_a
+            amplitude, _ = measure.tone(time, output, CARRIER, begin, funcdeck.CYCLES)
+            # against the available source power: a 50 ohm load sees half the open-circuit amplitude
+            gains[direction][code] = measure.db(2 * amplitude / funcdeck.AMPLITUDE)
+        worst[suffix] = 0.0
+        for direction, table in gains.items():
+            label = "fwd" if direction == 0 else "rev"
+            if not suffix:
+                for code, gain in table.items():
+                    say(f"gain_{label}_code{code}_db", gain)
+            error = measure.worst_step_error_db(table)
+            say(f"worst_error_{label}{suffix}_db", error)
+            worst[suffix] = max(worst[suffix], error)
+    say("worst_error_mid_hold_db", worst["_mid_hold"])
+    say("worst_error_db", worst[""])
 
 
 def main(argv=None):
