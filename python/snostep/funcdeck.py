@@ -26,14 +26,8 @@ def carrier_cycle(points=16):
 
 
 def schedule(bench):
-    """(start, direction, code) of every hold, in order."""
-    holds = []
-    time = CARRIER_ON
-    for direction in (0, 1):
-        for code in CODES[bench]:
-            holds.append((time, direction, code))
-            time += HOLD
-    return holds
+    """(start, code) of every hold of one direction's run, in order."""
+    return [(CARRIER_ON + index * HOLD, code) for index, code in enumerate(CODES[bench])]
 
 
 def windows(start):
@@ -55,7 +49,7 @@ def step_wave(levels_by_hold, holds, initial):
     """PWL points of a logic level that changes only at hold boundaries, with real edges."""
     points = [(0, initial)]
     level = initial
-    for (start, _, _), value in zip(holds, levels_by_hold):
+    for (start, _), value in zip(holds, levels_by_hold):
         if value != level:
             points += [(start, level), (start + EDGE, value)]
             level = value
@@ -88,30 +82,33 @@ def deck(bench):
         lines.append(f"vtrim{bit} trim{bit}drive 0 pwl({pwl([(0, 0), (RAMP_START, 0), (ramp_end, level)])})"
                      if level != "0" else f"vtrim{bit} trim{bit}drive 0 dc 0")
         lines.append(f"rtrim{bit} trim{bit}drive trim{bit} 1k")
-    lines += ["", "* attenuation code and direction, 1 ns edges"]
+    lines += ["", "* attenuation code, 1 ns edges"]
     for bit in range(6):
-        values = [1 if (code >> bit) & 1 else 0 for _, _, code in holds]
+        values = [1 if (code >> bit) & 1 else 0 for _, code in holds]
         points = step_wave(values, holds, 0)
         lines.append(f"vatt{bit} att{bit}drive 0 pwl({pwl(scaled(points, 'vdd'))})")
         lines.append(f"ratt{bit} att{bit}drive att{bit} 1k")
-    directions = [direction for _, direction, _ in holds]
-    lines.append(f"vdir dirdrive 0 pwl({pwl(scaled(step_wave(directions, holds, 0), 'vdd'))})")
-    lines.append("rdir dirdrive dir 1k")
-    reverse_start = next(start for start, direction, _ in holds if direction == 1)
-    forward_gate = [(0, 0), (CARRIER_ON - 2 * EDGE, 0), (CARRIER_ON - EDGE, 1), (reverse_start, 1),
-                    (reverse_start + EDGE, 0)]
-    reverse_gate = [(0, 0), (reverse_start, 0), (reverse_start + EDGE, 1)]
     lines += [
+        "",
+        "* direction, one run each from power-up",
+        "* A change of DIR kicks the dc of AIN and AOUT, and the gain stage's gate bias recovers",
+        "* from that much more slowly than a hold, so each direction gets its own power-up.",
+        ".param reverse=0",
+        "vdir dirdrive 0 dc {reverse*vdd}",
+        "rdir dirdrive dir 1k",
         "",
         "* carrier into the input port once the bias has settled",
         "* a repeated pwl cycle, because its corners are breakpoints that hold the time step",
         "* near 26 ps under the carrier and leave it long during power-up",
         f"vcarrier carrier 0 pwl({carrier_cycle()} r=0 td={CARRIER_ON - 2 * EDGE:.9g})",
-        f"vgatea gatea 0 pwl({pwl(forward_gate)})",
-        f"vgateb gateb 0 pwl({pwl(reverse_gate)})",
-        "bsa sa 0 v = v(gatea)*v(carrier)",
+        f"vgate gate 0 pwl({pwl([(0, 0), (CARRIER_ON - 2 * EDGE, 0), (CARRIER_ON - EDGE, 1)])})",
+        "* the direction reaches the sources as node voltages, because ngspice drops the rest of a",
+        "* b-source product that begins with a braced parameter",
+        "vforward forward_on 0 dc {1-reverse}",
+        "vreverse reverse_on 0 dc {reverse}",
+        "bsa sa 0 v = v(forward_on)*v(gate)*v(carrier)",
         "rsa sa rfa 50",
-        "bsb sb 0 v = v(gateb)*v(carrier)",
+        "bsb sb 0 v = v(reverse_on)*v(gate)*v(carrier)",
         "rsb sb rfb 50",
         "xdut rfa rfb att0 att1 att2 att3 att4 att5 dir en trim0 trim1 trim2 trim3 vdd 0 snostep",
         "",
@@ -119,7 +116,12 @@ def deck(bench):
         "set num_threads=1",
         "save v(rfa) v(rfb)",
         f"tran 1n {stop:.9g} {CARRIER_ON - 1e-9:.9g}",
-        f"wrdata {bench}.txt v(rfa) v(rfb)",
+        f"wrdata {bench}_fwd.txt v(rfb)",
+        "destroy all",
+        "alterparam reverse=1",
+        "reset",
+        f"tran 1n {stop:.9g} {CARRIER_ON - 1e-9:.9g}",
+        f"wrdata {bench}_rev.txt v(rfa)",
         ".endc",
         ".end",
         "",

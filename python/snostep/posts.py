@@ -68,23 +68,22 @@ def startup(folder):
 
 
 def function(folder, bench):
-    time, (port_a, port_b) = measure.read_tran(folder / f"{bench}.txt", 2)
+    records = {direction: measure.read_tran(folder / f"{bench}_{label}.txt", 1)
+               for direction, label in ((0, "fwd"), (1, "rev"))}
     worst = {}
     for window, suffix in ((0, "_mid_hold"), (1, "")):
-        gains = {0: {}, 1: {}}
-        for start, direction, code in funcdeck.schedule(bench):
-            begin = funcdeck.windows(start)[window]
-            output = port_b if direction == 0 else port_a
-            amplitude, _ = measure.tone(time, output, CARRIER, begin, funcdeck.CYCLES)
-            # against the available source power: a 50 ohm load sees half the open-circuit amplitude
-            gains[direction][code] = measure.db(2 * amplitude / funcdeck.AMPLITUDE)
         worst[suffix] = 0.0
-        for direction, table in gains.items():
+        for direction, (time, (output,)) in records.items():
             label = "fwd" if direction == 0 else "rev"
-            if not suffix:
-                for code, gain in table.items():
-                    say(f"gain_{label}_code{code}_db", gain)
-            error = measure.worst_step_error_db(table)
+            gains = {}
+            for start, code in funcdeck.schedule(bench):
+                begin = funcdeck.windows(start)[window]
+                amplitude, _ = measure.tone(time, output, CARRIER, begin, funcdeck.CYCLES)
+                # against the available source power: a 50 ohm load sees half the open-circuit amplitude
+                gains[code] = measure.db(2 * amplitude / funcdeck.AMPLITUDE)
+                if not suffix:
+                    say(f"gain_{label}_code{code}_db", gains[code])
+            error = measure.worst_step_error_db(gains)
             say(f"worst_error_{label}{suffix}_db", error)
             worst[suffix] = max(worst[suffix], error)
     say("worst_error_mid_hold_db", worst["_mid_hold"])
