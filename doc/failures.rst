@@ -96,6 +96,25 @@ Function run at a fixed 5 ps step
    breakpoints, and the func deck takes 3.3 minutes at tt. Relative attenuation agreed with a 2 ps run within
    0.001 dB at 16 dB.
 
+Compression read before the bias had settled
+   The power sweep measured each level 2.5 ns after the operating point, while the gain stage's
+   gate bias has a time constant near 0.3 us. At ss, -40 C, reverse, -8 dBm in, the compression
+   read 0.95 dB in that window, 0.89 dB at 200 ns and 0.82 dB at 390 ns. The sweep is now one
+   staircase a direction, each level held for five of the slowest bias time constants, and the
+   compression point is printed from a window at the middle and at the end of each hold.
+
+Direction change inside one function run
+   The function run changed DIR between the forward and the reverse holds. The change kicks the
+   dc of AIN and AOUT, and the gate bias of the gain stage recovers far more slowly than a 40 ns
+   hold, so the first reverse code read 1.31 dB low at the middle of its hold and 0.63 dB low at
+   its end (func at tt). Each direction now runs from its own power-up, and the two windows agree
+   within 0.03 dB.
+
+Braced parameter in a b-source product
+   A b-source written as v = {1-reverse}*v(gate)*v(carrier) gave v(gate) alone, so the forward
+   carrier never reached the port. ngspice drops the rest of a product that begins with a braced
+   parameter. The direction now reaches the sources as node voltages.
+
 Attenuator compression point
    At 31.5 dB the attenuator expands rather than compresses, because the off bypass switches open
    up at large swing, so a compression search found no point. The stretch figure is the input
