@@ -174,8 +174,9 @@ def stability(corner):
 
 CYCLES = 5
 EDGE = 1e-9
-STEP = 20e-12
-TAU = 10e-9  # slowest bias time constant of the gain stage, at its gate
+STEP = 10e-12  # 20 ps read 0.08 dB more compression than 10, 5 and 2 ps, which agree within 0.01 dB
+TAU = 0.22e-6  # slowest bias time constant of the gain stage under drive
+SCAN_HOLD = 4e-9
 
 
 def staircase(corner, name, pins, direction, powers_dbm, hold):
@@ -205,35 +206,49 @@ def staircase(corner, name, pins, direction, powers_dbm, hold):
             for pair in windows]
 
 
+def settled_compression(corner, label, pins, direction, scan, offsets):
+    """A fast scan of short holds finds where the gain has moved by 1 dB before the bias has
+    settled. A second staircase then holds a few levels about that point for five of the slowest
+    bias time constants each, and those give the figure. Returns the scan's input 1 dB point, and
+    the levels with their output power in the middle and at the end of each long hold."""
+    early = staircase(corner, f"{label}_scan", pins, direction, scan, SCAN_HOLD)
+    guess, _ = measure.gain_change_point(scan, [end for _, end in early])
+    levels = [scan[0]] + [round(guess + offset, 2) for offset in offsets]
+    return guess, levels, staircase(corner, f"{label}_settled", pins, direction, levels, 5 * TAU)
+
+
 def p1db(corner):
     code = trim_search(corner)
-    powers = [-25, -12, -9, -7, -5, -3, -1, 1, 3]
-    print(f"# each level after the first is held for {5 * TAU * 1e9:.0f} ns, five of the slowest bias time constants")
+    scan = [-25, -15, -12, -10, -8, -6, -4, -2, 0, 2, 4, 6]
+    print(f"# each level of the settled staircase is held for {5 * TAU * 1e9:.0f} ns, five of the slowest bias time constants")
     labels = {direction: "fwd" if direction == 0 else "rev" for direction in DIRECTIONS}
     # one ngspice a direction, side by side, because each record is long
     with concurrent.futures.ThreadPoolExecutor(len(DIRECTIONS)) as pool:
-        records = {direction: pool.submit(staircase, corner, f"p1db_{label}", harness.levels(0, direction, code),
-                                          direction, powers, 5 * TAU)
-                   for direction, label in labels.items()}
+        runs = {direction: pool.submit(settled_compression, corner, f"p1db_{label}", harness.levels(0, direction, code),
+                                       direction, scan, (-2, 0, 2, 4))
+                for direction, label in labels.items()}
     for direction, label in labels.items():
-        outputs = records[direction].result()
-        for power, (middle, end) in zip(powers, outputs):
+        guess, levels, outputs = runs[direction].result()
+        print(f"# {label}: 1 dB change at {guess:.2f} dBm in before the bias settles")
+        for power, (middle, end) in zip(levels, outputs):
             print(f"# {label} pin {power:g} dBm pout {middle:.3f} dBm at mid-hold, {end:.3f} dBm at its end")
-        _, op_middle = measure.p1db(powers, [middle for middle, _ in outputs])
-        ip, op = measure.p1db(powers, [end for _, end in outputs])
+        _, op_middle = measure.p1db(levels, [middle for middle, _ in outputs])
+        ip, op = measure.p1db(levels, [end for _, end in outputs])
         say(f"op1db_{label}_mid_hold_dbm", op_middle)
         say(f"ip1db_{label}_dbm", ip)
         say(f"op1db_{label}_dbm", op)
 
 
 def ip1db(corner):
-    powers = [-10, 4, 8, 10, 12, 14, 16, 18, 20, 22]
-    outputs = staircase(corner, "ip1db", harness.levels(63, 0, trim.NOMINAL), 0, powers, 5 * TAU)
-    for power, (middle, end) in zip(powers, outputs):
+    scan = [-10, 4, 8, 10, 12, 14, 16, 18, 20, 22]
+    guess, levels, outputs = settled_compression(corner, "ip1db", harness.levels(63, 0, trim.NOMINAL), 0, scan,
+                                                 (-2, 0, 2, 4))
+    print(f"# 1 dB change at {guess:.2f} dBm in before the bias settles")
+    for power, (middle, end) in zip(levels, outputs):
         print(f"# pin {power:g} dBm pout {middle:.3f} dBm at mid-hold, {end:.3f} dBm at its end")
     # the 31.5 dB state can expand rather than compress, as the off bypass switches open up
-    point_middle, _ = measure.gain_change_point(powers, [middle for middle, _ in outputs])
-    point, sign = measure.gain_change_point(powers, [end for _, end in outputs])
+    point_middle, _ = measure.gain_change_point(levels, [middle for middle, _ in outputs])
+    point, sign = measure.gain_change_point(levels, [end for _, end in outputs])
     print(f"# gain {'expands' if sign > 0 else 'compresses'} by 1 dB at {point:.2f} dBm in")
     say("att_ip1db_mid_hold_dbm", point_middle)
     say("att_ip1db_dbm", point)
