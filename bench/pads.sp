@@ -1,5 +1,5 @@
 pad chain and bridge: reference series resistance, bit steps and phases, arm loss and isolation
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/sw.spice
 .include ../spice/pad_t.spice
 .include ../spice/pad_pi.spice
@@ -48,7 +48,7 @@ rarm_off_load arm_off_b 0 50
 xarm_off arm_off_a arm_off_b 0 high vsw 0 arm
 
 * off capacitance of one arm switch
-xcoff coff_d coff_s 0 vsw 0 sw w=400 nf=80
+xcoff coff_d coff_s 0 vsw 0 sw w=500 nf=100
 vcoff_d coff_d 0 dc 0 ac 1
 vcoff_s coff_s 0 dc 0
 

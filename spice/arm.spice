@@ -1,4 +1,4 @@
-.subckt arm a b on off vsw vss switch_w=400 switch_nf=80 shunt_w=40 shunt_nf=8
+.subckt arm a b on off vsw vss switch_w=500 switch_nf=100 shunt_w=40 shunt_nf=8
 
 * series pair, straps about 0.4 ohm each
 xseries_a a node_a on vsw vss sw w={switch_w} nf={switch_nf}
