@@ -1,11 +1,9 @@
 pad chain and bridge: reference series resistance, bit steps and phases, arm loss and isolation
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/sw.spice
 .include ../spice/pad_t.spice
 .include ../spice/pad_pi.spice
 .include ../spice/arm.spice
 .include ../spice/core.spice
-.param vdd=1.8
 
 vsw vsw 0 dc {vdd}
 vhigh high 0 dc {vdd}

@@ -1,7 +1,5 @@
 switch cell: on resistance, off capacitance, series loss and isolation, shunt compression
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/sw.spice
-.param vdd=1.8
 
 * arm and bypass widths, and the leg width of the 16 dB pad
 .param series_w=500 series_nf=100 bypass_w=300 bypass_nf=60 shunt_w=100 shunt_nf=20
