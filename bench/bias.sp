@@ -6,28 +6,28 @@ constant-gm reference: current, start-up, power-down and supply ripple
 * fast ramp, 1 us
 vdd_fast vdd_fast 0 pwl(0 0 1u {vdd})
 xfast out_fast vdd_fast vdd_fast 0 cgm_ref
-vfast out_fast load_fast 0
-xload_fast load_fast load_fast 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vfast load_fast out_fast 0
+xload_fast load_fast load_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * slow ramp, 100 us
 vdd_slow vdd_slow 0 pwl(0 0 100u {vdd})
 xslow out_slow vdd_slow vdd_slow 0 cgm_ref
-vslow out_slow load_slow 0
-xload_slow load_slow load_slow 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vslow load_slow out_slow 0
+xload_slow load_slow load_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * en toggle: on at 20 us, off at 50 us, on again at 70 us
 vdd_en vdd_en 0 pwl(0 0 1u {vdd})
 ven en 0 pwl(0 0 20u 0 20.01u {vdd} 50u {vdd} 50.01u 0 70u 0 70.01u {vdd})
 xen out_en en vdd_en 0 cgm_ref
-ven_out out_en load_en 0
-xload_en load_en load_en 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ven_out load_en out_en 0
+xload_en load_en load_en vdd_en vdd_en sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * 50 mvpp, 10 mhz ripple from 120 us
 vdd_ripple dc_ripple 0 pwl(0 0 1u {vdd})
 vripple vdd_ripple dc_ripple sin(0 25m 10meg 120u)
 xripple out_ripple vdd_ripple vdd_ripple 0 cgm_ref
-vrip_out out_ripple load_ripple 0
-xload_ripple load_ripple load_ripple 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vrip_out load_ripple out_ripple 0
+xload_ripple load_ripple load_ripple vdd_ripple vdd_ripple sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 .control
 set num_threads=1

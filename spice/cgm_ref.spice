@@ -4,40 +4,41 @@
 xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* nmos pair, k = 4
-* m1 at gm/id 6 (12.5 ua/um in the l=1 table, width doubled for l=2), strong inversion for constant gm
-* m2 at gm/id 12, l=2 for output resistance because its drain follows vdd
-xm1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm2 pgate ngate source vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* nmos pair, k = 4, l = 2 so the loop follows 1/(mu r^2)
+xm1 n1 ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit, gm/id 9 at 20 ua
+xm2 n2 ngate source vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ four units
 
-* 145 squares, 7.4 kohm, sets 20 ua at tt
-xr source vss sky130_fd_pr__res_generic_po w=1 l=145
+* loop resistor, res_high_po for its lower tc
+xr source vss vss sky130_fd_pr__res_high_po w=1.41 l=18.4
 
-* pmos mirror, gm/id 12 (0.68 ua/um at l=1, width doubled for l=2)
-xm3 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xm4 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* nmos cascodes, both drains held at the same level so the pair sees no supply
+xm1c ngate ncas n1 vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm2c pcas ncas n2 vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xra ncas ngate vss sky130_fd_pr__res_high_po w=1.41 l=43.4
 
-* output with cascode
-* the cascode is kept small (gm/id 8 at l=0.5) because its drain capacitance couples vdd ripple straight into iout
-xout mid pgate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xcasc iout cgate mid vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* pmos mirror and cascodes
+xm3 na pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ gm/id 12
+xm4 nb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ gm/id 12
+xm3c ncas pcas na vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm4c pgate pcas nb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrb pgate pcas vss sky130_fd_pr__res_high_po w=1.41 l=43.4
 
-* cascode bias
-* the long pull-up (gm/id about 2.5) is much weaker than the quarter-size m1 copy, so cgate sits near vss
-* and xout keeps 0.24 v across it at 1.62 v, -40 c
-xcb_p cgate cgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb_n cgate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=2 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* output sink, four units
+xout no ngate vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xoutc iout ncas no vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * gate decoupling
-* pgate and cgate are tied to vdd and ngate to vss so that 10 mhz supply ripple stays off the gate-source voltages
-xcp pgate vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcc cgate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcn ngate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* pgate and pcas are tied to vdd and ngate and ncas to vss so that 10 mhz supply ripple stays off the gate-source voltages
+xcp pgate vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcc pcas vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcn ngate vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcnc ncas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * power-down
 xoff_p pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoff_c cgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_c pcas en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_n ngate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_nc ncas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up
 * kick is high while ngate sits below about 0.5 v, and xstartup then pulls pgate down until the loop runs
@@ -48,8 +49,9 @@ xstartup pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as
 
 * wire load estimates
 cw_pgate pgate vss 5f
+cw_pcas pcas vss 3f
 cw_ngate ngate vss 3f
-cw_mid mid vss 2f
+cw_ncas ncas vss 3f
 cw_iout iout vss 5f
 
 * substrate capacitance of the resistor, not in its model
