@@ -1,19 +1,19 @@
 .subckt amp ain aout ibias vdd vss
 
 * gain stage
-* m1: 84 fingers of 7 um at gm/id 10, about 12 ma at tt code 8, gm near 120 ms
+* m1: 70 fingers of 7 um at gm/id 10, about 11.5 ma at tt code 8, gm near 115 ms
 * m1 is wide enough for the gm at a drain drop that leaves the cascode its room at ff, 85 c, 1.62 v,
 * and no wider, because its gate capacitance sets the input match.
-xm1 x g vss vss sky130_fd_pr__nfet_01v8 w=588 l=0.15 nf=84 ad=85.26 as=87.29 pd=612.4 ps=626.9
-* m2: same size as m1, keeps the cascode node pole near 20 ghz
+xm1 x g vss vss sky130_fd_pr__nfet_01v8 w=490 l=0.15 nf=70 ad=71.05 as=73.08 pd=510.3 ps=524.9
+* m2: 1.2 times m1, keeps the cascode node pole near 20 ghz
 xm2 d vcas x vss sky130_fd_pr__nfet_01v8 w=588 l=0.15 nf=84 ad=85.26 as=87.29 pd=612.4 ps=626.9
-* load 47 ohm, 0.57 v drop at tt code 8
+* load 47 ohm, 0.54 v drop at tt code 8
 xload vdd d sky130_fd_pr__res_generic_po w=24 l=23.6
-* feedback 125 ohm
+* feedback 140 ohm
 * The feedback capacitor has its bottom plate (c1) on the drain and rf is on the gate side,
 * so that the plate loads the driven drain rather than the input.
 xcf f d sky130_fd_pr__cap_mim_m3_1 w=90 l=90
-xrf f g sky130_fd_pr__res_generic_po w=6 l=15.6
+xrf f g sky130_fd_pr__res_generic_po w=6 l=17.4
 xcin ain g sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 * 10 ohm in series with aout lifts zout above the load
 xrout d o sky130_fd_pr__res_generic_po w=24 l=5
@@ -22,12 +22,12 @@ xcout o aout sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 * gate bias from a cascoded replica, n = 14
 * 2.4 kohm against about 32 pf at the gate gives 80 ns, short enough for a power sweep to settle
 xrbias ibias g sky130_fd_pr__res_generic_po w=0.5 l=25
-xm1r xr ibias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xm1r xr ibias vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=5 ad=6.09 as=6.09 pd=43.74 ps=43.74
 xm2r ibias vcas xr vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 
 * cascode gate
-* m4 copies 1/19 of ibias, about 45 ua
-xm4 pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+* m4 copies 1/18 of ibias, about 45 ua
+xm4 pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 * low-threshold mirror, so that vcas keeps clear of vdd at 1.62 v
 xm5 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xm6 vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58

@@ -5,27 +5,27 @@ xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nmos pair, k = 4, l = 2 so the loop follows 1/(mu r^2)
-xm1 n1 ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit, gm/id 9 at 20 ua
-xm2 n2 ngate source vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ four units
+xm1 n1 ngate vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ unit
+xm2 n2 ngate source vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9 $ four units
 
 * loop resistor, res_high_po for its lower tc
-xr source vss vss sky130_fd_pr__res_high_po w=1.41 l=18.4
+xr source vss vss sky130_fd_pr__res_high_po w=5.73 l=8.82
 
 * nmos cascodes, both drains held at the same level so the pair sees no supply
-xm1c ngate ncas n1 vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm2c pcas ncas n2 vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xra ncas ngate vss sky130_fd_pr__res_high_po w=1.41 l=43.4
+xm1c ngate ncas n1 vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+xm2c pcas ncas n2 vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+xra ncas ngate vss sky130_fd_pr__res_high_po w=5.73 l=26.4
 
 * pmos mirror and cascodes
-xm3 na pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ gm/id 12
-xm4 nb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ gm/id 12
-xm3c ncas pcas na vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm4c pgate pcas nb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrb pgate pcas vss sky130_fd_pr__res_high_po w=1.41 l=43.4
+xm3 na pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=4 ad=34.8 as=52.2 pd=241.2 ps=361.7 $ gm/id 12
+xm4 nb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=4 ad=34.8 as=52.2 pd=241.2 ps=361.7 $ gm/id 12
+xm3c ncas pcas na vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=8 ad=46.4 as=58 pd=322.3 ps=402.9
+xm4c pgate pcas nb vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=8 ad=46.4 as=58 pd=322.3 ps=402.9
+xrb pgate pcas vss sky130_fd_pr__res_high_po w=5.73 l=44.1
 
 * output sink, four units
-xout no ngate vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xoutc iout ncas no vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xout no ngate vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xoutc iout ncas no vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 * gate decoupling
 * pgate and pcas are tied to vdd and ngate and ncas to vss so that 10 mhz supply ripple stays off the gate-source voltages

@@ -3,12 +3,19 @@
 * input, two units with a low-voltage cascode
 xmin ain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ unit 20 um by 1 um, about 27 ua at tt code 8
 xcin pgate iin ain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xrd pgate iin vss sky130_fd_pr__res_high_po w=1.41 l=13
+xrd pgate iin vss sky130_fd_pr__res_high_po w=1.41 l=8.68
 
 * temperature slope
 * xrshape takes vsg/r from the input, which falls hot, so the mirrored current rises faster than
 * the reference's 1/(mu r^2) and the amplifier gain makes up the switches' loss drift
-xrshape vdd pgate vss sky130_fd_pr__res_high_po w=1.41 l=117
+xrshape vdd pgate vss sky130_fd_pr__res_high_po w=1.41 l=130
+
+* supply slope
+* xmsupply injects (vdd - vsg)/rv into the input, so the branch current falls about 8 % from 1.62 to 1.98 v.
+* This cancels the gain that the switch gate level and the amplifier drain add with vdd.
+xmsense nsense nsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsupply nsense vss vss sky130_fd_pr__res_high_po w=1.41 l=347
+xmsupply pgate nsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * base branch, always on
 xmbase abase pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={20*base} l=1 nf={base} ad={floor((base+1)/2)*5.8} as={(floor(base/2)+1)*5.8} pd={floor((base+1)/2)*40.58} ps={(floor(base/2)+1)*40.58}
