@@ -1,20 +1,16 @@
-snostep amplifier and trim dac, 2.4 ghz small signal, compression, noise and stability
+snostep amplifier, trim dac and reference, 2.4 ghz small signal, compression, noise, stability and headroom
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/amp.spice
 .include ../spice/trim_dac.spice
+.include ../spice/cgm_ref.spice
 .param vdd=1.8
 
 vsup vdd 0 {vdd}
 
-* reference stand-in
-* The constant-gm reference gives 20 uA at 27 C and goes as T^1.5/R^2, so the sheet
-* resistance is sensed with a kit resistor to follow the res corner and temperature.
-isense 0 rsense 1m
-xrsense rsense 0 sky130_fd_pr__res_generic_po w=10 l=10
-.param iref_expr='20u*((temper+273.15)/300.15)**1.5*(48.471m/v(rsense))**2'
-biref0 vdd iin0 i={iref_expr}
-biref1 vdd iin1 i={iref_expr}
-biref2 vdd iin2 i={iref_expr}
+* a reference for each copy, as in the macro
+xref0 iin0 vdd vdd 0 cgm_ref
+xref1 iin1 vdd vdd 0 cgm_ref
+xref2 iin2 vdd vdd 0 cgm_ref
 
 * trim code, 8 to start
 vt0 t0 0 0
@@ -161,6 +157,8 @@ print gain_code15_db
 op
 let amp_code15_ma = i(vamp)*1000
 print amp_code15_ma
+setplot const
+let vdsat2 = @m.xamp0.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 sp dec 40 10meg 20g
 let conj33 = conj(s_3_3)
 let delta1 = s_3_3*s_4_4 - s_3_4*s_4_3
@@ -173,6 +171,16 @@ let muv[0] = vecmin(mu1)
 let muv[1] = vecmin(mu2)
 let mu_min = vecmin(muv)
 print mu_min
+
+* cascode margin at code 15 with the output swing at the compression point
+setplot const
+let pin_p1 = op1db_dbm - gain[0] + 1
+let drive = sqrt(8*50*1e-3*10^(pin_p1/10))
+alter @v1[sin] = [ 0 $&drive 2.4g ]
+tran 2p 6.25n 2.0833333n
+let vds2 = v(xamp0.d) - v(xamp0.x)
+let cascode_margin_v = vecmin(vds2) - const.vdsat2
+print cascode_margin_v
 setplot const
 let vlow = vhi - 0.025
 alter @vsup[dc] = $&vlow

@@ -9,11 +9,11 @@ xm1 x g vss vss sky130_fd_pr__nfet_01v8 w=490 l=0.15 nf=70 ad=71.05 as=73.08 pd=
 xm2 d vcas x vss sky130_fd_pr__nfet_01v8 w=588 l=0.15 nf=84 ad=85.26 as=87.29 pd=612.4 ps=626.9
 * load 47 ohm, 0.54 v drop at tt code 8
 xload vdd d sky130_fd_pr__res_generic_po w=24 l=23.6
-* feedback 140 ohm
+* feedback 132 ohm
 * The feedback capacitor has its bottom plate (c1) on the drain and rf is on the gate side,
 * so that the plate loads the driven drain rather than the input.
 xcf f d sky130_fd_pr__cap_mim_m3_1 w=90 l=90
-xrf f g sky130_fd_pr__res_generic_po w=6 l=17.4
+xrf f g sky130_fd_pr__res_generic_po w=6 l=16.4
 xcin ain g sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 * 10 ohm in series with aout lifts zout above the load
 xrout d o sky130_fd_pr__res_generic_po w=24 l=5

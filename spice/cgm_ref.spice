@@ -9,7 +9,7 @@ xm1 n1 ngate vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=
 xm2 n2 ngate source vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9 $ four units
 
 * loop resistor, res_high_po for its lower tc
-xr source vss vss sky130_fd_pr__res_high_po w=5.73 l=8.82
+xr source vss vss sky130_fd_pr__res_high_po w=5.73 l=8.37
 
 * nmos cascodes, both drains held at the same level so the pair sees no supply
 xm1c ngate ncas n1 vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
