@@ -1,21 +1,24 @@
 .subckt trim_dac iin iout t0 t1 t2 t3 vdd vss base=16
 
-* input, two units with a low-voltage cascode
-xmin ain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ unit 20 um by 1 um, about 27 ua at tt code 8
+* input, low-voltage cascode
+xmin ain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ two units of 20 um by 1 um, 36 ua each at tt
 xcin pgate iin ain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 xrd pgate iin vss sky130_fd_pr__res_high_po w=1.41 l=8.68
 
 * temperature slope
-* xrshape takes vsg/r from the input, which falls hot, so the mirrored current rises faster than
-* the reference's 1/(mu r^2) and the amplifier gain makes up the switches' loss drift
+* xrshape takes vsg/r from the input. vsg falls hot, so the mirrored current rises faster than the
+* reference current, and the amplifier gain makes up the switches' loss drift.
 xrshape vdd pgate vss sky130_fd_pr__res_high_po w=1.41 l=130
 
 * supply slope
-* xmsupply injects (vdd - vsg)/rv into the input, so the branch current falls about 8 % from 1.62 to 1.98 v.
+* xmsupply injects (vdd - vsg)/r into the input, so the output falls about 3 % from 1.62 to 1.98 v.
 * This cancels the gain that the switch gate level and the amplifier drain add with vdd.
 xmsense nsense nsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrsupply nsense vss vss sky130_fd_pr__res_high_po w=1.41 l=347
-xmsupply pgate nsense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the slope is filtered to 200 khz so that it does not add the 10 mhz ripple of vdd to the bias
+xrfilter nsense nfilter vss sky130_fd_pr__res_high_po w=0.35 l=108
+xcfilter nfilter vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xmsupply pgate nfilter vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * base branch, always on
 xmbase abase pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={20*base} l=1 nf={base} ad={floor((base+1)/2)*5.8} as={(floor(base/2)+1)*5.8} pd={floor((base+1)/2)*40.58} ps={(floor(base/2)+1)*40.58}
