@@ -1,14 +1,14 @@
 .subckt trim_dac iin iout t0 t1 t2 t3 vdd vss base=16
 
 * input, low-voltage cascode
-xmin ain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ two units of 20 um by 1 um, 36 ua each at tt
-xcin pgate iin ain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xrd pgate iin vss sky130_fd_pr__res_high_po w=1.41 l=8.68
+xmin ain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ eight units of 20 um by 1 um, 36 ua each at tt
+xcin pgate iin ain vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+xrd pgate iin vss sky130_fd_pr__res_high_po w=5.73 l=8.8
 
 * temperature slope
 * xrshape takes vsg/r from the input. vsg falls hot, so the mirrored current rises faster than the
 * reference current, and the amplifier gain makes up the switches' loss drift.
-xrshape vdd pgate vss sky130_fd_pr__res_high_po w=1.41 l=130
+xrshape vdd pgate vss sky130_fd_pr__res_high_po w=1.41 l=32.5
 
 * supply slope
 * xmsupply injects (vdd - vsg)/r into the input, so the output falls about 3 % from 1.62 to 1.98 v.
@@ -18,7 +18,7 @@ xrsupply nsense vss vss sky130_fd_pr__res_high_po w=1.41 l=347
 * the slope is filtered to 200 khz so that it does not add the 10 mhz ripple of vdd to the bias
 xrfilter nsense nfilter vss sky130_fd_pr__res_high_po w=0.35 l=108
 xcfilter nfilter vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-xmsupply pgate nfilter vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsupply pgate nfilter vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * base branch, always on
 xmbase abase pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={20*base} l=1 nf={base} ad={floor((base+1)/2)*5.8} as={(floor(base/2)+1)*5.8} pd={floor((base+1)/2)*40.58} ps={(floor(base/2)+1)*40.58}
