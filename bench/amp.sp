@@ -1,9 +1,7 @@
 snostep amplifier, trim dac and reference, 2.4 ghz small signal, compression, noise, stability and headroom
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/amp.spice
 .include ../spice/trim_dac.spice
 .include ../spice/cgm_ref.spice
-.param vdd=1.8
 
 vsup vdd 0 {vdd}
 

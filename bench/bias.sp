@@ -1,7 +1,5 @@
 constant-gm reference: current, start-up, power-down and supply ripple
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/cgm_ref.spice
-.param vdd=1.8
 
 * fast ramp, 1 us
 vdd_fast vdd_fast 0 pwl(0 0 1u {vdd})

@@ -1,7 +1,5 @@
 drivers: logic levels, vsw dip on a full code step and vsw ripple
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/drivers.spice
-.param vdd=1.8
 
 * 50 mvpp, 10 mhz ripple on vdd from 30 us
 vdd vdd_dc 0 {vdd}

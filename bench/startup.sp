@@ -1,5 +1,4 @@
 start-up from supply ramps and from EN
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * the bias chain and gain stage of spice/snostep.spice, with an ammeter in the amplifier's supply
 xref iref en vdd 0 cgm_ref
