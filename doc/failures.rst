@@ -36,6 +36,42 @@ Pads sized for ideal ports
    The first sizing used ideal 50 ohm ports and lost accuracy in the reverse direction. The pads
    are sized with a 40 ohm AOUT in the loop.
 
+Pad resistors without their contact heads
+   The kit's res_generic_po model has no head resistance, and the first pads were sized without
+   the 152 ohm of each poly contact. One row of contacts added 2.6 ohm to a 40 um T series bar and
+   101 ohm to a 1 um leg, and states at tt then gave 1.13 dB of RMS error. Every poly bar of the
+   pads now carries both contact heads in its r parameter, by the rule that the layout draws
+   (three rows of licons at each end), and the pads were re-sized with them in the 64-state
+   cascade.
+
+Mismatch of narrow legs
+   The RMS error of tt mismatch sample 18 was 0.71 dB, because the legs were only 2 to 7 um2 of
+   poly (4.5 to 8.4 % mismatch). Resistor mismatch alone reproduced it. The legs and pi series
+   bars are now 3 to 12 um wide, and the worst of the 30 samples is 0.37 dB (states, tt, 30
+   samples, schematic).
+
+Short T bits
+   The 0.5, 1 and 2 dB bits gave 0.31, 0.73 and 1.56 dB in reverse at tt, because their series bars
+   were sized without contacts and their legs for ideal ports. After the re-sizing they give 0.41,
+   0.89 and 1.89 dB in reverse and 0.45, 0.98 and 2.10 dB forward (states, tt, schematic). The
+   remaining difference comes from the amplifier's port impedances, which MID sees forward and in
+   reverse.
+
+Poly load of wide pads
+   The wide bars that keep the contacts and the mismatch small add about 650 fF to the reference
+   path, a third of it poly to substrate, and take about 0.35 dB of gain and 1.1 dB of RFA return
+   loss at tt. With an ideal 50 ohm amplifier port the core alone then shows 38.9 - j27.5 ohm at
+   RFA at 2.4 GHz, a return loss of 9.9 dB.
+
+Wider arms
+   Arms of 600 um lost more in the system than 500 um (gain -0.27 dB against -0.15 dB, return loss
+   8.37 dB against 8.60 dB at tt), because each open arm loads MID or AIN with its off
+   capacitance. The arms are 500 um.
+
+Non-monotonic step under mismatch at ff, -40 C
+   An intermediate sizing stepped -0.068 dB from code 31 to 32 forward at 2.2 GHz in one ff, -40 C
+   mismatch sample. The pads were re-tuned, and that step is now 0.39 to 0.42 dB at ff, -40 C.
+
 Gain stage and trim DAC
 -----------------------
 
@@ -80,6 +116,38 @@ Output match at ff, -40 C
 Narrower input device
    A narrower input device at the same current lost 0.7 dB of gain for 0.4 dB of return loss.
    The width is kept and the current raised instead.
+
+Resistor ratio for the temperature slope
+   The reference's resistor was to be a mix of res_generic_po and res_high_po, so that the gain
+   rises hot by the switches' loss. The kit gives the two +884 and about +500 ppm/K, which is at
+   most +0.2 dB from 27 to 85 C, while the whole macro needs the amplifier current at 0.70 and 1.37
+   times its 27 C value at -40 and 85 C (tt, ideal bias). The DAC now subtracts Vsg/R from its
+   input, which steepens the law. The second review of the bias found that this shaping is
+   steepest at ss and shallowest at ff, the reverse of what the path needs.
+
+Standard PMOS without cascode room
+   A pfet_01v8 needs 1.19 V of gate-source voltage at tt and 1.29 V at ss, -40 C, which leaves no
+   room for a cascode at 1.62 V, and the first cascoded chain's current rose 13 % over the supply.
+   The reference and DAC mirrors are pfet_01v8_lvt.
+
+Small reference pair
+   A small loop pair in the reference gave a trim sigma of 3.15 codes over the 30 mismatch
+   samples. A pair four times larger, a one-unit output and an eight-unit DAC input give 1.35.
+
+Too many gain-device fingers
+   An 84-finger gain device made the input too capacitive. It has 70 fingers and a 132 ohm
+   feedback resistor.
+
+Supply slope and ripple
+   Filtering the DAC's supply slope left the ripple sidebands at ss, -40 C unchanged (-42.98 and
+   -42.95 dBc), so the ripple canceller of the gain stage is the limit there.
+
+Gain at ff, 85 C
+   Three bias versions missed the gain row at ff, 85 C, 1.62 V: -1.19 dB (res_high_po loop with a
+   27 kohm shaping resistor), -1.36 dB (36 kohm) and -1.10 dB (0.15 um loop, 30 kohm), and the
+   kept version reads -1.24 dB on the old pads (trim, ff_cold, schematic). At ff the stage's gain at
+   fixed current falls 0.63 dB from 27 to 85 C on top of about 0.46 dB more path loss, and making
+   that up needs about 1.6 times the current, for which the 47 ohm load has no headroom at 1.62 V.
 
 Benches
 -------
