@@ -1,0 +1,734 @@
+#!/usr/bin/env python3
+import math
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+OUTPUT = ROOT / "build" / "layout" / "core.gds"
+
+NWELL, DNWELL = (64, 20), (64, 18)
+DIFF, TAP = (65, 20), (65, 44)
+POLY, POLY_RES, LICON, NPC, RPM = (66, 20), (66, 13), (66, 44), (95, 20), (86, 20)
+NSDM, PSDM = (93, 44), (94, 20)
+LI, MCON = (67, 20), (67, 44)
+MET1, MET1_RES, VIA1 = (68, 20), (68, 13), (68, 44)
+MET2, VIA2, MET3, VIA3, MET4, CAPM = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5)}
+
+# contact rule of the pad resistors: licon 0.17 at 0.34 pitch, 0.08 poly round, 152 ohm each
+LICON_OHMS = 152.0
+CUTS = {MCON: (0.17, 0.19), VIA1: (0.15, 0.17), VIA2: (0.2, 0.2), VIA3: (0.2, 0.2)}
+BELOW = {MCON: LI, VIA1: MET1, VIA2: MET2, VIA3: MET3}
+ABOVE = {MCON: MET1, VIA1: MET2, VIA2: MET3, VIA3: MET4}
+METALS = [LI, MET1, MET2, MET3, MET4]
+UP = {LI: MCON, MET1: VIA1, MET2: VIA2, MET3: VIA3}
+
+GRID = 0.005
+SEGMENT_GAP = 0.6
+DNW_SPACE = 6.4
+HIPO_PITCH = 2.4
+BUS_WIDTH, BUS_PITCH = 1.2, 2.4
+STRAP_WIDTH = 2.0
+
+
+# netlist
+
+def read_subcircuits(names):
+    found = {}
+    for name in names:
+        text = (SPICE / f"{name}.spice").read_text()
+        text = re.sub(r"\n\+", " ", text)
+        current = None
+        for line in text.splitlines():
+            line = line.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                plain = [word for word in words[2:] if "=" not in word]
+                current = found[words[1].lower()] = {"ports": plain, "defaults": assignments(words[2:]), "elements": {}, "params": {}}
+            elif words[0].lower() == ".ends":
+                current = None
+            elif words[0].lower() == ".param" and current is not None:
+                current["params"].update((key.lower(), value) for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line))
+            elif current is not None and not words[0].startswith("."):
+                plain = [word for word in words[1:] if "=" not in word]
+                current["elements"][words[0].lower()] = {"nodes": plain[:-1], "model": plain[-1].lower(), "values": assignments(words[1:])}
+    return found
+
+
+def assignments(words):
+    return {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+
+
+def evaluate(text, scope):
+    text = text.strip("{}'\"")
+    for suffix, scale in (("u", 1.0), ("f", 1e-15), ("k", 1e3), ("m", 1e-3)):
+        if re.fullmatch(rf"[\d.]+(e-?\d+)?{suffix}", text):
+            return float(text[:-1]) * scale
+    return float(eval(text, {"floor": math.floor, "ceil": math.ceil, "sqrt": math.sqrt}, scope))
+
+
+class Instance:
+    """An instance's elements with their sizes worked out, as a dict of dicts."""
+
+    def __init__(self, circuits, model, given):
+        circuit = circuits[model]
+        scope = {key: evaluate(value, {}) for key, value in circuit["defaults"].items()}
+        scope.update(given)
+        for key, value in circuit["params"].items():
+            scope[key] = evaluate(value, scope)
+        self.scope = scope
+        self.elements = {}
+        for name, element in circuit["elements"].items():
+            values = {key: evaluate(value, scope) for key, value in element["values"].items()}
+            self.elements[name] = dict(values, model=element["model"], nodes=element["nodes"])
+
+    def __getitem__(self, name):
+        return self.elements[name]
+
+
+def core_instances():
+    circuits = read_subcircuits(["core", "pad_t", "pad_pi", "arm", "sw"])
+    found = {}
+    for name, element in circuits["core"]["elements"].items():
+        if element["model"] in circuits:
+            given = {key: evaluate(value, {}) for key, value in element["values"].items()}
+            found[name] = (element["model"], element["nodes"], Instance(circuits, element["model"], given), circuits)
+        elif "res_high_po" in element["model"]:
+            found[name] = ("bleed", element["nodes"], {key: evaluate(value, {}) for key, value in element["values"].items()}, None)
+    return found
+
+
+def switch_sizes(circuits, element):
+    return Instance(circuits, "sw", {"w": element["w"], "nf": element["nf"]})
+
+
+WARNED = set()
+
+
+def contact_rows(name, width, ohms):
+    per_row = math.floor((width - 0.17 - 2 * 0.08) / 0.34) + 1
+    if ohms is None:
+        if name not in WARNED:
+            print(f"core.py: {name} gives no r, so it gets one contact row", file=sys.stderr)
+            WARNED.add(name)
+        return per_row, 1
+    rows = round(2 * LICON_OHMS / (per_row * ohms))
+    if rows not in (1, 2, 3) or abs(2 * LICON_OHMS / (per_row * rows) / ohms - 1) > 0.02:
+        sys.exit(f"core.py: {name} has r = {ohms:g} ohm, which fits no head of 1, 2 or 3 rows of {per_row} contacts")
+    return per_row, rows
+
+
+# drawing
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Frame:
+    """Places local coordinates: shifted by (x, y) and mirrored where sx or sy is -1."""
+
+    def __init__(self, cell, x=0.0, y=0.0, sx=1, sy=1, swap=False):
+        self.cell, self.x, self.y, self.sx, self.sy, self.swap = cell, snap(x), snap(y), sx, sy, swap
+
+    def at(self, x, y):
+        if self.swap:
+            x, y = y, x
+        return self.x + self.sx * x, self.y + self.sy * y
+
+    def moved(self, x, y, sx=1, sy=1):
+        ox, oy = self.at(x, y)
+        return Frame(self.cell, ox, oy, self.sx * sx, self.sy * sy, self.swap)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        (ax, ay), (bx, by) = self.at(x0, y0), self.at(x1, y1)
+        left, bottom = snap(min(ax, bx)), snap(min(ay, by))
+        box = (left, bottom, snap(left + snap(abs(bx - ax))), snap(bottom + snap(abs(by - ay))))
+        if box[2] > box[0] and box[3] > box[1]:
+            self.cell.add(gdstk.rectangle(box[:2], box[2:], layer=layer[0], datatype=layer[1]))
+        return box
+
+    def label(self, layer, text, x, y):
+        gx, gy = self.at(x, y)
+        self.cell.add(gdstk.Label(text, (snap(gx), snap(gy)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+    def cuts(self, cut, x0, y0, x1, y1, centred=False):
+        """Cuts inside a box: centred, or on one lattice for the whole core so that arrays drawn over each other coincide."""
+        size, space = CUTS[cut]
+        pitch = size + space
+        if x1 - x0 < size or y1 - y0 < size:
+            return
+        (ax, ay), (bx, by) = self.at(x0, y0), self.at(x1, y1)
+        left, bottom, right, top = min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
+
+        def places(low, high):
+            if centred:
+                count = math.floor((high - low - size) / pitch + 1e-9) + 1
+                return [(low + high - (count - 1) * pitch - size) / 2 + i * pitch for i in range(max(count, 0))]
+            return [i * pitch for i in range(math.ceil(low / pitch - 1e-9), math.floor((high - size) / pitch + 1e-9) + 1)]
+
+        for x in places(left, right):
+            for y in places(bottom, top):
+                x, y = snap(x), snap(y)
+                self.cell.add(gdstk.rectangle((x, y), (snap(x + size), snap(y + size)), layer=cut[0], datatype=cut[1]))
+
+    def via(self, lower, upper, x0, y0, x1, y1):
+        """Metals lower to upper over a box, joined by cut arrays that keep 0.1 um of every metal round them."""
+        start, end = METALS.index(lower), METALS.index(upper)
+        for metal in METALS[start:end + 1]:
+            self.rect(metal, x0, y0, x1, y1)
+        for metal in METALS[start:end]:
+            self.cuts(UP[metal], x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+
+
+def ring(frame, layer, x0, y0, x1, y1, width):
+    frame.rect(layer, x0, y0, x1, y0 + width)
+    frame.rect(layer, x0, y1 - width, x1, y1)
+    frame.rect(layer, x0, y0, x0 + width, y1)
+    frame.rect(layer, x1 - width, y0, x1, y1)
+
+
+def tap_ring(frame, implant, x0, y0, x1, y1):
+    """A tap ring of 0.29 um with contacts and li along it; (x0, y0, x1, y1) is its inner edge."""
+    width = 0.29
+    ring(frame, TAP, x0 - width, y0 - width, x1 + width, y1 + width, width)
+    ring(frame, implant, x0 - width - 0.125, y0 - width - 0.125, x1 + width + 0.125, y1 + width + 0.125, width + 0.25)
+    ring(frame, LI, x0 - width + 0.06, y0 - width + 0.06, x1 + width - 0.06, y1 + width - 0.06, 0.17)
+    centre = width / 2
+    for along, (a, b) in (("x", (x0 + 0.2, x1 - 0.2)), ("y", (y0 + 0.2, y1 - 0.2))):
+        count = math.floor((b - a - 0.17) / 0.34) + 1
+        start = (a + b - (count - 1) * 0.34 - 0.17) / 2
+        for i in range(count):
+            p = start + i * 0.34
+            if along == "x":
+                for y in (y0 - centre, y1 + centre):
+                    frame.rect(LICON, p, y - 0.085, p + 0.17, y + 0.085)
+            else:
+                for x in (x0 - centre, x1 + centre):
+                    frame.rect(LICON, x - 0.085, p, x + 0.085, p + 0.17)
+
+
+class Switch:
+    """The switch cell in a frame whose -y side faces the RF line. Its drain bus is on the left, its source bus on the right,
+    and the gate, p-well and deep n-well leave upwards."""
+
+    PITCH = 0.44
+
+    def __init__(self, sizes):
+        self.sizes = sizes
+        self.finger = sizes.scope["w"] / sizes.scope["nf"]
+        self.nf = round(sizes.scope["nf"])
+        self.active = self.nf * self.PITCH + 0.29
+        finger, active = self.finger, self.active
+        self.tap_inner = (-0.6, -0.6, finger + 1.1, active + 1.2)
+        self.well_inner = (-1.39, -1.39, finger + 1.89, active + 1.99)
+        self.well_outer = (-2.82, -2.82, finger + 3.32, active + 3.42)
+        self.drain_x = (-2.6, -0.4)
+        self.source_x = (finger + 0.9, finger + 3.1)
+        self.exits = {"well": 0.685, "tub": 2.085, "gate": finger + 0.45}
+        self.width = self.well_outer[2] - self.well_outer[0]
+        self.height = self.well_outer[3] - self.well_outer[1]
+
+    def draw(self, frame):
+        finger, active, nf = self.finger, self.active, self.nf
+        frame.rect(DIFF, 0, 0, finger, active)
+        frame.rect(NSDM, -0.125, -0.125, finger + 0.125, active + 0.125)
+
+        # gates and their bar
+        for j in range(nf):
+            y = 0.29 + j * self.PITCH
+            frame.rect(POLY, -0.13, y, finger + 0.3, y + 0.15)
+        frame.rect(POLY, finger + 0.25, 0.29, finger + 0.65, active + 0.75)
+        frame.rect(NPC, finger + 0.265, 0.3, finger + 0.635, active + 0.72)
+        count = math.floor((active + 0.5 - 0.4 - 0.17) / 0.34) + 1
+        for i in range(count):
+            y = 0.4 + i * 0.34
+            frame.rect(LICON, finger + 0.365, y, finger + 0.535, y + 0.17)
+        frame.rect(LI, finger + 0.365, 0.32, finger + 0.535, active + 0.67)
+        frame.rect(MCON, finger + 0.365, active + 0.45, finger + 0.535, active + 0.62)
+
+        # source and drain fingers
+        across = math.floor((finger - 0.17 - 0.12) / 0.34) + 1
+        left = (finger - (across - 1) * 0.34 - 0.17) / 2
+        mcons = math.floor(((across - 1) * 0.34 + 0.16 - 0.17) / 0.36) + 1
+        mcon_left = (finger - (mcons - 1) * 0.36 - 0.17) / 2
+        for i in range(nf + 1):
+            y = i * self.PITCH + 0.06
+            for k in range(across):
+                frame.rect(LICON, left + k * 0.34, y, left + k * 0.34 + 0.17, y + 0.17)
+            frame.rect(LI, left - 0.08, y, left + (across - 1) * 0.34 + 0.25, y + 0.17)
+            for k in range(mcons):
+                frame.rect(MCON, mcon_left + k * 0.36, y, mcon_left + k * 0.36 + 0.17, y + 0.17)
+            first, last = mcon_left - 0.06, mcon_left + (mcons - 1) * 0.36 + 0.23
+            if i % 2:
+                frame.rect(MET1, self.drain_x[0], y - 0.03, last, y + 0.2)
+            else:
+                frame.rect(MET1, first, y - 0.03, self.source_x[1], y + 0.2)
+
+        # drain and source buses, strapped on met2 over the device
+        top_drain = (nf - 1 + nf % 2) * self.PITCH + 0.26
+        top_source = (nf - nf % 2) * self.PITCH + 0.26
+        for x0, x1, top in ((*self.drain_x, top_drain), (*self.source_x, top_source)):
+            frame.rect(MET1, x0, -4.0, x1, top)
+            frame.rect(MET2, x0, 0.0, x1, top)
+            frame.cuts(VIA1, x0 + 0.1, 0.1, x1 - 0.1, top - 0.1)
+
+        # p-well ring and deep n-well with its n-well ring
+        tap_ring(frame, PSDM, *self.tap_inner)
+        x0, y0, x1, y1 = self.well_inner
+        ring(frame, NWELL, *self.well_outer, 1.43)
+        frame.rect(DNWELL, x0 - 1.03, y0 - 1.03, x1 + 1.03, y1 + 1.03)
+        tap_ring(frame, NSDM, x0 - 0.57, y0 - 0.57, x1 + 0.57, y1 + 0.57)
+
+        # exits: p-well tap, deep n-well tap and gate, each on met1 going up
+        top = self.well_outer[3]
+        ring_y = self.tap_inner[3] + 0.145
+        frame.rect(MCON, 0.6, ring_y - 0.085, 0.77, ring_y + 0.085)
+        frame.rect(MET1, 0.535, ring_y - 0.145, 0.835, top + 1.0)
+        tub_y = self.well_inner[3] + 0.715
+        frame.rect(MCON, 2.0, tub_y - 0.085, 2.17, tub_y + 0.085)
+        frame.rect(MET1, 1.935, tub_y - 0.145, 2.235, top + 1.0)
+        frame.rect(MET1, finger + 0.3, active + 0.39, finger + 0.6, top + 1.0)
+        return top + 1.0
+
+
+def high_po(frame, x, y, width, length):
+    """A vertical res_high_po whose lower poly end is at (x, y); gives the top of its poly."""
+    half, head = width / 2, 2.08
+    top = y + 2 * head + length
+    frame.rect(POLY, x - half, y, x + half, top)
+    frame.rect(POLY_RES, x - half, y + head, x + half, top - head)
+    frame.rect(RPM, x - max(half + 0.2, 0.635), y - 0.2, x + max(half + 0.2, 0.635), top + 0.2)
+    frame.rect(PSDM, x - half - 0.11, y - 0.11, x + half + 0.11, top + 0.11)
+    frame.rect(NPC, x - half - 0.095, y - 0.095, x + half + 0.095, top + 0.095)
+    slots = max(1, math.floor((width - 0.69) / 0.52) + 1)
+    first, last = -half + 0.345, half - 0.345
+    for y0, y1 in ((y + 0.08, y + head), (top - head, top - 0.08)):
+        for k in range(slots):
+            centre = (first + last) / 2 if slots == 1 else first + k * (last - first) / (slots - 1)
+            frame.rect(LICON, x + centre - 0.095, y0, x + centre + 0.095, y1)
+        frame.rect(LI, x - half, y0 - 0.08 if y0 > y + 1 else y, x + half, y1 + 0.08 if y1 < top - 1 else top)
+        frame.cuts(MCON, x - half + 0.08, y0 + 0.02, x + half - 0.08, y1 - 0.02, centred=True)
+        frame.rect(MET1, x - half + 0.05, y0 - 0.05, x + half - 0.05, y1 + 0.05)
+    return top
+
+
+def poly_bar(frame, x0, y0, width, length, rows):
+    """A res_generic_po along x from x0, centred on y0; gives the x extents of both heads' contact rows."""
+    per_row = math.floor((width - 0.17 - 2 * 0.08) / 0.34) + 1
+    head = rows * 0.34 - 0.17 + 2 * 0.08
+    frame.rect(POLY, x0, y0 - width / 2, x0 + 2 * head + length, y0 + width / 2)
+    frame.rect(POLY_RES, x0 + head, y0 - width / 2, x0 + head + length, y0 + width / 2)
+    bottom = y0 - (per_row - 1) * 0.34 / 2 - 0.085
+    heads = []
+    for start in (x0 + 0.08, x0 + head + length + 0.08):
+        for r in range(rows):
+            for k in range(per_row):
+                frame.rect(LICON, start + r * 0.34, bottom + k * 0.34, start + r * 0.34 + 0.17, bottom + k * 0.34 + 0.17)
+        frame.rect(NPC, start - 0.1, bottom - 0.1, start + (rows - 1) * 0.34 + 0.27, bottom + (per_row - 1) * 0.34 + 0.27)
+        heads.append((start, start + (rows - 1) * 0.34 + 0.17))
+    return heads, 2 * head + length, (bottom, bottom + (per_row - 1) * 0.34 + 0.17)
+
+
+def head_contact(frame, x0, x1, y0, y1, outward):
+    """li, mcon and met1 over a head's contact rows, spread outward (away from the body) by that many um."""
+    a, b = (x0 - outward, x1) if outward > 0 else (x0, x1 - outward)
+    frame.rect(LI, a, y0 - 0.08, b, y1 + 0.08)
+    frame.cuts(MCON, a, y0, b, y1, centred=True)
+    return frame.rect(MET1, a - 0.03, y0 - 0.11, b + 0.03, y1 + 0.11)
+
+
+def mim(frame, x, y, width, length):
+    """A cap_mim_m3_1 with its capm at (x, y); gives the met1 boxes of the top plate (left) and the bottom plate (right)."""
+    frame.rect(CAPM, x, y, x + width, y + length)
+    frame.rect(MET3, x - 0.2, y - 0.2, x + width + 2.2, y + length + 0.2)
+    frame.rect(MET4, x + 0.1, y + 0.1, x + width - 0.1, y + length - 0.1)
+    frame.cuts(VIA3, x + 0.3, y + 0.3, x + width - 0.3, y + length - 0.3)
+    frame.rect(MET4, x - 3.0, y + 0.1, x + 0.1, y + length - 0.1)
+    upper = (x - 3.0, y, x - 1.6, y + max(length, 1.4))
+    lower = (x + width + 0.8, y, x + width + 2.1, y + max(length, 1.4))
+    frame.via(MET1, MET4, *upper)
+    frame.via(MET1, MET3, *lower)
+    return upper, lower
+
+
+def strap(frame, x0, y0, x1, y1, length):
+    """A straight met1 line, 2 um wide, with a marked res_generic_m1 of the given length in its middle."""
+    frame.rect(MET1, x0, y0, x1, y1)
+    if x1 - x0 > y1 - y0:
+        middle = (x0 + x1) / 2
+        frame.rect(MET1_RES, middle - length / 2, y0, middle + length / 2, y1)
+    else:
+        middle = (y0 + y1) / 2
+        frame.rect(MET1_RES, x0, middle - length / 2, x1, middle + length / 2)
+
+
+def lead(frame, x0, y0, x1, y1):
+    """An RF wire on met1 and met2 in parallel."""
+    frame.rect(MET1, x0, y0, x1, y1)
+    frame.rect(MET2, x0, y0, x1, y1)
+    frame.cuts(VIA1, min(x0, x1) + 0.1, min(y0, y1) + 0.1, max(x0, x1) - 0.1, max(y0, y1) - 0.1)
+
+
+def substrate_tap(frame, x0, y0, x1, y1):
+    """A p-tap to the substrate, joined up to met3."""
+    frame.rect(TAP, x0, y0, x1, y1)
+    frame.rect(PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    frame.rect(LI, x0, y0, x1, y1)
+    for i in range(math.floor((x1 - x0 - 0.41) / 0.34) + 1):
+        for j in range(math.floor((y1 - y0 - 0.41) / 0.34) + 1):
+            frame.rect(LICON, x0 + 0.12 + i * 0.34, y0 + 0.12 + j * 0.34, x0 + 0.29 + i * 0.34, y0 + 0.29 + j * 0.34)
+    frame.cuts(MCON, x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
+    frame.via(MET1, MET3, x0, y0, x1, y1)
+
+
+class Core:
+    RF = 2.0
+    TOP_RAIL, TOP_TUB = 3.0, 14.6
+    PI_TUB = 6.0
+    LANE = 6.0
+
+    def __init__(self):
+        self.library = gdstk.Library("snostep", unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell("core")
+        self.top = Frame(self.cell)
+        self.bottom = Frame(self.cell, sy=-1)
+        self.columns = {1: [], -1: []}
+        self.instances = core_instances()
+        self.tub_edges = {1: -1e9, -1: -1e9}
+        self.bus_span = {}
+
+    # switch with its bias column registered for later
+
+    def switch(self, frame, sizes, tub, gate):
+        cell = Switch(sizes)
+        origin = frame.moved(0, tub - cell.well_outer[1])
+        top = cell.draw(origin)
+        bias = [(0.685, "vss", sizes.scope["body_res_l"]), (3.085, "vsw", sizes.scope["well_res_l"]),
+                (cell.exits["gate"], gate, sizes.scope["gate_res_l"])]
+        self.columns[frame.sy].append((origin, top, bias))
+        return cell
+
+    def strap(self, frame, x0, y0, x1, y1, length, plain=False):
+        """A marked res_generic_m1 of the given length, 2 um wide, along a line; the rest of the line is a plain lead."""
+        horizontal = abs(x1 - x0) > abs(y1 - y0)
+        if horizontal:
+            middle, mid_y = (x0 + x1) / 2, (y0 + y1) / 2
+            frame.rect(MET1, middle - length / 2 - 0.3, mid_y - 1.0, middle + length / 2 + 0.3, mid_y + 1.0)
+            frame.rect(MET1_RES, middle - length / 2, mid_y - 1.0, middle + length / 2, mid_y + 1.0)
+            a, b = sorted((x0, x1))
+            for box in ((a, y0, middle - length / 2 - 0.3, y1), (middle + length / 2 + 0.3, y0, b, y1)):
+                frame.rect(MET1, *box) if plain else lead(frame, *box)
+        else:
+            middle, mid_x = (y0 + y1) / 2, (x0 + x1) / 2
+            frame.rect(MET1, mid_x - 1.0, middle - length / 2 - 0.3, mid_x + 1.0, middle + length / 2 + 0.3)
+            frame.rect(MET1_RES, mid_x - 1.0, middle - length / 2, mid_x + 1.0, middle + length / 2)
+            a, b = sorted((y0, y1))
+            for box in ((x0, a, x1, middle - length / 2 - 0.3), (x0, middle + length / 2 + 0.3, x1, b)):
+                frame.rect(MET1, *box) if plain else lead(frame, *box)
+
+    # shunt leg: resistor and mim from the RF line down to a leg bar, then the switch
+
+    def leg_depth(self, resistor, capacitor, top, name):
+        per_row, rows = contact_rows(name, resistor["w"], resistor.get("r"))
+        length = 2 * (rows * 0.34 + 0.15) + resistor["l"]
+        return max(top + 0.6 + length + 1.03, top + 1.0 + max(capacitor["l"], 1.4) + 0.2) + 2.0
+
+    def leg(self, frame, resistor, capacitor, switch, ret, top, rail, tub, gate, name):
+        """frame has y up, its origin on the RF line above the shunt resistor; its sx sets the side of the mim."""
+        per_row, rows = contact_rows(name, resistor["w"], resistor.get("r"))
+        width = resistor["w"]
+        shunt = Frame(frame.cell, *frame.at(0, -top - 0.6), sx=frame.sx, sy=-1, swap=True)
+        heads, length, span = poly_bar(shunt, 0, 0, width, resistor["l"], rows)
+        for offset in (-width / 2 - 1.1, width / 2 + 0.6):
+            shunt.rect(POLY, 0, offset, length, offset + 0.5)
+        head_contact(shunt, *heads[0], *span, 0.45)
+        head_contact(shunt, *heads[1], *span, -1.0)
+        frame.rect(MET1, -width / 2, -top - 0.7, width / 2, -top + 0.3)
+        head_bottom = top + 0.6 + length + 1.03
+
+        # mim beside the resistor, top plate to the RF line
+        x = width / 2 + 4.6
+        capm_y = -top - 1.0 - max(capacitor["l"], 1.4)
+        upper, lower = mim(frame, x, capm_y, capacitor["w"], capacitor["l"])
+        frame.rect(MET1, 0, -top - 1.6, upper[2], -top - 0.7)
+
+        # leg bar under both
+        low = max(head_bottom, -capm_y + 0.2) + 2.0
+        frame.rect(MET1, -width / 2 - 0.5, -low, lower[2], -low + 1.2)
+        frame.rect(MET1, -width / 2 - 0.03, -low, width / 2 + 0.03, -head_bottom + 0.3)
+        frame.rect(MET1, lower[0], -low, lower[2], capm_y + 0.3)
+
+        # switch under the leg bar, drain to the leg and source through the return to the rail
+        below = frame.moved(1.5, 0, 1, -1)
+        cell = self.switch(below, switch, tub, gate)
+        bus_end = tub + 2.82 - 4.0
+        lead(below, -2.6, low - 0.6, -0.4, bus_end + 0.3)
+        self.strap(below, cell.source_x[0] + 0.1, rail + 1.0, cell.source_x[1] - 0.1, bus_end + 0.3, ret["l"], plain=True)
+        below.via(MET1, MET3, cell.source_x[0] + 0.1, rail, cell.source_x[1] - 0.1, rail + 2.0)
+        tubs = sorted(below.at(x, 0)[0] for x in (cell.well_outer[0], cell.well_outer[2]))
+        plates = sorted(frame.at(x, 0)[0] for x in (-width / 2 - 1.1, lower[2] + 0.2))
+        return tubs, plates
+
+    # tiles
+
+    def pad_t(self, x0, name, rail, tub):
+        _, nodes, pad, circuits = self.instances[name]
+        series_a, series_b = pad["xseries_a"], pad["xseries_b"]
+        rows_a = contact_rows(f"{name}.xseries_a", series_a["w"], series_a.get("r"))[1]
+        rows_b = contact_rows(f"{name}.xseries_b", series_b["w"], series_b.get("r"))[1]
+        width = series_a["w"]
+        frame = Frame(self.cell, x0)
+        lead(frame, 0, -self.RF, 1.0, self.RF)
+        strap_a = pad["rstrap_a"]["l"] + 0.6
+        self.strap(frame, 1.0, -1.0, 1.0 + strap_a, 1.0, pad["rstrap_a"]["l"])
+
+        # series bars with a dummy strip at each end
+        start = 1.0 + strap_a + 0.95
+        heads_a, length_a, span = poly_bar(frame, start, 0, width, series_a["l"], rows_a)
+        second = start + length_a + SEGMENT_GAP
+        heads_b, length_b, _ = poly_bar(frame, second, 0, width, series_b["l"], rows_b)
+        for x in (start - 1.1, second + length_b + 0.6):
+            frame.rect(POLY, x, -width / 2, x + 0.5, width / 2)
+        head_contact(frame, *heads_a[0], *span, 1.0)
+        head_contact(frame, heads_a[1][0], heads_b[0][1], *span, 0)
+        head_contact(frame, *heads_b[1], *span, -1.0)
+        end = heads_b[1][1] + 1.03
+        strap_b = pad["rstrap_b"]["l"] + 0.6
+        self.strap(frame, end, -1.0, end + strap_b, 1.0, pad["rstrap_b"]["l"])
+        lead(frame, end + strap_b, -self.RF, end + strap_b + 1.0, self.RF)
+
+        # shunt leg from the centre
+        centre = (heads_a[1][0] + heads_b[0][1]) / 2
+        sizes = switch_sizes(circuits, pad["xswitch"])
+        tubs, plates = self.leg(Frame(self.cell, x0 + centre), pad["xshunt"], pad["xphase"], sizes, pad["rreturn"],
+                                width / 2, rail, tub, nodes[2], f"{name}.xshunt")
+        return x0 + end + strap_b + 1.0, {-1: tubs}, plates
+
+    def pad_pi(self, x0, name, rail, tub):
+        _, nodes, pad, circuits = self.instances[name]
+        series, shunt = pad["xseries"], pad["xshunt_a"]
+        rows = contact_rows(f"{name}.xseries", series["w"], series.get("r"))[1]
+        leg_sizes = switch_sizes(circuits, pad["xleg_a"])
+        bypass = switch_sizes(circuits, pad["xbypass"])
+        finger = leg_sizes.scope["w"] / leg_sizes.scope["nf"]
+        attach, lead_a = 2.0, 4.0
+
+        # widths: the chain, the two mirrored legs and the bypass return
+        strap_a, strap_b = pad["rstrap_a"]["l"] + 0.6, pad["rstrap_b"]["l"] + 0.6
+        head = rows * 0.34 - 0.01
+        chain = lead_a + strap_a + 0.95 + 2 * head + series["l"] + 0.95 + strap_b + 4.0
+        legs = 2 * (attach + max(1.5 + finger + 3.32 + 2.8, shunt["w"] / 2 + 4.6 + pad["xphase_a"]["w"] + 2.3 + 0.7))
+        bypass_finger = bypass.scope["w"] / bypass.scope["nf"]
+        around = 3.0 + bypass_finger + 0.9 + pad["rbypass"]["l"] + 0.6 + 3.0
+        width = max(chain, legs, around)
+
+        frame = Frame(self.cell, x0)
+        lead(frame, 0, -self.RF, lead_a, self.RF)
+        self.strap(frame, lead_a, -1.0, lead_a + strap_a, 1.0, pad["rstrap_a"]["l"])
+        start = lead_a + strap_a + 0.95
+        heads, length, span = poly_bar(frame, start, 0, series["w"], series["l"], rows)
+        for x in (start - 1.1, start + length + 0.6):
+            frame.rect(POLY, x, -series["w"] / 2, x + 0.5, series["w"] / 2)
+        head_contact(frame, *heads[0], *span, 1.0)
+        head_contact(frame, *heads[1], *span, -1.0)
+        end = heads[1][1] + 1.03
+        self.strap(frame, end, -1.0, end + strap_b, 1.0, pad["rstrap_b"]["l"])
+        lead(frame, end + strap_b, -self.RF, width, self.RF)
+
+        # bypass switch above, its return strap over the chain to b
+        top = Frame(self.cell, x0 + 3.0)
+        cell = self.switch(top, bypass, self.PI_TUB, nodes[3])
+        bus_end = self.PI_TUB + 2.82 - 4.0
+        lead(frame, 0.4, 0, 2.6, bus_end + 0.3)
+        self.strap(frame, 3.0 + cell.source_x[0], bus_end - 1.7, width - 0.5, bus_end + 0.3, pad["rbypass"]["l"])
+        lead(frame, width - 2.5, 0, width - 0.5, bus_end - 1.0)
+        top_tubs = [x0 + 3.0 + cell.well_outer[0], x0 + 3.0 + cell.well_outer[2]]
+
+        # mirrored shunt legs
+        tubs, plates = [], []
+        for side, x, suffix in ((1, attach, "a"), (-1, width - attach, "b")):
+            found, plate = self.leg(Frame(self.cell, x0 + x, sx=side), pad[f"xshunt_{suffix}"], pad[f"xphase_{suffix}"],
+                                    switch_sizes(circuits, pad[f"xleg_{suffix}"]), pad[f"rreturn_{suffix}"],
+                                    max(series["w"] / 2, self.RF) + 0.1, rail, tub, nodes[2], f"{name}.xshunt_{suffix}")
+            tubs += found
+            plates += plate
+        return x0 + width, {1: top_tubs, -1: [min(tubs), max(tubs)]}, [min(plates), max(plates)]
+
+    def arm(self, frame, name, rail, tub, on, off):
+        _, nodes, arm, circuits = self.instances[name]
+        series_a, series_b = switch_sizes(circuits, arm["xseries_a"]), switch_sizes(circuits, arm["xseries_b"])
+        shunt = switch_sizes(circuits, arm["xshunt"])
+        bus_end = tub + 2.82 - 4.0
+        first = 2.8
+        cell_a = self.switch(frame.moved(first, 0), series_a, tub, on)
+        lead(frame, 0, -self.RF, first - 0.4, self.RF)
+        lead(frame, first - 2.6, -self.RF, first - 0.4, bus_end + 0.3)
+
+        # node a to the centre, then on met2 under the shunt's source to the second switch
+        second = first + cell_a.finger + 12.5
+        self.strap(frame, first + cell_a.source_x[0], bus_end - 1.7, second - 0.4, bus_end + 0.3, arm["rstrap_a"]["l"])
+        cell_shunt = self.switch(frame.moved(second, 0), shunt, tub, off)
+        third = second + cell_shunt.finger + 12.0
+        cell_b = self.switch(frame.moved(third, 0), series_b, tub, on)
+        frame.rect(MET2, second - 2.6, bus_end - 1.7, third - 0.4, bus_end + 0.3)
+        for x in (second, third):
+            frame.rect(MET1, x - 2.6, bus_end - 1.7, x - 0.4, bus_end + 0.3)
+            frame.cuts(VIA1, x - 2.5, bus_end - 1.6, x - 0.5, bus_end + 0.2)
+
+        # shunt return to the rail, second switch through its strap to b
+        source = (second + cell_shunt.source_x[0] + 0.1, second + cell_shunt.source_x[1] - 0.1)
+        self.strap(frame, source[0], rail + 1.0, source[1], bus_end + 0.3, arm["rreturn"]["l"], plain=True)
+        frame.via(MET1, MET3, source[0], rail, source[1], rail + 2.0)
+        source = (third + cell_b.source_x[0] + 0.1, third + cell_b.source_x[1] - 0.1)
+        self.strap(frame, source[0], 0, source[1], bus_end + 0.3, arm["rstrap_b"]["l"])
+        end = third + cell_b.source_x[1] + 0.4
+        lead(frame, third + cell_b.source_x[0] - 0.4, -self.RF, end, self.RF)
+        edges = sorted(frame.at(x, 0)[0] for x in (first + cell_a.well_outer[0], third + cell_b.well_outer[2]))
+        return end, edges
+
+    def bridge(self, x0, rail, tub):
+        top = Frame(self.cell)
+        self.bridge_start = x0
+        lead(top, x0, -self.LANE - self.RF, x0 + 4.0, self.RF)
+        edges = {1: [], -1: []}
+        end, found = self.arm(Frame(self.cell, x0 + 2.0), "xarm_ai", self.TOP_RAIL, self.TOP_TUB, "ai", "aib")
+        end += x0 + 2.0
+        edges[1] += found
+        axis = end + 3.5
+        right = 2 * axis - x0
+        found = self.arm(Frame(self.cell, right - 2.0, sx=-1), "xarm_bi", self.TOP_RAIL, self.TOP_TUB, "bi", "bib")[1]
+        edges[1] += found
+        lead(top, end - 0.5, -self.RF, 2 * axis - end + 0.5, self.RF)
+        for name, origin, side, on, off in (("xarm_ao", end, -1, "ao", "aob"), ("xarm_bo", 2 * axis - end, 1, "bo", "bob")):
+            found = self.arm(Frame(self.cell, origin, -self.LANE, sx=side, sy=-1), name, rail - self.LANE, tub - self.LANE, on, off)[1]
+            edges[-1] += found
+        lead(top, end - 0.5, -self.LANE - self.RF, 2 * axis - end + 0.5, -self.LANE + self.RF)
+        lead(top, right - 4.0, -self.LANE - self.RF, right, self.RF)
+        self.ports = {"ain": (MET1, axis, 0.0), "aout": (MET1, axis, -self.LANE), "rfb": (MET1, right - 2.0, -self.LANE / 2),
+                      "mid": None}
+        self.axis = axis
+        return right, {side: [min(found), max(found)] for side, found in edges.items()}, [x0, x0]
+
+    # placement
+
+    def place(self, tile, x, *args):
+        """Draw a tile at x, moved right as far as its tubs and plates need from the last ones, and join the gap."""
+        saved, cell = {side: len(found) for side, found in self.columns.items()}, self.cell
+        self.cell = gdstk.Cell("scratch")
+        _, tubs, plates = tile(x, *args)
+        for side in self.columns:
+            del self.columns[side][saved[side]:]
+        self.cell = cell
+        shift = max([0.0] + [self.tub_edges[side] + DNW_SPACE - 0.8 - edges[0] for side, edges in tubs.items()]
+                    + [self.plate_edge + 1.4 - plates[0]])
+        shift = math.ceil(shift / 0.1) * 0.1
+        if shift:
+            lead(Frame(self.cell), x, -self.RF, x + shift + 0.5, self.RF)
+        end, tubs, plates = tile(x + shift, *args)
+        for side, edges in tubs.items():
+            self.tub_edges[side] = max(self.tub_edges[side], edges[1])
+        self.plate_edge = max(self.plate_edge, plates[1])
+        return end
+
+    def draw(self):
+        order = ["xpad16", "xpad05", "xpad4", "xpad1", "xpad8", "xpad2"]
+        depth = 0.0
+        for name in order:
+            _, _, pad, _ = self.instances[name]
+            if "xseries" in pad.elements:
+                depth = max(depth, self.leg_depth(pad["xshunt_a"], pad["xphase_a"], max(pad["xseries"]["w"] / 2, self.RF) + 0.1, f"{name}.xshunt_a"))
+            else:
+                depth = max(depth, self.leg_depth(pad["xshunt"], pad["xphase"], pad["xseries_a"]["w"] / 2, f"{name}.xshunt"))
+        rail = max(depth + 2.0, self.LANE + self.RF + 1.0)
+        tub = rail + 2.0 + 10.5
+        self.plate_edge = -1e9
+        x = 0.0
+        for name in order:
+            tile = self.pad_pi if "xseries" in self.instances[name][2].elements else self.pad_t
+            x = self.place(tile, x, name, rail, tub)
+        right = self.place(self.bridge, x, rail, tub)
+        self.finish(right, rail)
+
+    def finish(self, right, rail):
+        top = Frame(self.cell)
+
+        # port bleeds: rfa at the left end, rfb beyond the bridge
+        lead(top, -7.0, -self.RF, 0.5, self.RF)
+        for name, x, y in (("xbleed_a", -6.0, 0.0), ("xbleed_b", right + 5.0, -self.LANE)):
+            values = self.instances[name][2]
+            low = y - self.RF - 1.5 - (values["l"] + 4.16)
+            high = high_po(top, x, low, values["w"], values["l"])
+            top.rect(MET1, x - 0.6, high - 1.0, x + 0.6, y)
+            if x > right:
+                top.rect(MET1, right - 1.0, y - 2.0, x + 0.6, y)
+            top.rect(MET1, x - 0.6, -(rail + 1.0), x + 0.6, low + 1.0)
+            top.via(MET1, MET3, x - 0.6, -(rail + 2.0), x + 0.6, -rail)
+
+        # rails, substrate ties, stacks and the vss and vsw trunks
+        left, vss_x, vsw_x = -12.0, right + 12.0, right + 16.0
+        top.rect(MET3, left, -(rail + 2.0), vss_x + 2.0, -rail)
+        top.rect(MET3, self.bridge_start, self.TOP_RAIL, vss_x + 2.0, self.TOP_RAIL + 2.0)
+        substrate_tap(top, left, -(rail + 2.0), left + 3.0, -rail)
+        substrate_tap(top, vss_x, -(rail + 2.0), vss_x + 2.0, -rail)
+        self.stacks(vss_x, vsw_x, left)
+        low, high = -self.bus_span[-1][1], self.bus_span[1][1]
+        top.rect(MET3, vss_x, low, vss_x + 2.0, high)
+        top.rect(MET4, vsw_x, low, vsw_x + 2.0, high)
+
+        # RF ports
+        self.ports["rfa"] = (MET1, -5.0, 0.0)
+        for net, place in self.ports.items():
+            if place:
+                top.label(place[0], net, place[1], place[2])
+
+    def stacks(self, vss_x, vsw_x, left):
+        for side, columns in self.columns.items():
+            frame = Frame(self.cell, sy=side)
+            base = max(side * origin.at(0, top)[1] for origin, top, _ in columns) + 2.0
+            highest = base
+            risers = []
+            for origin, top, bias in columns:
+                for local_x, net, length in bias:
+                    x = origin.at(local_x, 0)[0]
+                    exit_top = side * origin.at(0, top)[1]
+                    goal = origin.at(3.085, 0)[0] if net == "vsw" else x
+                    exit_x = origin.at(2.085, 0)[0] if net == "vsw" else x
+                    frame.rect(MET1, exit_x - 0.15, exit_top - 0.3, exit_x + 0.15, base - 1.0)
+                    frame.rect(MET1, min(exit_x, goal) - 0.15, base - 1.3, max(exit_x, goal) + 0.15, base - 1.0)
+                    frame.rect(MET1, goal - 0.15, base - 1.3, goal + 0.15, base + 1.0)
+                    end = high_po(frame, goal, base, 0.69, length)
+                    highest = max(highest, end)
+                    risers.append((goal, end, net))
+            nets = ["vss", "vsw"] + sorted({net for _, _, net in risers} - {"vss", "vsw"})
+            start = highest + 2.0
+            for k, net in enumerate(nets):
+                y = start + k * BUS_PITCH
+                frame.rect(MET2, left, y, vsw_x + 2.0, y + BUS_WIDTH)
+                if net in ("vss", "vsw"):
+                    frame.via(MET2, MET3 if net == "vss" else MET4, vss_x if net == "vss" else vsw_x, y, (vss_x if net == "vss" else vsw_x) + 2.0, y + BUS_WIDTH)
+                if side > 0 or net not in ("vss", "vsw"):
+                    frame.label(MET2, net, left + 1.0, y + BUS_WIDTH / 2)
+            for x, end, net in risers:
+                y = start + nets.index(net) * BUS_PITCH
+                frame.rect(MET1, x - 0.2, end - 2.0, x + 0.2, y + BUS_WIDTH)
+                frame.cuts(VIA1, x - 0.15, y + 0.1, x + 0.15, y + BUS_WIDTH - 0.1, centred=True)
+            self.bus_span[side] = (start, start + (len(nets) - 1) * BUS_PITCH + BUS_WIDTH)
+
+
+def main():
+    core = Core()
+    core.draw()
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    core.library.write_gds(OUTPUT)
+    box = core.cell.bounding_box()
+    print(f"wrote {OUTPUT.relative_to(ROOT)}: {box[1][0] - box[0][0]:.1f} x {box[1][1] - box[0][1]:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
