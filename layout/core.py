@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import re
 import sys
@@ -8,7 +9,6 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
-OUTPUT = ROOT / "build" / "layout" / "core.gds"
 
 NWELL, DNWELL = (64, 20), (64, 18)
 DIFF, TAP = (65, 20), (65, 44)
@@ -439,7 +439,7 @@ class Core:
         length = 2 * (rows * 0.34 + 0.15) + resistor["l"]
         return max(top + 0.6 + length + 1.03, top + 1.0 + max(capacitor["l"], 1.4) + 0.2) + 2.0
 
-    def leg(self, frame, resistor, capacitor, switch, ret, top, rail, tub, gate, name):
+    def leg(self, frame, resistor, capacitor, switch, ret, top, reach, rail, tub, gate, name):
         """frame has y up, its origin on the RF line above the shunt resistor; its sx sets the side of the mim."""
         per_row, rows = contact_rows(name, resistor["w"], resistor.get("r"))
         width = resistor["w"]
@@ -449,7 +449,7 @@ class Core:
             shunt.rect(POLY, 0, offset, length, offset + 0.5)
         head_contact(shunt, *heads[0], *span, 0.45)
         head_contact(shunt, *heads[1], *span, -1.0)
-        frame.rect(MET1, -width / 2, -top - 0.7, width / 2, -top + 0.3)
+        frame.rect(MET1, -width / 2, -top - 0.7, width / 2, reach)
         head_bottom = top + 0.6 + length + 1.03
 
         # mim beside the resistor, top plate to the RF line
@@ -507,7 +507,7 @@ class Core:
         centre = (heads_a[1][0] + heads_b[0][1]) / 2
         sizes = switch_sizes(circuits, pad["xswitch"])
         tubs, plates = self.leg(Frame(self.cell, x0 + centre), pad["xshunt"], pad["xphase"], sizes, pad["rreturn"],
-                                width / 2, rail, tub, nodes[2], f"{name}.xshunt")
+                                width / 2, -width / 2 + 0.3, rail, tub, nodes[2], f"{name}.xshunt")
         return x0 + end + strap_b + 1.0, {-1: tubs}, plates
 
     def pad_pi(self, x0, name, rail, tub):
@@ -543,8 +543,9 @@ class Core:
 
         # bypass switch above, its return strap over the chain to b
         top = Frame(self.cell, x0 + 3.0)
-        cell = self.switch(top, bypass, self.PI_TUB, nodes[3])
-        bus_end = self.PI_TUB + 2.82 - 4.0
+        above = max(self.PI_TUB, series["w"] / 2 + 3.5)
+        cell = self.switch(top, bypass, above, nodes[3])
+        bus_end = above + 2.82 - 4.0
         lead(frame, 0.4, 0, 2.6, bus_end + 0.3)
         self.strap(frame, 3.0 + cell.source_x[0], bus_end - 1.7, width - 0.5, bus_end + 0.3, pad["rbypass"]["l"])
         lead(frame, width - 2.5, 0, width - 0.5, bus_end - 1.0)
@@ -555,7 +556,7 @@ class Core:
         for side, x, suffix in ((1, attach, "a"), (-1, width - attach, "b")):
             found, plate = self.leg(Frame(self.cell, x0 + x, sx=side), pad[f"xshunt_{suffix}"], pad[f"xphase_{suffix}"],
                                     switch_sizes(circuits, pad[f"xleg_{suffix}"]), pad[f"rreturn_{suffix}"],
-                                    max(series["w"] / 2, self.RF) + 0.1, rail, tub, nodes[2], f"{name}.xshunt_{suffix}")
+                                    max(series["w"] / 2, self.RF) + 0.1, 0, rail, tub, nodes[2], f"{name}.xshunt_{suffix}")
             tubs += found
             plates += plate
         return x0 + width, {1: top_tubs, -1: [min(tubs), max(tubs)]}, [min(plates), max(plates)]
@@ -722,12 +723,18 @@ class Core:
 
 
 def main():
+    global SPICE
+    parser = argparse.ArgumentParser(description="draw the attenuator core from its schematics")
+    parser.add_argument("--spice", type=Path, default=SPICE, help="folder of core.spice and its subcircuits")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "layout" / "core.gds")
+    args = parser.parse_args()
+    SPICE = args.spice
     core = Core()
     core.draw()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    core.library.write_gds(OUTPUT)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    core.library.write_gds(args.out)
     box = core.cell.bounding_box()
-    print(f"wrote {OUTPUT.relative_to(ROOT)}: {box[1][0] - box[0][0]:.1f} x {box[1][1] - box[0][1]:.1f} um")
+    print(f"wrote {args.out}: {box[1][0] - box[0][0]:.1f} x {box[1][1] - box[0][1]:.1f} um")
 
 
 if __name__ == "__main__":
