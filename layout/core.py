@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import math
 import re
 import sys
@@ -28,7 +29,7 @@ METALS = [LI, MET1, MET2, MET3, MET4]
 UP = {LI: MCON, MET1: VIA1, MET2: VIA2, MET3: VIA3}
 
 GRID = 0.005
-SEGMENT_GAP = 0.6
+SEGMENT_GAP = 0.5
 DNW_SPACE = 6.4
 HIPO_PITCH = 2.4
 BUS_WIDTH, BUS_PITCH = 1.2, 2.4
@@ -127,7 +128,8 @@ def contact_rows(name, width, ohms):
 # drawing
 
 def snap(value):
-    return round(round(value / GRID) * GRID, 3)
+    """Half a grid step always rounds up, so that edges that share a fraction keep their distance exactly."""
+    return round(math.floor(value / GRID + 0.5 + 1e-6) * GRID, 3)
 
 
 class Frame:
@@ -147,8 +149,7 @@ class Frame:
 
     def rect(self, layer, x0, y0, x1, y1):
         (ax, ay), (bx, by) = self.at(x0, y0), self.at(x1, y1)
-        left, bottom = snap(min(ax, bx)), snap(min(ay, by))
-        box = (left, bottom, snap(left + snap(abs(bx - ax))), snap(bottom + snap(abs(by - ay))))
+        box = (snap(min(ax, bx)), snap(min(ay, by)), snap(max(ax, bx)), snap(max(ay, by)))
         if box[2] > box[0] and box[3] > box[1]:
             self.cell.add(gdstk.rectangle(box[:2], box[2:], layer=layer[0], datatype=layer[1]))
         return box
@@ -318,21 +319,43 @@ def high_po(frame, x, y, width, length):
     return top
 
 
+def per_row(width):
+    return math.floor((width - 0.17 - 2 * 0.08) / 0.34) + 1
+
+
+def segments(width):
+    """Parallel unit segments of at least 4.4 um whose contacts add up to the whole bar's within 2 %."""
+    return max(k for k in range(1, max(1, int(width / 4.4)) + 1) if abs(k * per_row(width / k) / per_row(width) - 1) <= 0.02)
+
+
+def bar_half(width):
+    """Half the height of a bar's segments with a dummy strip at each end."""
+    count = segments(width)
+    return (width + (count - 1) * SEGMENT_GAP) / 2 + SEGMENT_GAP + min(width / count, 1.0)
+
+
 def poly_bar(frame, x0, y0, width, length, rows):
-    """A res_generic_po along x from x0, centred on y0; gives the x extents of both heads' contact rows."""
-    per_row = math.floor((width - 0.17 - 2 * 0.08) / 0.34) + 1
+    """A res_generic_po along x from x0, centred on y0, as unit segments with a dummy strip at each end;
+    gives the x extents of both heads' contact rows, the length and the y extent of the contacts."""
+    count = segments(width)
+    unit = width / count
     head = rows * 0.34 - 0.17 + 2 * 0.08
-    frame.rect(POLY, x0, y0 - width / 2, x0 + 2 * head + length, y0 + width / 2)
-    frame.rect(POLY_RES, x0 + head, y0 - width / 2, x0 + head + length, y0 + width / 2)
-    bottom = y0 - (per_row - 1) * 0.34 / 2 - 0.085
-    heads = []
-    for start in (x0 + 0.08, x0 + head + length + 0.08):
-        for r in range(rows):
-            for k in range(per_row):
-                frame.rect(LICON, start + r * 0.34, bottom + k * 0.34, start + r * 0.34 + 0.17, bottom + k * 0.34 + 0.17)
-        frame.rect(NPC, start - 0.1, bottom - 0.1, start + (rows - 1) * 0.34 + 0.27, bottom + (per_row - 1) * 0.34 + 0.27)
-        heads.append((start, start + (rows - 1) * 0.34 + 0.17))
-    return heads, 2 * head + length, (bottom, bottom + (per_row - 1) * 0.34 + 0.17)
+    first = y0 - (width + (count - 1) * SEGMENT_GAP) / 2
+    dummy = min(unit, 1.0)
+    frame.rect(POLY, x0, first - SEGMENT_GAP - dummy, x0 + 2 * head + length, first - SEGMENT_GAP)
+    frame.rect(POLY, x0, 2 * y0 - first + SEGMENT_GAP, x0 + 2 * head + length, 2 * y0 - first + SEGMENT_GAP + dummy)
+    heads = [(x0 + 0.08, x0 + 0.08 + (rows - 1) * 0.34 + 0.17), (x0 + head + length + 0.08, x0 + head + length + 0.08 + (rows - 1) * 0.34 + 0.17)]
+    for i in range(count):
+        low = first + i * (unit + SEGMENT_GAP)
+        frame.rect(POLY, x0, low, x0 + 2 * head + length, low + unit)
+        frame.rect(POLY_RES, x0 + head, low, x0 + head + length, low + unit)
+        bottom = low + unit / 2 - (per_row(unit) - 1) * 0.34 / 2 - 0.085
+        for start, _ in heads:
+            for r in range(rows):
+                for k in range(per_row(unit)):
+                    frame.rect(LICON, start + r * 0.34, bottom + k * 0.34, start + r * 0.34 + 0.17, bottom + k * 0.34 + 0.17)
+            frame.rect(NPC, start - 0.1, bottom - 0.1, start + (rows - 1) * 0.34 + 0.27, bottom + (per_row(unit) - 1) * 0.34 + 0.27)
+    return heads, 2 * head + length, (first + unit / 2 - (per_row(unit) - 1) * 0.34 / 2 - 0.085, y0 + (y0 - first) - unit / 2 + (per_row(unit) - 1) * 0.34 / 2 + 0.085)
 
 
 def head_contact(frame, x0, x1, y0, y1, outward):
@@ -402,6 +425,7 @@ class Core:
         self.instances = core_instances()
         self.tub_edges = {1: -1e9, -1: -1e9}
         self.bus_span = {}
+        self.parts = {"straps": [], "tubs": []}
 
     # switch with its bias column registered for later
 
@@ -409,6 +433,13 @@ class Core:
         cell = Switch(sizes)
         origin = frame.moved(0, tub - cell.well_outer[1])
         top = cell.draw(origin)
+        if self.cell.name == "core":
+            well, deep = Frame(self.cell), cell.well_inner
+            corners = [origin.at(x, y) for x, y in ((deep[0], deep[1]), (deep[2], deep[3]))]
+            ring = origin.at(cell.tap_inner[0] - 0.145, (cell.tap_inner[1] + cell.tap_inner[3]) / 2)
+            tub_ring = origin.at(deep[0] - 0.715, (deep[1] + deep[3]) / 2)
+            self.parts["tubs"].append({"well": [min(x for x, _ in corners), min(y for _, y in corners), max(x for x, _ in corners), max(y for _, y in corners)],
+                                       "grow": 1.03, "well_at": ring, "tub_at": tub_ring})
         bias = [(0.685, "vss", sizes.scope["body_res_l"]), (3.085, "vsw", sizes.scope["well_res_l"]),
                 (cell.exits["gate"], gate, sizes.scope["gate_res_l"])]
         self.columns[frame.sy].append((origin, top, bias))
@@ -417,6 +448,13 @@ class Core:
     def strap(self, frame, x0, y0, x1, y1, length, plain=False):
         """A marked res_generic_m1 of the given length, 2 um wide, along a line; the rest of the line is a plain lead."""
         horizontal = abs(x1 - x0) > abs(y1 - y0)
+        if self.cell.name == "core":
+            if horizontal:
+                middle = frame.at((x0 + x1) / 2, (y0 + y1) / 2)
+                ends = [frame.at((x0 + x1) / 2 + side * (length / 2 + 0.15), (y0 + y1) / 2) for side in (-1, 1)]
+            else:
+                ends = [frame.at((x0 + x1) / 2, (y0 + y1) / 2 + side * (length / 2 + 0.15)) for side in (-1, 1)]
+            self.parts["straps"].append({"ends": ends, "length": length, "width": 2.0})
         if horizontal:
             middle, mid_y = (x0 + x1) / 2, (y0 + y1) / 2
             frame.rect(MET1, middle - length / 2 - 0.3, mid_y - 1.0, middle + length / 2 + 0.3, mid_y + 1.0)
@@ -445,8 +483,6 @@ class Core:
         width = resistor["w"]
         shunt = Frame(frame.cell, *frame.at(0, -top - 0.6), sx=frame.sx, sy=-1, swap=True)
         heads, length, span = poly_bar(shunt, 0, 0, width, resistor["l"], rows)
-        for offset in (-width / 2 - 1.1, width / 2 + 0.6):
-            shunt.rect(POLY, 0, offset, length, offset + 0.5)
         head_contact(shunt, *heads[0], *span, 0.45)
         head_contact(shunt, *heads[1], *span, -1.0)
         frame.rect(MET1, -width / 2, -top - 0.7, width / 2, reach)
@@ -472,7 +508,7 @@ class Core:
         self.strap(below, cell.source_x[0] + 0.1, rail + 1.0, cell.source_x[1] - 0.1, bus_end + 0.3, ret["l"], plain=True)
         below.via(MET1, MET3, cell.source_x[0] + 0.1, rail, cell.source_x[1] - 0.1, rail + 2.0)
         tubs = sorted(below.at(x, 0)[0] for x in (cell.well_outer[0], cell.well_outer[2]))
-        plates = sorted(frame.at(x, 0)[0] for x in (-width / 2 - 1.1, lower[2] + 0.2))
+        plates = sorted(frame.at(x, 0)[0] for x in (-bar_half(width) - 0.2, lower[2] + 0.2))
         return tubs, plates
 
     # tiles
@@ -489,16 +525,14 @@ class Core:
         self.strap(frame, 1.0, -1.0, 1.0 + strap_a, 1.0, pad["rstrap_a"]["l"])
 
         # series bars with a dummy strip at each end
-        start = 1.0 + strap_a + 0.95
+        start = 1.0 + strap_a + 2.45
         heads_a, length_a, span = poly_bar(frame, start, 0, width, series_a["l"], rows_a)
         second = start + length_a + SEGMENT_GAP
         heads_b, length_b, _ = poly_bar(frame, second, 0, width, series_b["l"], rows_b)
-        for x in (start - 1.1, second + length_b + 0.6):
-            frame.rect(POLY, x, -width / 2, x + 0.5, width / 2)
-        head_contact(frame, *heads_a[0], *span, 1.0)
-        head_contact(frame, heads_a[1][0], heads_b[0][1], *span, 0)
-        head_contact(frame, *heads_b[1], *span, -1.0)
-        end = heads_b[1][1] + 1.03
+        for x0_head, x1_head, outward in ((*heads_a[0], 2.5), (heads_a[1][0], heads_b[0][1], 0), (*heads_b[1], -2.5)):
+            box = head_contact(frame, x0_head, x1_head, *span, outward)
+            lead(Frame(self.cell), *box)
+        end = heads_b[1][1] + 2.53
         strap_b = pad["rstrap_b"]["l"] + 0.6
         self.strap(frame, end, -1.0, end + strap_b, 1.0, pad["rstrap_b"]["l"])
         lead(frame, end + strap_b, -self.RF, end + strap_b + 1.0, self.RF)
@@ -507,7 +541,7 @@ class Core:
         centre = (heads_a[1][0] + heads_b[0][1]) / 2
         sizes = switch_sizes(circuits, pad["xswitch"])
         tubs, plates = self.leg(Frame(self.cell, x0 + centre), pad["xshunt"], pad["xphase"], sizes, pad["rreturn"],
-                                width / 2, -width / 2 + 0.3, rail, tub, nodes[2], f"{name}.xshunt")
+                                bar_half(width), span[0] + 0.3, rail, tub, nodes[2], f"{name}.xshunt")
         return x0 + end + strap_b + 1.0, {-1: tubs}, plates
 
     def pad_pi(self, x0, name, rail, tub):
@@ -533,8 +567,6 @@ class Core:
         self.strap(frame, lead_a, -1.0, lead_a + strap_a, 1.0, pad["rstrap_a"]["l"])
         start = lead_a + strap_a + 0.95
         heads, length, span = poly_bar(frame, start, 0, series["w"], series["l"], rows)
-        for x in (start - 1.1, start + length + 0.6):
-            frame.rect(POLY, x, -series["w"] / 2, x + 0.5, series["w"] / 2)
         head_contact(frame, *heads[0], *span, 1.0)
         head_contact(frame, *heads[1], *span, -1.0)
         end = heads[1][1] + 1.03
@@ -543,7 +575,7 @@ class Core:
 
         # bypass switch above, its return strap over the chain to b
         top = Frame(self.cell, x0 + 3.0)
-        above = max(self.PI_TUB, series["w"] / 2 + 3.5)
+        above = max(self.PI_TUB, series["w"] / 2 + 3.5, bar_half(series["w"]) + 1.5)
         cell = self.switch(top, bypass, above, nodes[3])
         bus_end = above + 2.82 - 4.0
         lead(frame, 0.4, 0, 2.6, bus_end + 0.3)
@@ -645,7 +677,7 @@ class Core:
             if "xseries" in pad.elements:
                 depth = max(depth, self.leg_depth(pad["xshunt_a"], pad["xphase_a"], max(pad["xseries"]["w"] / 2, self.RF) + 0.1, f"{name}.xshunt_a"))
             else:
-                depth = max(depth, self.leg_depth(pad["xshunt"], pad["xphase"], pad["xseries_a"]["w"] / 2, f"{name}.xshunt"))
+                depth = max(depth, self.leg_depth(pad["xshunt"], pad["xphase"], bar_half(pad["xseries_a"]["w"]), f"{name}.xshunt"))
         rail = max(depth + 2.0, self.LANE + self.RF + 1.0)
         tub = rail + 2.0 + 10.5
         self.plate_edge = -1e9
@@ -733,6 +765,7 @@ def main():
     core.draw()
     args.out.parent.mkdir(parents=True, exist_ok=True)
     core.library.write_gds(args.out)
+    args.out.with_suffix(".json").write_text(json.dumps(core.parts, indent=1))
     box = core.cell.bounding_box()
     print(f"wrote {args.out}: {box[1][0] - box[0][0]:.1f} x {box[1][1] - box[0][1]:.1f} um")
 

@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Magic 8.3 crashes in extresist on any layout that holds a metal resistor (68/13), so the straps are cut out of
+# met1 here, the rest is extracted with its resistance, and each strap goes back in as the kit's res_generic_m1.
+MAGIC = """crashbackups stop
+drc off
+gds read cut.gds
+load core
+select top cell
+expand
+extract do local
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extresist simplify off
+extract do aliases
+extract all
+extresist threshold 0
+extresist tolerance 1e-6
+extresist all
+ext2spice extresist on
+ext2spice -o core.spice
+puts "EXTRACTED"
+quit -noprompt
+"""
+
+
+def cut_copy(gds, parts, path):
+    library = gdstk.read_gds(gds)
+    cell = library.top_level()[0]
+    markers = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (68, 13)]
+    metal = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (68, 20)]
+    for polygon in markers + metal:
+        cell.remove(polygon)
+    cell.add(*gdstk.boolean(metal, markers, "not", layer=68, datatype=20))
+    for n, strap in enumerate(parts["straps"]):
+        for side, point in zip("ab", strap["ends"]):
+            cell.add(gdstk.Label(f"strap{n}{side}", point, layer=68, texttype=5))
+    for n, tub in enumerate(parts["tubs"]):
+        cell.add(gdstk.Label(f"well{n}", tub["well_at"], layer=67, texttype=5))
+        cell.add(gdstk.Label(f"tub{n}", tub["tub_at"], layer=67, texttype=5))
+    library.write_gds(path)
+
+
+def tub_diodes(parts):
+    """The tub junctions that the switch schematic models, sized from the drawn p-well and deep n-well."""
+    lines = []
+    for n, tub in enumerate(parts["tubs"]):
+        x0, y0, x1, y1 = tub["well"]
+        grow = tub["grow"]
+        well = ((x1 - x0) * (y1 - y0), 2 * (x1 - x0 + y1 - y0))
+        deep = ((x1 - x0 + 2 * grow) * (y1 - y0 + 2 * grow), 2 * (x1 - x0 + y1 - y0 + 4 * grow))
+        lines.append(f"Xdwell{n} well{n} tub{n} sky130_fd_pr__model__parasitic__diode_pw2dn area={well[0]:.4g} perim={well[1]:.4g}")
+        lines.append(f"Xdtub{n} vss tub{n} sky130_fd_pr__model__parasitic__diode_ps2dn area={deep[0]:.4g} perim={deep[1]:.4g}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description="extract the drawn core with its wire, via and contact resistance")
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "layout" / "core.gds")
+    parser.add_argument("--spice", type=Path, default=ROOT / "spice", help="folder of the switch schematic")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "layout" / "core_rc.spice")
+    args = parser.parse_args()
+    parts = json.loads(args.gds.with_suffix(".json").read_text())
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    with tempfile.TemporaryDirectory() as folder:
+        cut_copy(str(args.gds), parts, Path(folder) / "cut.gds")
+        (Path(folder) / "extract.tcl").write_text(MAGIC)
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], cwd=folder,
+                             capture_output=True, text=True)
+        if "EXTRACTED" not in run.stdout or not (Path(folder) / "core.spice").exists():
+            sys.exit(f"extract.py: magic did not finish\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+        text = (Path(folder) / "core.spice").read_text()
+        aliases = re.findall(r'^equiv "([^"]+)" "([^"]+)"', (Path(folder) / "core.ext").read_text(), re.M)
+
+    # every label of a net goes to the name that Magic gave the net
+    used = set(re.findall(r"(?<=\s)([A-Za-z]\w*)(?=[.\s])", text))
+    group = {}
+    for a, b in aliases:
+        merged = group.get(a, {a}) | group.get(b, {b})
+        for name in merged:
+            group[name] = merged
+    name = {label: next((one for one in sorted(members) if one in used), label) for label, members in group.items()}
+    ports = re.search(r"(?m)^\.subckt core\s+(.*)$", (args.spice / "core.spice").read_text())[1].split()
+    missing = [port for port in ports if name.get(port, port) not in used]
+    if missing:
+        sys.exit(f"extract.py: no net carries the ports {' '.join(missing)}")
+    text = re.sub(r"(?m)^\.subckt core\s*$", ".subckt core " + " ".join(ports), text, count=1)
+    for port in ports:
+        if name.get(port, port) != port:
+            text = re.sub(rf"(?<=\s){re.escape(name[port])}(?=[.\s])", port, text)
+            for label in group[port]:
+                name[label] = port
+
+    # straps as the kit's metal resistors, and the tub diodes where the switch schematic has them
+    lines = [f"Rstrap{n} {name.get(f'strap{n}a', f'strap{n}a')} {name.get(f'strap{n}b', f'strap{n}b')} sky130_fd_pr__res_generic_m1"
+             f" w={strap['width']:g} l={strap['length']:g}" for n, strap in enumerate(parts["straps"])]
+    if "diode_pw2dn" in (args.spice / "sw.spice").read_text():
+        lines += [re.sub(r"\b(well|tub)(\d+)\b", lambda match: name.get(match[0], match[0]), line) for line in tub_diodes(parts)]
+    text = re.sub(r"(?m)^\.ends.*$", "\n".join(lines) + "\n.ends core", text, count=1)
+    args.out.write_text("* core, extracted by Magic with resistance; straps and tub diodes added by layout/extract.py\n" + text)
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
