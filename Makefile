@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all decks typical check test signoff gmid plots clean
+.PHONY: all decks typical check test signoff layout gmid plots clean
 
 all: decks typical
 
@@ -21,7 +21,12 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: decks
+# the drawn attenuator core and its extraction with wire, via and contact resistance
+layout:
+	$(PYTHON) layout/core.py
+	$(PYTHON) layout/extract.py
+
+signoff: decks layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \

@@ -158,7 +158,7 @@ class Frame:
         gx, gy = self.at(x, y)
         self.cell.add(gdstk.Label(text, (snap(gx), snap(gy)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
-    def cuts(self, cut, x0, y0, x1, y1, centred=False):
+    def cuts(self, cut, x0, y0, x1, y1, centred=False, groups=0):
         """Cuts inside a box: centred, or on one lattice for the whole core so that arrays drawn over each other coincide."""
         size, space = CUTS[cut]
         pitch = size + space
@@ -173,8 +173,10 @@ class Frame:
                 return [(low + high - (count - 1) * pitch - size) / 2 + i * pitch for i in range(max(count, 0))]
             return [i * pitch for i in range(math.ceil(low / pitch - 1e-9), math.floor((high - size) / pitch + 1e-9) + 1)]
 
-        for x in places(left, right):
-            for y in places(bottom, top):
+        for i, x in enumerate(places(left, right)):
+            for j, y in enumerate(places(bottom, top)):
+                if groups and (i % groups == groups - 1 or j % groups == groups - 1):
+                    continue
                 x, y = snap(x), snap(y)
                 self.cell.add(gdstk.rectangle((x, y), (snap(x + size), snap(y + size)), layer=cut[0], datatype=cut[1]))
 
@@ -362,7 +364,7 @@ def head_contact(frame, x0, x1, y0, y1, outward):
     """li, mcon and met1 over a head's contact rows, spread outward (away from the body) by that many um."""
     a, b = (x0 - outward, x1) if outward > 0 else (x0, x1 - outward)
     frame.rect(LI, a, y0 - 0.08, b, y1 + 0.08)
-    frame.cuts(MCON, a, y0, b, y1, centred=True)
+    frame.cuts(MCON, a, y0, b, y1, centred=True, groups=3)
     return frame.rect(MET1, a - 0.03, y0 - 0.11, b + 0.03, y1 + 0.11)
 
 
