@@ -279,7 +279,7 @@ class Switch:
         for x0, x1, top in ((*self.drain_x, top_drain), (*self.source_x, top_source)):
             frame.rect(MET1, x0, -4.0, x1, top)
             frame.rect(MET2, x0, 0.0, x1, top)
-            frame.cuts(VIA1, x0 + 0.1, 0.1, x1 - 0.1, top - 0.1)
+            frame.cuts(VIA1, x0 + 0.1, 0.1, x1 - 0.1, top - 0.1, groups=3)
 
         # p-well ring and deep n-well with its n-well ring
         tap_ring(frame, PSDM, *self.tap_inner)
@@ -397,7 +397,7 @@ def lead(frame, x0, y0, x1, y1):
     """An RF wire on met1 and met2 in parallel."""
     frame.rect(MET1, x0, y0, x1, y1)
     frame.rect(MET2, x0, y0, x1, y1)
-    frame.cuts(VIA1, min(x0, x1) + 0.1, min(y0, y1) + 0.1, max(x0, x1) - 0.1, max(y0, y1) - 0.1)
+    frame.cuts(VIA1, min(x0, x1) + 0.1, min(y0, y1) + 0.1, max(x0, x1) - 0.1, max(y0, y1) - 0.1, groups=3)
 
 
 def substrate_tap(frame, x0, y0, x1, y1):
@@ -603,7 +603,7 @@ class Core:
         first = 2.8
         cell_a = self.switch(frame.moved(first, 0), series_a, tub, on)
         lead(frame, 0, -self.RF, first - 0.4, self.RF)
-        lead(frame, first - 2.6, -self.RF, first - 0.4, bus_end + 0.3)
+        lead(frame, first - 4.4, -self.RF, first - 0.4, bus_end + 0.3)
 
         # node a to the centre, then on met2 under the shunt's source to the second switch
         second = first + cell_a.finger + 12.5
@@ -611,10 +611,12 @@ class Core:
         cell_shunt = self.switch(frame.moved(second, 0), shunt, tub, off)
         third = second + cell_shunt.finger + 12.0
         cell_b = self.switch(frame.moved(third, 0), series_b, tub, on)
-        frame.rect(MET2, second - 2.6, bus_end - 1.7, third - 0.4, bus_end + 0.3)
+        frame.rect(MET2, second - 2.6, bus_end - 3.7, third - 0.4, bus_end + 0.3)
+        frame.rect(MET3, second - 2.6, bus_end - 3.7, third - 0.4, bus_end + 0.3)
         for x in (second, third):
-            frame.rect(MET1, x - 2.6, bus_end - 1.7, x - 0.4, bus_end + 0.3)
-            frame.cuts(VIA1, x - 2.5, bus_end - 1.6, x - 0.5, bus_end + 0.2)
+            frame.rect(MET1, x - 2.6, bus_end - 3.7, x - 0.4, bus_end + 0.3)
+            frame.cuts(VIA1, x - 2.5, bus_end - 3.6, x - 0.5, bus_end + 0.2, groups=3)
+            frame.cuts(VIA2, x - 2.5, bus_end - 3.6, x - 0.5, bus_end + 0.2, groups=3)
 
         # shunt return to the rail, second switch through its strap to b
         source = (second + cell_shunt.source_x[0] + 0.1, second + cell_shunt.source_x[1] - 0.1)

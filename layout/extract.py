@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
 import argparse
+import collections
+import heapq
+import itertools
 import json
 import os
 import re
@@ -23,12 +26,9 @@ expand
 extract do local
 ext2spice hierarchy off
 ext2spice subcircuit top on
-ext2spice cthresh 0
-extresist simplify off
+ext2spice cthresh 0.05
 extract do aliases
 extract all
-extresist threshold 0
-extresist tolerance 1e-6
 extresist all
 ext2spice extresist on
 ext2spice -o core.spice
@@ -67,6 +67,52 @@ def tub_diodes(parts):
     return lines
 
 
+def reduced(text):
+    """Capacitance moved to each net's named node, and the resistor network seen from the device terminals only.
+    Wire RC at these ohms and femtofarads is far above 2.4 GHz, and the full network is too large for the state sweeps."""
+    links, capacitors, others = collections.defaultdict(dict), collections.Counter(), []
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("R") and len(words) == 4:
+            a, b, ohms = words[1], words[2], max(float(words[3]), 1e-3)
+            if a != b:
+                links[a][b] = links[b][a] = links[a].get(b, 0) + 1 / ohms
+        elif line.startswith("C") and len(words) == 4:
+            a, b = sorted(word.split(".")[0] for word in words[1:3])
+            if a != b:
+                capacitors[a, b] += float(words[3].rstrip("F").replace("f", "e-15"))
+        else:
+            others.append(line)
+    kept = {word for line in others if line.startswith("X") for word in line.split()[1:-1] if "=" not in word}
+    kept |= {node for node in links if "." not in node and not node.startswith("a_")}
+    place = {}
+    for node in sorted(kept):
+        place.setdefault(node.split(".")[0], node)
+    for net in {net for pair in capacitors for net in pair} - set(place):
+        place[net] = net
+        kept.add(net)
+    capacitors = collections.Counter({tuple(sorted((place[a], place[b]))): farads for (a, b), farads in capacitors.items()})
+    queue = [(len(around), node) for node, around in links.items() if node not in kept]
+    heapq.heapify(queue)
+    while queue:
+        degree, node = heapq.heappop(queue)
+        if node not in links or len(links[node]) != degree or degree > 12:
+            continue
+        around = links.pop(node)
+        total = sum(around.values())
+        for a, b in itertools.combinations(around, 2):
+            links[a][b] = links[b][a] = links[a].get(b, 0) + around[a] * around[b] / total
+        for other in around:
+            del links[other][node]
+            if other not in kept:
+                heapq.heappush(queue, (len(links[other]), other))
+    lines = [f"Rw{n} {a} {b} {1 / siemens:.6g}" for n, (a, b, siemens) in
+             enumerate((a, b, siemens) for a, around in links.items() for b, siemens in around.items() if a < b)]
+    lines += [f"Cw{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(capacitors.items()))]
+    body = [line for line in others if not line.startswith(".ends")]
+    return "\n".join(body + lines + [".ends"]) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description="extract the drawn core with its wire, via and contact resistance")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "layout" / "core.gds")
@@ -82,7 +128,7 @@ def main():
                              capture_output=True, text=True)
         if "EXTRACTED" not in run.stdout or not (Path(folder) / "core.spice").exists():
             sys.exit(f"extract.py: magic did not finish\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        text = (Path(folder) / "core.spice").read_text()
+        text = reduced((Path(folder) / "core.spice").read_text())
         aliases = re.findall(r'^equiv "([^"]+)" "([^"]+)"', (Path(folder) / "core.ext").read_text(), re.M)
 
     # every label of a net goes to the name that Magic gave the net
