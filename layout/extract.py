@@ -72,22 +72,23 @@ def reduced(text):
     Wire RC at these ohms and femtofarads is far above 2.4 GHz, and the full network is too large for the state sweeps."""
     links, capacitors, others = collections.defaultdict(dict), collections.Counter(), []
     for line in text.splitlines():
+        line = line.split("**")[0].rstrip()
         words = line.split()
         if line.startswith("R") and len(words) == 4:
             a, b, ohms = words[1], words[2], max(float(words[3]), 1e-3)
             if a != b:
                 links[a][b] = links[b][a] = links[a].get(b, 0) + 1 / ohms
         elif line.startswith("C") and len(words) == 4:
-            a, b = sorted(word.split(".")[0] for word in words[1:3])
+            a, b = sorted(word.split(".")[0].rstrip("#") for word in words[1:3])
             if a != b:
-                capacitors[a, b] += float(words[3].rstrip("F").replace("f", "e-15"))
+                capacitors[a, b] += float(re.sub(r"([fp])F?$", lambda match: {"f": "e-15", "p": "e-12"}[match[1]], words[3]))
         else:
             others.append(line)
     kept = {word for line in others if line.startswith("X") for word in line.split()[1:-1] if "=" not in word}
     kept |= {node for node in links if "." not in node and not node.startswith("a_")}
     place = {}
     for node in sorted(kept):
-        place.setdefault(node.split(".")[0], node)
+        place.setdefault(node.split(".")[0].rstrip("#"), node)
     for net in {net for pair in capacitors for net in pair} - set(place):
         place[net] = net
         kept.add(net)
@@ -109,6 +110,11 @@ def reduced(text):
     lines = [f"Rw{n} {a} {b} {1 / siemens:.6g}" for n, (a, b, siemens) in
              enumerate((a, b, siemens) for a, around in links.items() for b, siemens in around.items() if a < b)]
     lines += [f"Cw{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(capacitors.items()))]
+    # floating metal and the dummy poly strips need a path to ground at dc
+    wired = {node for node, around in links.items() if around} | kept - {net for pair in capacitors for net in pair}
+    wired |= {word for line in others if line.startswith("X") for word in line.split()[1:-1] if "=" not in word}
+    loose = sorted({net for pair in capacitors for net in pair} - wired)
+    lines += [f"Rfloat{n} {node} 0 1e12" for n, node in enumerate(loose)]
     body = [line for line in others if not line.startswith(".ends")]
     return "\n".join(body + lines + [".ends"]) + "\n"
 
