@@ -436,7 +436,7 @@ class Core:
         origin = frame.moved(0, tub - cell.well_outer[1])
         top = cell.draw(origin)
         if self.cell.name == "core":
-            well, deep = Frame(self.cell), cell.well_inner
+            deep = cell.well_inner
             corners = [origin.at(x, y) for x, y in ((deep[0], deep[1]), (deep[2], deep[3]))]
             ring = origin.at(cell.tap_inner[0] - 0.145, (cell.tap_inner[1] + cell.tap_inner[3]) / 2)
             tub_ring = origin.at(deep[0] - 0.715, (deep[1] + deep[3]) / 2)
@@ -452,7 +452,6 @@ class Core:
         horizontal = abs(x1 - x0) > abs(y1 - y0)
         if self.cell.name == "core":
             if horizontal:
-                middle = frame.at((x0 + x1) / 2, (y0 + y1) / 2)
                 ends = [frame.at((x0 + x1) / 2 + side * (length / 2 + 0.15), (y0 + y1) / 2) for side in (-1, 1)]
             else:
                 ends = [frame.at((x0 + x1) / 2, (y0 + y1) / 2 + side * (length / 2 + 0.15)) for side in (-1, 1)]
@@ -647,8 +646,7 @@ class Core:
             edges[-1] += found
         lead(top, end - 0.5, -self.LANE - self.RF, 2 * axis - end + 0.5, -self.LANE + self.RF)
         lead(top, right - 4.0, -self.LANE - self.RF, right, self.RF)
-        self.ports = {"ain": (MET1, axis, 0.0), "aout": (MET1, axis, -self.LANE), "rfb": (MET1, right - 2.0, -self.LANE / 2),
-                      "mid": None}
+        self.ports = {"ain": (MET1, axis, 0.0), "aout": (MET1, axis, -self.LANE), "rfb": (MET1, right - 2.0, -self.LANE / 2)}
         self.axis = axis
         return right, {side: [min(found), max(found)] for side, found in edges.items()}, [x0, x0]
 
@@ -720,9 +718,8 @@ class Core:
 
         # RF ports
         self.ports["rfa"] = (MET1, -5.0, 0.0)
-        for net, place in self.ports.items():
-            if place:
-                top.label(place[0], net, place[1], place[2])
+        for net, (layer, x, y) in self.ports.items():
+            top.label(layer, net, x, y)
 
     def stacks(self, vss_x, vsw_x, left):
         for side, columns in self.columns.items():
