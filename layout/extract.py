@@ -29,6 +29,7 @@ ext2spice subcircuit top on
 ext2spice cthresh 0.05
 extract do aliases
 extract all
+ext2spice -o capacitance.spice
 extresist all
 ext2spice extresist on
 ext2spice -o core.spice
@@ -67,9 +68,10 @@ def tub_diodes(parts):
     return lines
 
 
-def reduced(text):
-    """Capacitance moved to each net's named node, and the resistor network seen from the device terminals only.
-    Wire RC at these ohms and femtofarads is far above 2.4 GHz, and the full network is too large for the state sweeps."""
+def reduced(text, capacitance):
+    """The resistor network seen from the device terminals only, with each net's capacitance on one of its nodes.
+    Wire RC at these ohms and femtofarads is far above 2.4 GHz, and the full network is too large for the state sweeps.
+    The capacitance comes from the extraction without resistance, because extresist counts coupling twice."""
     links, capacitors, others = collections.defaultdict(dict), collections.Counter(), []
     for line in text.splitlines():
         line = line.split("**")[0].rstrip()
@@ -78,12 +80,14 @@ def reduced(text):
             a, b, ohms = words[1], words[2], max(float(words[3]), 1e-3)
             if a != b:
                 links[a][b] = links[b][a] = links[a].get(b, 0) + 1 / ohms
-        elif line.startswith("C") and len(words) == 4:
+        elif not line.startswith("C"):
+            others.append(line)
+    for line in capacitance.splitlines():
+        words = line.split("**")[0].split()
+        if line.startswith("C") and len(words) == 4:
             a, b = sorted(word.split(".")[0].rstrip("#") for word in words[1:3])
             if a != b:
                 capacitors[a, b] += float(re.sub(r"([fp])F?$", lambda match: {"f": "e-15", "p": "e-12"}[match[1]], words[3]))
-        else:
-            others.append(line)
     kept = {word for line in others if line.startswith("X") for word in line.split()[1:-1] if "=" not in word}
     kept |= {node for node in links if "." not in node and not node.startswith("a_")}
     place = {}
@@ -134,7 +138,7 @@ def main():
                              capture_output=True, text=True)
         if "EXTRACTED" not in run.stdout or not (Path(folder) / "core.spice").exists():
             sys.exit(f"extract.py: magic did not finish\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        text = reduced((Path(folder) / "core.spice").read_text())
+        text = reduced((Path(folder) / "core.spice").read_text(), (Path(folder) / "capacitance.spice").read_text())
         aliases = re.findall(r'^equiv "([^"]+)" "([^"]+)"', (Path(folder) / "core.ext").read_text(), re.M)
 
     # every label of a net goes to the name that Magic gave the net
