@@ -382,17 +382,6 @@ def mim(frame, x, y, width, length):
     return upper, lower
 
 
-def strap(frame, x0, y0, x1, y1, length):
-    """A straight met1 line, 2 um wide, with a marked res_generic_m1 of the given length in its middle."""
-    frame.rect(MET1, x0, y0, x1, y1)
-    if x1 - x0 > y1 - y0:
-        middle = (x0 + x1) / 2
-        frame.rect(MET1_RES, middle - length / 2, y0, middle + length / 2, y1)
-    else:
-        middle = (y0 + y1) / 2
-        frame.rect(MET1_RES, x0, middle - length / 2, x1, middle + length / 2)
-
-
 def lead(frame, x0, y0, x1, y1):
     """An RF wire on met1 and met2 in parallel."""
     frame.rect(MET1, x0, y0, x1, y1)
@@ -604,7 +593,7 @@ class Core:
         lead(frame, 0, -self.RF, first - 0.4, self.RF)
         lead(frame, first - 4.4, -self.RF, first - 0.4, bus_end + 0.3)
 
-        # node a to the centre, then on met2 under the shunt's source to the second switch
+        # node a to the centre, then on met2 and met3 over the shunt's source to the second switch
         second = first + cell_a.finger + 12.5
         self.strap(frame, first + cell_a.source_x[0], bus_end - 1.7, second - 0.4, bus_end + 0.3, arm["rstrap_a"]["l"])
         cell_shunt = self.switch(frame.moved(second, 0), shunt, tub, off)
