@@ -112,3 +112,208 @@ its log at that corner.
        plus the 10 ohm.
      - Row return_loss: 10.3 dB at tt over every state (met), 8.5 dB at ff, -40 C (pending).
        Row return_loss_reference: 10.4 dB at tt against the 12 dB budget (pending).
+
+Review of the bias plan, first version
+--------------------------------------
+
+The bias of the first circuit was replaced (see L1 and L2 below). The changed section of the plan
+was reviewed before it was built by a reviewer who had only the specification and the changed plan,
+and who worked by arithmetic and by simulations of single kit devices and small test circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 33 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by, with the figure
+   * - B1
+     - Only the PMOS mirrors of the planned beta multiplier were cascoded, so the drain of the
+       0.15 um loop device followed VDD and its DIBL moved the current 28 to 38 % over 1.62 to
+       1.98 V.
+     - high
+     - Both loop NMOS and both PMOS cascoded, the PMOS of pfet_01v8_lvt so that the cascodes fit at
+       1.62 V.
+     - bench/bias.sp at the four corners and the crossed ones (make block-bias). trim:
+       the bias share of the gain swing over supply at tt fell from 0.23 dB to 0.07 dB.
+   * - B2
+     - A beta multiplier of short devices holds their gm only to within -4.7 % (85 C) and +3.7 %
+       (-40 C) at ff with low resistors.
+     - high
+     - The loop residue is carried in the simulated temperature law of the DAC (see D1), not
+       assumed from the square law.
+     - trim at every corner, printing the amplifier's in-circuit gain beside the path's loss.
+   * - B3
+     - A ratio of res_generic_po and res_high_po (about +890 and +500 ppm/K) gives at most +0.2 dB
+       from 27 to 85 C, far short of the switches' drift.
+     - high
+     - The DAC subtracts Vsg/R from its input, which steepens the current's temperature law. The
+       second review (D1) found this slope wrong over process.
+     - trim (gain_fwd, gain_rev) at every corner.
+   * - B4
+     - With VSW following VDD the drift budget of +-0.45 dB fails at ss, 85 C, 1.62 V.
+     - medium
+     - A filtered supply slope in the DAC current cancels part of the VSW share. VSW is still the
+       RC-filtered VDD.
+     - trim at every corner over 1.62 and 1.98 V.
+   * - B5
+     - The 1/70 replica and the small loop pair dominate the mismatch of the amplifier current
+       (sigma about 9 %), which is 0.25 to 0.3 dB of gain.
+     - medium
+     - Replica 1/14 of m1, loop pair four times larger, eight-unit DAC input.
+     - states, 30 samples at tt: the trim point's sigma fell from 1.8 to 1.35 codes (schematic,
+       on the pads before their re-sizing).
+
+Review of the bias as built, second version
+-------------------------------------------
+
+The temperature shaping and the supply slope in the DAC went beyond the reviewed plan, and were
+reviewed only after they were built, by a reviewer who had only the specification and the plan as
+built. Its findings stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 33 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by, with the figure
+   * - D1
+     - The Vsg/R shaping is steepest at ss and shallowest at ff, the reverse of what the path needs
+       (current at -40 and 85 C against 27 C: 0.52 and 1.43 at ss, 0.81 and 1.20 at ff, against
+       0.78 and 1.28, and 0.62 and more than 1.6 needed). No shaping resistor fits every corner.
+     - high
+     - None yet. A slope whose process sign matches the need (for example a PTAT current added in
+       a ratio fixed by layout) is the fix named by the review, and is not built.
+     - trim: gain_fwd and gain_rev miss at ff, 85 C, 1.62 V (signoff/pending).
+   * - D2
+     - Because of D1 the current at ss, -40 C is about half its 27 C value, so the reverse output
+       P1dB falls short of -8 dBm there.
+     - high
+     - None yet, it follows D1.
+     - p1db at ss_cold (signoff/pending).
+   * - D3
+     - Holding the gain at ff, 85 C, 1.62 V, code 15 needs more current than the 47 ohm load leaves
+       headroom for.
+     - medium
+     - None yet.
+     - bench/amp.sp at the crossed corner ff_hot_lowvdd: cascode margin 0.006 V at code 15
+       against 0.1 V.
+   * - D4
+     - The 200 kHz filter of the supply sense would carry the 10 MHz ripple into the bias if its
+       capacitor returned to VSS.
+     - medium
+     - None needed: the capacitor returns to VDD.
+     - ripple at every corner.
+   * - D5
+     - The shaping moves the DAC current away from constant-gm tracking by about 9 % at ss and ff,
+       which leaves fewer than two spare trim codes at the ends.
+     - medium
+     - None yet.
+     - trim at the crossed corners (bench/crossed.toml), see X2 below.
+   * - D6
+     - The 3 % supply slope cancels about a quarter of the 0.35 dB that the gain moves over the
+       supply, not most of it.
+     - low
+     - None yet. It is carried in the drift.
+     - trim over 1.62 and 1.98 V.
+   * - D7
+     - The supply sense of the DAC draws about 12 uA with EN low.
+     - low
+     - None yet. No row bounds the current with EN low.
+     - none.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed by reading its netlists, benches and waveforms and by short
+simulations of copies of it. Figures in the last column are from the schematic unless they say
+otherwise, from the whole signoff run of this tree where a row is named, and from the bench that is
+named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 33 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by, with the figure
+   * - L1
+     - The constant-gm loop held the gm of its L = 2 um devices, not that of the 0.15 um gain
+       device, so the gain fell 1.16 dB hot at ff and the gain rows missed by 0.8 dB.
+     - high
+     - Loop of 0.15 um devices that follow m1 over process, cascoded, with a res_high_po resistor,
+       and a temperature shaping in the DAC (B1 to B3, D1).
+     - trim: gain_fwd and gain_rev met at tt and ss, missed at ff, 85 C, 1.62 V after three
+       attempts (doc/failures.rst, signoff/pending).
+   * - L2
+     - The bias chain and VSW followed VDD (12 % of current over the supply at tt).
+     - high
+     - Cascoded supply-independent bias (within 1 % over the supply) and a filtered supply slope in
+       the DAC against the VSW share. VSW itself still follows VDD (B4, D6).
+     - trim: the supply share of the gain at tt fell from 0.54 dB to about 0.25 dB.
+   * - L3
+     - Pad resistors were sized without their contact heads.
+     - high
+     - Every poly bar of the pads carries both contact heads in its r parameter by the rule that
+       layout/core.py draws (three rows of licons at each end), and the pads were re-sized in the
+       64-state cascade at the four corners. The drawn core is extracted with resistance.
+     - states at every corner (rms_error, monotonic). signoff/core.toml: series_resistance on the
+       extracted core (signoff/pending).
+   * - L4
+     - The T bits were short (0.31, 0.73 and 1.56 dB in reverse at tt).
+     - high
+     - T legs and bars re-sized with their contacts and with the amplifier's ports in the loop.
+     - states at tt: 0.41, 0.89 and 1.89 dB in reverse, 0.45, 0.98 and 2.10 dB forward (pads
+       alone into 50 ohm, bench/pads.sp: 0.49, 1.07 and 2.33 dB).
+   * - L5
+     - The trim was not centred (code 11 at tt, clamped at 15 in slow parts and mismatch).
+     - high
+     - Larger replica and loop devices (B5). The gain lost to the re-sized pads moved the centre
+       back up, and the spare codes miss at the crossed corners (D5).
+     - trim at every corner and states with 30 mismatch samples (trim_code printed).
+   * - L6
+     - Monotonicity had no margin (0.004 dB at ff, -40 C, and a negative step outside CI's seeds).
+     - medium
+     - Pads re-sized for step margin under mismatch. The project's row monotonic_mismatch holds
+       the smallest step over the 30 fixed-seed samples.
+     - monotonic at every corner, monotonic_mismatch at tt.
+   * - L7
+     - Return loss passed by 0.3 dB at tt and missed at the other corners.
+     - medium
+     - Not fixed. The contact heads and poly loads of the re-sized pads made it worse, because the
+       core alone presents 38.9 - j27.5 ohm at RFA with an ideal 50 ohm amplifier port. Three
+       attempts on the pads and two on the amplifier are in doc/failures.rst.
+     - return_loss and return_loss_reference at every corner (signoff/pending).
+   * - L8
+     - p1db measured 2.5 ns after the operating point, before the gate bias had settled, and ran
+       past its limit on a loaded machine.
+     - medium
+     - A fast scan finds the knee, and a staircase of levels about it, each held for five of the
+       slowest bias time constants with the state carried from level to level, gives the figure
+       from two windows per level. The step is 10 ps, because 20 ps read 0.08 dB more compression.
+     - p1db and ip1db at every corner (op1db_*_mid_hold_dbm beside op1db_*_dbm).
+   * - L9
+     - The noise bench counted the load's noise and took the source at the circuit temperature.
+     - medium
+     - Noiseless port resistors, so the input-referred noise is what the macro adds, and
+       F = 1 + added/(4kT0R) with T0 = 290 K.
+     - noise at every corner. tests/test_measure.py on known densities.
+   * - L10
+     - The trim interpolated against ln(15 + code) while the DAC has a base of 16.
+     - low
+     - The base is a parameter of the trim_dac cell, and the trim procedure reads it from there.
+     - tests/test_trim.py (the base read from the cell and from a test cell).
+   * - L11
+     - Committed decks carried this machine's kit path, and the block benches had no make target.
+     - medium
+     - No deck names the kit. The sign-off decks take their models from signoff, and the block
+       benches from `make block-NAME CORNER=...`, which composes the corner's header from PDK_ROOT.
+       `make crossed` runs every block bench at the crossed corners.
+     - make block-pads CORNER=tt and the other block benches, run by hand from a clean tree.

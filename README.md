@@ -98,21 +98,34 @@ last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 failed is listed in signoff/pending, the list of rows not yet met and parts not yet built, which CI
 prints.
 
-On a fresh machine with ngspice, the SKY130 PDK under PDK_ROOT and `signoff` installed:
+On a fresh machine with ngspice, Magic, netgen, KLayout, the SKY130 PDK under PDK_ROOT, gdstk and
+`signoff` installed:
 
 | command | what it does |
 |---|---|
-| `make` | writes the generated decks and runs the whole circuit at typical (bench func_tt), printing its figures |
-| `make check` | runs the tests of the Python code, then `signoff run` on each configuration in signoff/ |
+| `make` | writes the generated decks and runs the whole circuit at typical (bench func_tt), printing its gains against the available source power |
+| `make check` | runs the tests of the Python code, draws and extracts the core, then `signoff run` on each configuration in signoff/ |
+| `make layout` | draws the attenuator core (layout/core.py) and extracts it with its resistance (layout/extract.py) into build/layout/ |
+| `make block-NAME CORNER=C` | runs the block bench bench/NAME.sp (switch, pads, amp, bias, drivers) at corner C, in build/bench/NAME-C/ |
+| `make crossed` | runs every block bench at each crossed corner of bench/crossed.toml |
 | `make gmid` | writes the gm/ID tables of nfet_01v8 and pfet_01v8 to build/gmid/ |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`.
-A whole CI run took about 15 minutes on an 8-core machine: 12.5 minutes of benches and 1.4 minutes
-for the two planted faults in the signoff run. The benches take about 90 CPU minutes, so a 2-core
-machine needs about 50 minutes.
+
+Two configurations are signed off. signoff/snostep.toml (kind models) holds every row of the
+specification on the macro's transistor netlist at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C), ss_hot (ss, 1.62 V, 85 C) and ff_cold (ff, 1.98 V, -40 C), with the resistor and capacitor
+corners following the process, and a 30-sample fixed-seed mismatch run at tt. signoff/core.toml
+(kind analog) holds the drawn core: Magic and KLayout DRC, netgen LVS, the extraction, and the
+core's series resistance at the same four corners.
 
 The benches are in bench/ and signoff/snostep.toml. states, trim, p1db, ip1db, stability and noise
 are command benches (python/snostep/benches.py) that write their own decks around the macro, and the
-others are plain ngspice decks, some with a post script (python/snostep/posts.py). bench/switch.sp,
-bench/pads.sp, bench/amp.sp, bench/bias.sp and bench/drivers.sp characterise single blocks at tt and are
-run by hand from bench/ (`cd bench && ngspice -b switch.sp`). They are not part of the sign-off run.
+others are plain ngspice decks, some with a post script (python/snostep/posts.py). A corner's model
+header for the block benches is composed from PDK_ROOT in the same way as the kit's combined library
+(python/snostep/corners.py), so no deck names a path of the kit.
+
+The crossed corners of bench/crossed.toml (ss transistors with low resistors and capacitors, ff
+transistors with high ones, and ff at 85 C and 1.62 V) are not sign-off corners. They are run by
+hand with `make crossed` and with `signoff sim bench/crossed.toml BENCH --corner NAME`, and what fails
+there is listed in signoff/pending.
