@@ -1,29 +1,39 @@
 .subckt amp ain aout ibias vdd vss
 
 * gain stage
-* m1: 70 fingers of 7 um at gm/id 10, about 11.5 ma at tt code 8, gm near 115 ms
-* m1 is wide enough for the gm at a drain drop that leaves the cascode its room at ff, 85 c, 1.62 v,
-* and no wider, because its gate capacitance sets the input match.
-xm1 x g vss vss sky130_fd_pr__nfet_01v8 w=490 l=0.15 nf=70 ad=71.05 as=73.08 pd=510.3 ps=524.9
+* poly bars carry both contact heads in r, 2*152 ohm over the licons of three rows
+
+* m1: 84 fingers of 7 um, about 11.5 ma at tt code 8
+* The width is set for gm/id at the current that the cascode headroom at ff, 85 c, 1.62 v allows.
+xm1 x gate vss vss sky130_fd_pr__nfet_01v8 w=588 l=0.15 nf=84 ad=85.26 as=87.29 pd=612.4 ps=626.9
 * m2: 1.2 times m1, keeps the cascode node pole near 20 ghz
-xm2 d vcas x vss sky130_fd_pr__nfet_01v8 w=588 l=0.15 nf=84 ad=85.26 as=87.29 pd=612.4 ps=626.9
-* load 47 ohm, 0.54 v drop at tt code 8
-xload vdd d sky130_fd_pr__res_generic_po w=24 l=23.6
-* feedback 132 ohm
+xm2 d vcas x vss sky130_fd_pr__nfet_01v8 w=700 l=0.15 nf=100 ad=101.5 as=103.5 pd=729.0 ps=743.6
+* load 47 ohm
+xload vdd d sky130_fd_pr__res_generic_po w=24 l=23.6 r=1.45
+* feedback 138 ohm
 * The feedback capacitor has its bottom plate (c1) on the drain and rf is on the gate side,
 * so that the plate loads the driven drain rather than the input.
-xcf f d sky130_fd_pr__cap_mim_m3_1 w=90 l=90
-xrf f g sky130_fd_pr__res_generic_po w=6 l=16.4
-xcin ain g sky130_fd_pr__cap_mim_m3_1 w=90 l=90
+xcf f d sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xrf f g sky130_fd_pr__res_generic_po w=6 l=16.4 r=5.96
+xcin ain g sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* gate resistor 10 ohm
+* It isolates the gate capacitance and makes the loop gain lag, so ain looks less capacitive to
+* the path. More than 10 ohm costs too much noise figure.
+xrg g gate sky130_fd_pr__res_generic_po w=12 l=1.77 r=2.9
 * 10 ohm in series with aout lifts zout above the load
-xrout d o sky130_fd_pr__res_generic_po w=24 l=5
+xrout d o sky130_fd_pr__res_generic_po w=24 l=5 r=1.45
 xcout o aout sky130_fd_pr__cap_mim_m3_1 w=85 l=85
+* drain capacitor 0.6 pf
+* It gives aout the same reactance as ain, so mid sees one impedance in both directions and
+* forward and reverse gain agree. Its bottom plate is on vss.
+xcd vss d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * gate bias from a cascoded replica, n = 14
-* 2.4 kohm against about 32 pf at the gate gives 80 ns, short enough for a power sweep to settle
-xrbias ibias g sky130_fd_pr__res_generic_po w=0.5 l=25
-xm1r xr ibias vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=5 ad=6.09 as=6.09 pd=43.74 ps=43.74
-xm2r ibias vcas xr vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+* The feedback capacitor is multiplied by the stage gain at the gate, so the bias time constant
+* is rbias*(cin + (1 + gm*rl)*cf), and both capacitors are kept small to hold it near 20 ns.
+xrbias ibias g sky130_fd_pr__res_generic_po w=2 l=18 r=20.3
+xm1r xr ibias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xm2r ibias vcas xr vss sky130_fd_pr__nfet_01v8 w=49 l=0.15 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32
 
 * cascode gate
 * m4 copies 1/18 of ibias, about 45 ua
@@ -46,11 +56,12 @@ xccancel vdd cancel sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xrcancel stack cancel sky130_fd_pr__res_generic_po w=0.5 l=400
 
 * wire and plate load estimates
-cwain ain vss 115f
+cwain ain vss 70f
 cwf f vss 15f
 cwaout aout vss 104f
-cwd d vss 150f
+cwd d vss 58f
 cwg g vss 20f
+cwgate gate vss 10f
 cwx x vss 20f
 cwcancel cancel vss 10f
 .ends
