@@ -9,12 +9,12 @@ xm1 x gate vss vss sky130_fd_pr__nfet_01v8 w=588 l=0.15 nf=84 ad=85.26 as=87.29 
 * m2: 1.2 times m1, keeps the cascode node pole near 20 ghz
 xm2 d vcas x vss sky130_fd_pr__nfet_01v8 w=700 l=0.15 nf=100 ad=101.5 as=103.5 pd=729.0 ps=743.6
 * load 47 ohm
-xload vdd d sky130_fd_pr__res_generic_po w=24 l=23.6 r=1.45
-* feedback 138 ohm
+xload vdd d sky130_fd_pr__res_generic_po w=24 l=22.9 r=1.45
+* feedback 150 ohm
 * The feedback capacitor has its bottom plate (c1) on the drain and rf is on the gate side,
 * so that the plate loads the driven drain rather than the input.
 xcf f d sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xrf f g sky130_fd_pr__res_generic_po w=6 l=16.4 r=5.96
+xrf f g sky130_fd_pr__res_generic_po w=6 l=18 r=5.96
 xcin ain g sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * gate resistor 10 ohm
 * It isolates the gate capacitance and makes the loop gain lag, so ain looks less capacitive to
@@ -37,7 +37,7 @@ xm2r ibias vcas xr vss sky130_fd_pr__nfet_01v8 w=49 l=0.15 nf=7 ad=8.12 as=8.12 
 
 * cascode gate
 * m4 copies 1/18 of ibias, about 45 ua
-xm4 pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+xm4 pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=2.28 l=0.15 nf=1 ad=0.661 as=0.661 pd=5.14 ps=5.14
 * low-threshold mirror, so that vcas keeps clear of vdd at 1.62 v
 xm5 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xm6 vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
