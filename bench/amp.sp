@@ -85,6 +85,8 @@ let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 print nf_db
 
 * output compression, 2.4 ghz power sweep
+* Each level is held for 125 ns because the gate bias settles under drive with about 22 ns
+* (schematic, reverse transient at ss_cold, code 8), and 20 ps steps read too much compression.
 setplot const
 let pin = vector(11)
 let pin[0] = -30
@@ -103,7 +105,7 @@ let k = 0
 repeat 11
   let drive = sqrt(8*50*1e-3*10^(pin[k]/10))
   alter @v1[sin] = [ 0 $&drive 2.4g ]
-  tran 2p 6.25n 2.0833333n
+  tran 10p 125n 120.8333333n 10p
   linearize v(aout0)
   let phase = 2*pi*2.4g*time
   let inphase = mean(v(aout0)*cos(phase))
@@ -175,7 +177,7 @@ setplot const
 let pin_p1 = op1db_dbm - gain[0] + 1
 let drive = sqrt(8*50*1e-3*10^(pin_p1/10))
 alter @v1[sin] = [ 0 $&drive 2.4g ]
-tran 2p 6.25n 2.0833333n
+tran 10p 125n 120.8333333n 10p
 let vds2 = v(xamp0.d) - v(xamp0.x)
 let cascode_margin_v = vecmin(vds2) - const.vdsat2
 print cascode_margin_v

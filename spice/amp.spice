@@ -13,9 +13,9 @@ xload vdd d sky130_fd_pr__res_generic_po w=24 l=22.9 r=1.45
 * feedback 150 ohm
 * The feedback capacitor has its bottom plate (c1) on the drain and rf is on the gate side,
 * so that the plate loads the driven drain rather than the input.
-xcf f d sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcf f d sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xrf f g sky130_fd_pr__res_generic_po w=6 l=18 r=5.96
-xcin ain g sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcin ain g sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 * gate resistor 10 ohm
 * It isolates the gate capacitance and makes the loop gain lag, so ain looks less capacitive to
 * the path. More than 10 ohm costs too much noise figure.
@@ -56,10 +56,10 @@ xccancel vdd cancel sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xrcancel stack cancel sky130_fd_pr__res_generic_po w=0.5 l=400
 
 * wire and plate load estimates
-cwain ain vss 70f
+cwain ain vss 115f
 cwf f vss 15f
 cwaout aout vss 104f
-cwd d vss 58f
+cwd d vss 55f
 cwg g vss 20f
 cwgate gate vss 10f
 cwx x vss 20f
