@@ -23,14 +23,14 @@ xrg g gate sky130_fd_pr__res_generic_po w=12 l=1.77 r=2.9
 * 10 ohm in series with aout lifts zout above the load
 xrout d o sky130_fd_pr__res_generic_po w=24 l=5 r=1.45
 xcout o aout sky130_fd_pr__cap_mim_m3_1 w=85 l=85
-* drain capacitor 0.6 pf
+* drain capacitor 0.8 pf
 * It gives aout the same reactance as ain, so mid sees one impedance in both directions and
 * forward and reverse gain agree. Its bottom plate is on vss.
 xcd vss d sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * gate bias from a cascoded replica, n = 14
-* The feedback capacitor is multiplied by the stage gain at the gate, so the bias time constant
-* is rbias*(cin + (1 + gm*rl)*cf), and both capacitors are kept small to hold it near 20 ns.
+* The gate sees cf multiplied by the stage gain, so the bias time constant under drive is
+* rbias*(cin + (1 + gm*rl)*cf). cf and rbias are kept small to hold it near 23 ns at ss, -40 c.
 xrbias ibias g sky130_fd_pr__res_generic_po w=2 l=18 r=20.3
 xm1r xr ibias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 xm2r ibias vcas xr vss sky130_fd_pr__nfet_01v8 w=49 l=0.15 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32
