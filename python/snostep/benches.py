@@ -175,7 +175,7 @@ def stability(corner):
 CYCLES = 5
 EDGE = 1e-9
 STEP = 10e-12  # 20 ps read 0.08 dB more compression than 10, 5 and 2 ps, which agree within 0.01 dB
-TAU = 0.22e-6  # slowest bias time constant of the gain stage under drive
+TAU = 25e-9  # slowest bias time constant of the gain stage under drive, 22.9 ns measured at ss, -40 C
 SCAN_HOLD = 4e-9
 
 
