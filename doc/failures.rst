@@ -149,6 +149,32 @@ Gain at ff, 85 C
    fixed current falls 0.63 dB from 27 to 85 C on top of about 0.46 dB more path loss, and making
    that up needs about 1.6 times the current, for which the 47 ohm load has no headroom at 1.62 V.
 
+Bias mode slowed by the Miller effect
+   Under drive the gate's dc settled with about 220 ns, not the 80 ns that the bias resistor and
+   the coupling capacitors suggest, because the feedback capacitor is multiplied by 1 + gm*RL at
+   the gate. At ss, -40 C, reverse, -4 dBm in, the output read -6.07 dBm at 3 ns and -4.74 dBm
+   after 1.15 us. The feedback capacitor is now 2.6 pF and the bias resistor 454 ohm, which gives
+   22.9 ns under the same drive (output within 0.007 dB between 5 and 10 time constants).
+
+Smaller coupling capacitors cost match
+   Shrinking the input coupling capacitor with the feedback one made AIN more capacitive, and the
+   return loss at tt fell to 6.3 to 6.7 dB. The input capacitor stays 16 pF.
+
+Gate resistor noise
+   A 40 ohm resistor in series with the gain device's gate made AIN resistive enough for 9.5 dB of
+   return loss at tt, but the noise figure rose to 10.96 dB. It is 10 ohm.
+
+T feedback network
+   Splitting the feedback resistor into a T with a shunt MIM at its midpoint gave 0.4 to 0.9 dB
+   more gain and 7.2 to 7.8 dB of return loss. It was not kept.
+
+Return loss against the core's capacitance
+   With ideal amplifier ports, a four-port model of the core at tt needs AIN and AOUT near 26 to
+   30 ohm with an inductive part of up to 15 ohm for 12 dB at both ports, and below about -7 ohm
+   of reactance at AIN even 10 dB cannot be reached. The stage's AIN is about 37 - j16 ohm, set by
+   the gain device's gate capacitance, and an inductorless shunt-feedback stage does not leave that
+   without a noisy gate resistor. The return-loss rows stay open.
+
 Benches
 -------
 
@@ -166,10 +192,15 @@ Function run at a fixed 5 ps step
 
 Compression read before the bias had settled
    The power sweep measured each level 2.5 ns after the operating point, while the gain stage's
-   gate bias has a time constant near 0.3 us. At ss, -40 C, reverse, -8 dBm in, the compression
-   read 0.95 dB in that window, 0.89 dB at 200 ns and 0.82 dB at 390 ns. The sweep is now one
-   staircase a direction, each level held for five of the slowest bias time constants, and the
-   compression point is printed from a window at the middle and at the end of each hold.
+   gate bias settles far more slowly under drive. At ss, -40 C, reverse, -8 dBm in, the compression
+   read 0.95 dB in that window, 0.89 dB at 200 ns and 0.82 dB at 390 ns. A fast scan now finds the
+   knee, and a staircase of levels about it, each held for five of the slowest bias time
+   constants with the state carried over, gives the figure from a window at the middle and at the
+   end of each hold.
+
+Time step of the compression runs
+   At ss, -40 C, reverse, -4 dBm in, a 20 ps step read 0.08 dB more compression than 10, 5 and 2 ps,
+   which agree within 0.01 dB, and 40 ps read 0.25 dB more. The compression runs use 10 ps.
 
 Direction change inside one function run
    The function run changed DIR between the forward and the reverse holds. The change kicks the
