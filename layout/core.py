@@ -467,15 +467,20 @@ class Core:
         length = 2 * (rows * 0.34 + 0.15) + resistor["l"]
         return max(top + 0.6 + length + 1.03, top + 1.0 + max(capacitor["l"], 1.4) + 0.2) + 2.0
 
-    def leg(self, frame, resistor, capacitor, switch, ret, top, reach, rail, tub, gate, name):
-        """frame has y up, its origin on the RF line above the shunt resistor; its sx sets the side of the mim."""
+    def leg(self, frame, resistor, capacitor, switch, ret, top, reach, rail, tub, gate, name, neck=None):
+        """frame has y up, its origin on the RF line above the shunt resistor; its sx sets the side of the mim.
+        neck, if given, is the half width that the riser keeps above top, where it runs between a T pad's heads."""
         per_row, rows = contact_rows(name, resistor["w"], resistor.get("r"))
         width = resistor["w"]
         shunt = Frame(frame.cell, *frame.at(0, -top - 0.6), sx=frame.sx, sy=-1, swap=True)
         heads, length, span = poly_bar(shunt, 0, 0, width, resistor["l"], rows)
         head_contact(shunt, *heads[0], *span, 0.45)
         head_contact(shunt, *heads[1], *span, -1.0)
-        frame.rect(MET1, -width / 2, -top - 0.7, width / 2, reach)
+        if neck is None:
+            frame.rect(MET1, -width / 2, -top - 0.7, width / 2, reach)
+        else:
+            frame.rect(MET1, -width / 2, -top - 0.7, width / 2, -top)
+            frame.rect(MET1, -min(neck, width / 2), -top - 0.7, min(neck, width / 2), reach)
         head_bottom = top + 0.6 + length + 1.03
 
         # mim beside the resistor, top plate to the RF line
@@ -531,7 +536,8 @@ class Core:
         centre = (heads_a[1][0] + heads_b[0][1]) / 2
         sizes = switch_sizes(circuits, pad["xswitch"])
         tubs, plates = self.leg(Frame(self.cell, x0 + centre), pad["xshunt"], pad["xphase"], sizes, pad["rreturn"],
-                                bar_half(width), span[0] + 0.3, rail, tub, nodes[2], f"{name}.xshunt")
+                                bar_half(width), span[0] + 0.3, rail, tub, nodes[2], f"{name}.xshunt",
+                                neck=(heads_b[0][1] - heads_a[1][0]) / 2 + 0.03)
         return x0 + end + strap_b + 1.0, {-1: tubs}, plates
 
     def pad_pi(self, x0, name, rail, tub):
