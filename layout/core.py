@@ -469,7 +469,8 @@ class Core:
 
     def leg(self, frame, resistor, capacitor, switch, ret, top, reach, rail, tub, gate, name, neck=None):
         """frame has y up, its origin on the RF line above the shunt resistor; its sx sets the side of the mim.
-        neck, if given, is the half width that the riser keeps above top, where it runs between a T pad's heads."""
+        neck, if given, is the half width that the riser keeps above top, to stay clear of the heads and strap markers
+        beside it. A riser that touches a strap marker changes the strap's extracted w and l."""
         per_row, rows = contact_rows(name, resistor["w"], resistor.get("r"))
         width = resistor["w"]
         shunt = Frame(frame.cell, *frame.at(0, -top - 0.6), sx=frame.sx, sy=-1, swap=True)
@@ -584,7 +585,8 @@ class Core:
         for side, x, suffix in ((1, attach, "a"), (-1, width - attach, "b")):
             found, plate = self.leg(Frame(self.cell, x0 + x, sx=side), pad[f"xshunt_{suffix}"], pad[f"xphase_{suffix}"],
                                     switch_sizes(circuits, pad[f"xleg_{suffix}"]), pad[f"rreturn_{suffix}"],
-                                    max(series["w"] / 2, self.RF) + 0.1, 0, rail, tub, nodes[2], f"{name}.xshunt_{suffix}")
+                                    max(series["w"] / 2, self.RF) + 0.1, 0, rail, tub, nodes[2], f"{name}.xshunt_{suffix}",
+                                    neck=min(attach, lead_a - attach) - 0.5)
             tubs += found
             plates += plate
         return x0 + width, {1: top_tubs, -1: [min(tubs), max(tubs)]}, [min(plates), max(plates)]
