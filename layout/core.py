@@ -273,13 +273,15 @@ class Switch:
             else:
                 frame.rect(MET1, first, y - 0.03, self.source_x[1], y + 0.2)
 
-        # drain and source buses, strapped on met2 over the device
+        # drain and source buses, strapped on met2 and met3 over the device
         top_drain = (nf - 1 + nf % 2) * self.PITCH + 0.26
         top_source = (nf - nf % 2) * self.PITCH + 0.26
         for x0, x1, top in ((*self.drain_x, top_drain), (*self.source_x, top_source)):
             frame.rect(MET1, x0, -4.0, x1, top)
             frame.rect(MET2, x0, 0.0, x1, top)
+            frame.rect(MET3, x0, 0.0, x1, top)
             frame.cuts(VIA1, x0 + 0.1, 0.1, x1 - 0.1, top - 0.1, groups=3)
+            frame.cuts(VIA2, x0 + 0.1, 0.1, x1 - 0.1, top - 0.1, groups=3)
 
         # p-well ring and deep n-well with its n-well ring
         tap_ring(frame, PSDM, *self.tap_inner)
