@@ -438,8 +438,9 @@ class Core:
         self.columns[frame.sy].append((origin, top, bias))
         return cell
 
-    def strap(self, frame, x0, y0, x1, y1, length, plain=False):
-        """A marked res_generic_m1 of the given length, 2 um wide, along a line; the rest of the line is a plain lead."""
+    def strap(self, frame, x0, y0, x1, y1, length, plain=False, grow=(0.0, 0.0)):
+        """A marked res_generic_m1 of the given length, 2 um wide, along a line; the rest of the line is a plain lead,
+        widened below and above a horizontal strap by grow."""
         horizontal = abs(x1 - x0) > abs(y1 - y0)
         if self.cell.name == "core":
             if horizontal:
@@ -452,7 +453,8 @@ class Core:
             frame.rect(MET1, middle - length / 2 - 0.3, mid_y - 1.0, middle + length / 2 + 0.3, mid_y + 1.0)
             frame.rect(MET1_RES, middle - length / 2, mid_y - 1.0, middle + length / 2, mid_y + 1.0)
             a, b = sorted((x0, x1))
-            for box in ((a, y0, middle - length / 2 - 0.3, y1), (middle + length / 2 + 0.3, y0, b, y1)):
+            low, high = y0 - grow[0], y1 + grow[1]
+            for box in ((a, low, middle - length / 2 - 0.3, high), (middle + length / 2 + 0.3, low, b, high)):
                 frame.rect(MET1, *box) if plain else lead(frame, *box)
         else:
             middle, mid_x = (y0 + y1) / 2, (x0 + x1) / 2
@@ -578,7 +580,7 @@ class Core:
         cell = self.switch(top, bypass, above, nodes[3])
         bus_end = above + 2.82 - 4.0
         lead(frame, 0.4, 0, 2.6, bus_end + 0.3)
-        self.strap(frame, 3.0 + cell.source_x[0], bus_end - 1.7, width - 0.5, bus_end + 0.3, pad["rbypass"]["l"])
+        self.strap(frame, 3.0 + cell.source_x[0], bus_end - 1.7, width - 0.5, bus_end + 0.3, pad["rbypass"]["l"], grow=(0.0, 2.0))
         lead(frame, width - 2.5, 0, width - 0.5, bus_end - 1.0)
         top_tubs = [x0 + 3.0 + cell.well_outer[0], x0 + 3.0 + cell.well_outer[2]]
 
@@ -605,7 +607,7 @@ class Core:
 
         # node a to the centre, then on met2 and met3 over the shunt's source to the second switch
         second = first + cell_a.finger + 12.5
-        self.strap(frame, first + cell_a.source_x[0], bus_end - 1.7, second - 0.4, bus_end + 0.3, arm["rstrap_a"]["l"])
+        self.strap(frame, first + cell_a.source_x[0], bus_end - 1.7, second - 0.4, bus_end + 0.3, arm["rstrap_a"]["l"], grow=(2.0, 0.0))
         cell_shunt = self.switch(frame.moved(second, 0), shunt, tub, off)
         third = second + cell_shunt.finger + 12.0
         cell_b = self.switch(frame.moved(third, 0), series_b, tub, on)
