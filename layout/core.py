@@ -273,13 +273,15 @@ class Switch:
             else:
                 frame.rect(MET1, first, y - 0.03, self.source_x[1], y + 0.2)
 
-        # drain and source buses, strapped on met2 over the device
+        # drain and source buses, strapped on met2 and met3 over the device
         top_drain = (nf - 1 + nf % 2) * self.PITCH + 0.26
         top_source = (nf - nf % 2) * self.PITCH + 0.26
         for x0, x1, top in ((*self.drain_x, top_drain), (*self.source_x, top_source)):
             frame.rect(MET1, x0, -4.0, x1, top)
             frame.rect(MET2, x0, 0.0, x1, top)
+            frame.rect(MET3, x0, 0.0, x1, top)
             frame.cuts(VIA1, x0 + 0.1, 0.1, x1 - 0.1, top - 0.1, groups=3)
+            frame.cuts(VIA2, x0 + 0.1, 0.1, x1 - 0.1, top - 0.1, groups=3)
 
         # p-well ring and deep n-well with its n-well ring
         tap_ring(frame, PSDM, *self.tap_inner)
@@ -436,8 +438,9 @@ class Core:
         self.columns[frame.sy].append((origin, top, bias))
         return cell
 
-    def strap(self, frame, x0, y0, x1, y1, length, plain=False):
-        """A marked res_generic_m1 of the given length, 2 um wide, along a line; the rest of the line is a plain lead."""
+    def strap(self, frame, x0, y0, x1, y1, length, plain=False, grow=(0.0, 0.0)):
+        """A marked res_generic_m1 of the given length, 2 um wide, along a line; the rest of the line is a plain lead,
+        widened below and above a horizontal strap by grow."""
         horizontal = abs(x1 - x0) > abs(y1 - y0)
         if self.cell.name == "core":
             if horizontal:
@@ -450,7 +453,8 @@ class Core:
             frame.rect(MET1, middle - length / 2 - 0.3, mid_y - 1.0, middle + length / 2 + 0.3, mid_y + 1.0)
             frame.rect(MET1_RES, middle - length / 2, mid_y - 1.0, middle + length / 2, mid_y + 1.0)
             a, b = sorted((x0, x1))
-            for box in ((a, y0, middle - length / 2 - 0.3, y1), (middle + length / 2 + 0.3, y0, b, y1)):
+            low, high = y0 - grow[0], y1 + grow[1]
+            for box in ((a, low, middle - length / 2 - 0.3, high), (middle + length / 2 + 0.3, low, b, high)):
                 frame.rect(MET1, *box) if plain else lead(frame, *box)
         else:
             middle, mid_x = (y0 + y1) / 2, (x0 + x1) / 2
@@ -467,15 +471,21 @@ class Core:
         length = 2 * (rows * 0.34 + 0.15) + resistor["l"]
         return max(top + 0.6 + length + 1.03, top + 1.0 + max(capacitor["l"], 1.4) + 0.2) + 2.0
 
-    def leg(self, frame, resistor, capacitor, switch, ret, top, reach, rail, tub, gate, name):
-        """frame has y up, its origin on the RF line above the shunt resistor; its sx sets the side of the mim."""
+    def leg(self, frame, resistor, capacitor, switch, ret, top, reach, rail, tub, gate, name, neck=None):
+        """frame has y up, its origin on the RF line above the shunt resistor; its sx sets the side of the mim.
+        neck, if given, is the half width that the riser keeps above top, to stay clear of the heads and strap markers
+        beside it. A riser that touches a strap marker changes the strap's extracted w and l."""
         per_row, rows = contact_rows(name, resistor["w"], resistor.get("r"))
         width = resistor["w"]
         shunt = Frame(frame.cell, *frame.at(0, -top - 0.6), sx=frame.sx, sy=-1, swap=True)
         heads, length, span = poly_bar(shunt, 0, 0, width, resistor["l"], rows)
         head_contact(shunt, *heads[0], *span, 0.45)
         head_contact(shunt, *heads[1], *span, -1.0)
-        frame.rect(MET1, -width / 2, -top - 0.7, width / 2, reach)
+        if neck is None:
+            frame.rect(MET1, -width / 2, -top - 0.7, width / 2, reach)
+        else:
+            frame.rect(MET1, -width / 2, -top - 0.7, width / 2, -top)
+            frame.rect(MET1, -min(neck, width / 2), -top - 0.7, min(neck, width / 2), reach)
         head_bottom = top + 0.6 + length + 1.03
 
         # mim beside the resistor, top plate to the RF line
@@ -531,7 +541,8 @@ class Core:
         centre = (heads_a[1][0] + heads_b[0][1]) / 2
         sizes = switch_sizes(circuits, pad["xswitch"])
         tubs, plates = self.leg(Frame(self.cell, x0 + centre), pad["xshunt"], pad["xphase"], sizes, pad["rreturn"],
-                                bar_half(width), span[0] + 0.3, rail, tub, nodes[2], f"{name}.xshunt")
+                                bar_half(width), span[0] + 0.3, rail, tub, nodes[2], f"{name}.xshunt",
+                                neck=(heads_b[0][1] - heads_a[1][0]) / 2 + 0.03)
         return x0 + end + strap_b + 1.0, {-1: tubs}, plates
 
     def pad_pi(self, x0, name, rail, tub):
@@ -569,7 +580,7 @@ class Core:
         cell = self.switch(top, bypass, above, nodes[3])
         bus_end = above + 2.82 - 4.0
         lead(frame, 0.4, 0, 2.6, bus_end + 0.3)
-        self.strap(frame, 3.0 + cell.source_x[0], bus_end - 1.7, width - 0.5, bus_end + 0.3, pad["rbypass"]["l"])
+        self.strap(frame, 3.0 + cell.source_x[0], bus_end - 1.7, width - 0.5, bus_end + 0.3, pad["rbypass"]["l"], grow=(0.0, 2.0))
         lead(frame, width - 2.5, 0, width - 0.5, bus_end - 1.0)
         top_tubs = [x0 + 3.0 + cell.well_outer[0], x0 + 3.0 + cell.well_outer[2]]
 
@@ -578,7 +589,8 @@ class Core:
         for side, x, suffix in ((1, attach, "a"), (-1, width - attach, "b")):
             found, plate = self.leg(Frame(self.cell, x0 + x, sx=side), pad[f"xshunt_{suffix}"], pad[f"xphase_{suffix}"],
                                     switch_sizes(circuits, pad[f"xleg_{suffix}"]), pad[f"rreturn_{suffix}"],
-                                    max(series["w"] / 2, self.RF) + 0.1, 0, rail, tub, nodes[2], f"{name}.xshunt_{suffix}")
+                                    max(series["w"] / 2, self.RF) + 0.1, 0, rail, tub, nodes[2], f"{name}.xshunt_{suffix}",
+                                    neck=min(attach, lead_a - attach) - 0.5)
             tubs += found
             plates += plate
         return x0 + width, {1: top_tubs, -1: [min(tubs), max(tubs)]}, [min(plates), max(plates)]
@@ -595,7 +607,7 @@ class Core:
 
         # node a to the centre, then on met2 and met3 over the shunt's source to the second switch
         second = first + cell_a.finger + 12.5
-        self.strap(frame, first + cell_a.source_x[0], bus_end - 1.7, second - 0.4, bus_end + 0.3, arm["rstrap_a"]["l"])
+        self.strap(frame, first + cell_a.source_x[0], bus_end - 1.7, second - 0.4, bus_end + 0.3, arm["rstrap_a"]["l"], grow=(2.0, 0.0))
         cell_shunt = self.switch(frame.moved(second, 0), shunt, tub, off)
         third = second + cell_shunt.finger + 12.0
         cell_b = self.switch(frame.moved(third, 0), series_b, tub, on)
