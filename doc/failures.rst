@@ -72,6 +72,52 @@ Non-monotonic step under mismatch at ff, -40 C
    An intermediate sizing stepped -0.068 dB from code 31 to 32 forward at 2.2 GHz in one ff, -40 C
    mismatch sample. The pads were re-tuned, and that step is now 0.39 to 0.42 dB at ff, -40 C.
 
+Layout of the core
+------------------
+
+Magic's resistance extraction on metal resistors
+   Magic 8.3 crashes in its resistance extraction on any layout that holds a metal resistor
+   (68/13), even one beside a single nfet. layout/extract.py cuts the strap markers out of met1,
+   extracts the rest with its resistance, puts each strap back as the kit's res_generic_m1, and
+   adds the switch cells' tub diodes from the drawn wells. signoff holds that netlist to the
+   schematic and to Magic's capacitance.
+
+Contact arrays as one contact
+   The first extraction gave 119 ohm from RFA to AIN, because Magic's resistance extraction treats
+   a large contact or via array as a single contact. The mcon and via arrays are drawn in groups,
+   and a solid array in a pad head raised the figure to 82 ohm again, so the gaps stay.
+
+Coupling counted twice
+   The resistance pass counted the coupling capacitance about twice (7.5 pF against 4.1 pF), so
+   the capacitance is taken from a capacitance-only pass.
+
+Floating nets in the extraction
+   Floating nets and unparsed units made the operating point singular, and ngspice fell back to a
+   slow transient one. Floating nets get 1e12 ohm to ground and the units are read.
+
+Short series bar
+   The 2 dB pad's series bar of 0.25 um broke Magic's poly.3 rule (0.33 um). The re-sized T bars
+   have a 0.5 um body.
+
+Leg riser across both series heads
+   On the 60 um T bars of the 1 and 2 dB pads, the metal riser from the shunt leg to the centre
+   head was as wide as the leg and overlapped both outer heads, which shorted both series bars.
+   pex found 14 poly resistors against 18. The riser is narrowed between the heads.
+
+Leg risers over strap markers
+   The pi pads' leg risers lay over the marker of a strap, and one reached into the next pad, so
+   Magic extracted those straps at the wrong size. Only lvs on a copy found it, because the
+   extraction writes the straps back at their drawn size. The risers are 1.5 um wide beside the
+   RF line.
+
+Series resistance of the drawn core
+   The extracted core has 37.3 ohm from RFA to AIN at tt and 42.9 ohm at ss, 85 C, against 19.2 and
+   25.0 ohm on the schematic. Three attempts (met3 over the switch buses, 4 um strap leads, and a
+   first grouping of the contact arrays from 56.5 ohm) left about 7 ohm in the T pads' heads and
+   11 ohm in the conducting switches' contact strips. One 5.45 um bar head alone extracts at 8.8 ohm
+   with three rows of contacts, where 152 ohm a contact gives 3.2 ohm, so much of the excess is
+   Magic's model of contact rows. The row stays open.
+
 Gain stage and trim DAC
 -----------------------
 
