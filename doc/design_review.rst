@@ -192,10 +192,11 @@ built. Its findings stand open.
      - trim: gain_fwd and gain_rev miss at ff, 85 C, 1.62 V (signoff/pending).
    * - D2
      - Because of D1 the current at ss, -40 C is about half its 27 C value, so the reverse output
-       P1dB falls short of -8 dBm there.
+       P1dB was estimated to fall short of -8 dBm there.
      - high
-     - None yet, it follows D1.
-     - p1db at ss_cold (signoff/pending).
+     - None needed in the end. With the bias settled under drive, the gate's dc rises and the
+       compression is lighter than the estimate, which was made from the current alone.
+     - p1db at ss_cold: op1db_rev -4.14 dBm (signoff sim at ss_cold, schematic).
    * - D3
      - Holding the gain at ff, 85 C, 1.62 V, code 15 needs more current than the 47 ohm load leaves
        headroom for.
@@ -289,7 +290,7 @@ named otherwise.
      - medium
      - Not fixed. The contact heads and poly loads of the re-sized pads made it worse, because the
        core alone presents 38.9 - j27.5 ohm at RFA with an ideal 50 ohm amplifier port. Three
-       attempts on the pads and two on the amplifier are in doc/failures.rst.
+       attempts on the pads and four on the gain stage are in doc/failures.rst.
      - return_loss and return_loss_reference at every corner (signoff/pending).
    * - L8
      - p1db measured 2.5 ns after the operating point, before the gate bias had settled, and ran
@@ -317,3 +318,44 @@ named otherwise.
        benches from `make block-NAME CORNER=...`, which composes the corner's header from PDK_ROOT.
        `make crossed` runs every block bench at the crossed corners.
      - make block-pads CORNER=tt and the other block benches, run by hand from a clean tree.
+
+Crossed corners
+---------------
+
+Each block bench ran once outside CI at the crossings that the specification's ranges allow and
+the locked corners leave out (make crossed), and states and trim ran there through
+bench/crossed.toml. What failed is listed in signoff/pending under crossed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 33 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by, with the figure
+   * - X1
+     - ss transistors with res and cap low, 85 C, 1.62 V: the 16 dB step falls to 15.4 dB and the
+       RMS error reaches 0.94 dB (0.5 dB row).
+     - high
+     - None yet. The 16 dB pad's legs and series bar follow the resistor corner while its leg
+       switches follow the transistor corner.
+     - bench/pads.sp and states at ss_hot_reslow (signoff/pending, crossed).
+   * - X2
+     - ff transistors at 85 C and 1.62 V: the gain rows reach -1.40 dB, and the gain stage's
+       cascode margin at code 15 is -0.03 to +0.01 V against 0.1 V.
+     - high
+     - None yet (D1, D3).
+     - trim and bench/amp.sp at ff_hot_lowvdd and ff_hot_reshigh.
+   * - X3
+     - The gain stage's current at code 15 reaches 23 mA at ff, 85 C, 1.62 V against the 14 mA
+       budget.
+     - medium
+     - None yet.
+     - bench/amp.sp at ff_hot_lowvdd.
+   * - X4
+     - ff transistors with res and cap high: return loss 7.25 dB.
+     - medium
+     - None yet (L7).
+     - states at ff_hot_reshigh.
