@@ -215,7 +215,7 @@ built. Its findings stand open.
        which leaves fewer than two spare trim codes at the ends.
      - medium
      - None yet.
-     - trim at the crossed corners (bench/crossed.toml), see X2 below.
+     - trim at the crossed corners (bench/crossed.toml), see X5 below.
    * - D6
      - The 3 % supply slope cancels about a quarter of the 0.35 dB that the gain moves over the
        supply, not most of it.
@@ -359,3 +359,10 @@ bench/crossed.toml. What failed is listed in signoff/pending under crossed.
      - medium
      - None yet (L7).
      - states at ff_hot_reshigh.
+   * - X5
+     - ss transistors with res and cap low: the trim wants code 19.2 and clamps at 15, while ff
+       transistors with res and cap high pick code 4, so the range has no spare code at the slow
+       end.
+     - high
+     - None yet (D5). A wider DAC range or a smaller untrimmed spread is needed.
+     - trim at ss_cold_reslow and ff_cold_reshigh (trim_exact printed).
