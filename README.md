@@ -77,19 +77,31 @@ All control pins are static CMOS levels on VDD.
 | series-bypass pi pad with phase correction (4, 8 and 16 dB) | spice/pad_pi.spice |
 | bridge arm | spice/arm.spice |
 | attenuator core: six pads, four arms, port bleed resistors | spice/core.spice |
-| cascode shunt-feedback amplifier | spice/amp.spice |
-| constant-gm reference | spice/cgm_ref.spice |
-| trim DAC, base 16 plus 1, 2, 4 and 8 units | spice/trim_dac.spice |
+| cascode shunt-feedback amplifier, bias time constant near 23 ns under drive | spice/amp.spice |
+| constant-gm reference of 0.15 um devices, cascoded, with start-up and EN power-down | spice/cgm_ref.spice |
+| trim DAC, base 16 plus 1, 2, 4 and 8 units, with a temperature shaping and a filtered supply slope | spice/trim_dac.spice |
 | drivers and control gates, VSW filter | spice/drivers.spice |
 | top level | spice/snostep.spice |
+| drawing of the attenuator core (gdstk), from the sizes in spice/ | layout/core.py |
+| extraction of the drawn core with its resistance | layout/extract.py |
+
+The drawn core is 350.0 by 334.2 um. Every poly bar of the pads carries its two contact heads in
+its r parameter (152 ohm a licon, three rows of licons at each end), and layout/core.py draws
+exactly those contacts. Magic's resistance extraction crashes on metal resistors, so
+layout/extract.py cuts the strap markers out of met1, extracts the rest with its resistance, puts
+the straps back as the kit's res_generic_m1 and adds the tub diodes from the drawn wells, which
+Magic does not extract. signoff/core.toml signs off on that netlist (its `extracted` key), which it
+holds to the schematic and to Magic's capacitance.
+
+![drawn core](doc/plots/core_layout.png)
 
 ## Production trim
 
 The gain of the reference state is measured at TRIM codes 4 and 12 at 27 C and 1.8 V, in both
 directions. The mean of both directions is interpolated to 0 dB against ln(16 + code), because the
 DAC scales the amplifier current by (16 + code)/(16 + 8), and the result is rounded to the nearest
-code. python/snostep/trim.py is the procedure, and the trim, states and p1db benches run it first at
-every corner and mismatch sample.
+code. python/snostep/trim.py is the procedure, and reads the base from the trim_dac cell. The trim,
+states and p1db benches run it first at every corner and mismatch sample.
 
 ## Verification
 
