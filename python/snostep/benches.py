@@ -208,10 +208,9 @@ def staircase(corner, name, pins, direction, powers_dbm, hold):
 
 def settled_compression(corner, label, pins, direction, scan, offsets):
     """A fast scan of short holds finds where the gain has moved by 1 dB before the bias has
-    settled. A second staircase then holds a few levels about that point for five of the slowest
-    bias time constants each, and those give the figure. The settled point lies up to 2.5 dB above
-    the scan's where the current limits (the gate bias rises under drive) and near it where the
-    headroom does. Returns the scan's input 1 dB point, and
+    settled. A second staircase then holds a few levels from that point up for five of the slowest
+    bias time constants each, and those give the figure. The settled point lies above the scan's,
+    because the gate bias rises under drive. Returns the scan's input 1 dB point, and
     the levels with their output power in the middle and at the end of each long hold."""
     early = staircase(corner, f"{label}_scan", pins, direction, scan, SCAN_HOLD)
     guess, _ = measure.gain_change_point(scan, [end for _, end in early])
@@ -227,7 +226,7 @@ def p1db(corner):
     # one ngspice a direction, side by side, because each record is long
     with concurrent.futures.ThreadPoolExecutor(len(DIRECTIONS)) as pool:
         runs = {direction: pool.submit(settled_compression, corner, f"p1db_{label}", harness.levels(0, direction, code),
-                                       direction, scan, (-1, 1, 3))
+                                       direction, scan, (0, 2, 4))
                 for direction, label in labels.items()}
     for direction, label in labels.items():
         guess, levels, outputs = runs[direction].result()
@@ -244,7 +243,7 @@ def p1db(corner):
 def ip1db(corner):
     scan = [-10, 4, 8, 10, 12, 14, 16, 18, 20, 22]
     guess, levels, outputs = settled_compression(corner, "ip1db", harness.levels(63, 0, trim.NOMINAL), 0, scan,
-                                                 (-1, 1, 3))
+                                                 (0, 2, 4))
     print(f"# 1 dB change at {guess:.2f} dBm in before the bias settles")
     for power, (middle, end) in zip(levels, outputs):
         print(f"# pin {power:g} dBm pout {middle:.3f} dBm at mid-hold, {end:.3f} dBm at its end")
