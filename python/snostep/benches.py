@@ -209,8 +209,9 @@ def staircase(corner, name, pins, direction, powers_dbm, hold):
 def settled_compression(corner, label, pins, direction, scan, offsets):
     """A fast scan of short holds finds where the gain has moved by 1 dB before the bias has
     settled. A second staircase then holds a few levels from that point up for five of the slowest
-    bias time constants each, and those give the figure. The settled point lies above the scan's,
-    because the gate bias rises under drive. Returns the scan's input 1 dB point, and
+    bias time constants each, and those give the figure. The settled point lies up to 2.5 dB above
+    the scan's where the current limits, because the gate bias rises under drive, and at it where
+    the drain swing limits. Returns the scan's input 1 dB point, and
     the levels with their output power in the middle and at the end of each long hold."""
     early = staircase(corner, f"{label}_scan", pins, direction, scan, SCAN_HOLD)
     guess, _ = measure.gain_change_point(scan, [end for _, end in early])

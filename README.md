@@ -21,39 +21,47 @@ T/R module article, Section 2.1.2). The gain is trimmed once in production throu
 
 ## Results
 
-Every figure below comes from the schematic (no part is drawn yet), from one whole
-`signoff run signoff/snostep.toml` of this tree in a clean clone, at the corners tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_cold (ff, 1.98 V, -40 C), with the
-resistor and capacitor corners following the process. "Worst" is the worst corner, and a row marked
-open is listed in signoff/pending with its reason.
+Every figure below is a schematic figure: the attenuator core is drawn and extracted, but the
+macro's rows still simulate its schematic (see the drawn core under Blocks, and signoff/pending).
+The figures come from one whole `signoff run signoff/snostep.toml` of this tree in a clean clone,
+at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_cold
+(ff, 1.98 V, -40 C), with the resistor and capacitor corners following the process. "Worst" is the
+worst corner, and a row marked open is listed in signoff/pending with its reason.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.36 dB | 0.37 dB (ss_hot) | met |
-| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.71 dB (sample 18), 2 of 30 over | open |
-| RMS relative phase, 64 states | at most 6 deg | 0.93 deg | 2.45 deg (ss_cold) | met |
-| smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.12 dB | 0.004 dB (ff_cold) | met |
-| return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 10.3 dB | 8.5 dB (ff_cold) | open |
-| gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -0.75 to +0.65 dB | -1.53 dB (ff_cold, 85 C, 1.62 V) | open |
-| gain after trim, RFB to RFA | 0 +- 0.75 dB | -0.73 to +0.69 dB | -1.55 dB (ff_cold, 85 C, 1.62 V) | open |
-| output P1dB, RFA to RFB | at least -8 dBm | -3.1 dBm | -7.0 dBm (ss_cold) | met |
-| output P1dB, RFB to RFA | at least -8 dBm | -5.0 dBm | -8.8 dBm (ss_cold) | open |
-| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -53.5 dBc | -42.2 dBc (ss_cold) | open |
-| power, code 15 | at most 36 mW | 31.6 mW | | met |
-| stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.059 | 1.053 (ss_hot) | met |
-| start-up time | at most 10 us | 5.7 us | 8.5 us (ss_hot) | met |
-| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.66 dB | | met |
-| whole circuit from power-up, codes 0, 32, 63 | at most 1 dB | 0.62 dB | 0.93 dB (ss_hot) | met |
-| attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 14.2 dBm | 14.2 dBm (ff_cold) | met |
-| noise figure, reference state (stretch) | at most 10 dB | 8.2 dB | 9.1 dB (ss_hot) | met |
-| forward minus reverse gain (project budget) | +-0.2 dB | -0.03 to -0.04 dB | -0.07 dB (ss_cold) | met |
-| reference-state return loss (project budget) | at least 12 dB | 10.4 dB | 8.7 dB (ff_cold) | open |
+| RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.22 dB | 0.30 dB (ss_hot) | met |
+| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.37 dB (sample 18) | met |
+| RMS relative phase, 64 states | at most 6 deg | 1.96 deg | 2.56 deg (ff_cold) | met |
+| smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.32 dB | 0.21 dB (ss_hot) | met |
+| the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.20 dB (sample 22) | met |
+| return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 7.67 dB | 6.88 dB (ss_hot) | open |
+| reference-state return loss (project row) | at least 12 dB | 7.68 dB | 7.00 dB (ss_cold) | open |
+| gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -0.57 to +0.23 dB | -1.39 dB (ff_cold, 85 C, 1.62 V) | open |
+| gain after trim, RFB to RFA | 0 +- 0.75 dB | -0.46 to +0.36 dB | -1.25 dB (ff_cold, 85 C, 1.62 V) | open |
+| forward minus reverse gain (project row) | +-0.2 dB | -0.11 to -0.13 dB | -0.13 dB (ff_cold) | met |
+| output P1dB, RFA to RFB | at least -8 dBm | -0.91 dBm | -5.40 dBm (ss_hot) | met |
+| output P1dB, RFB to RFA | at least -8 dBm | -3.37 dBm | -8.06 dBm (ss_hot) | open |
+| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -51.6 dBc | -43.6 dBc (ss_cold) | open |
+| power, code 15 | at most 36 mW | 33.0 mW | | met |
+| stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.063 | 1.058 (ss_hot) | met |
+| start-up time | at most 10 us | 2.1 us | 3.5 us (ss_cold) | met |
+| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.35 dB | | met |
+| whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.34 dB | 0.49 dB (ss_hot) | met |
+| attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 8.4 dBm | 5.1 dBm (ss_hot) | missed |
+| noise figure, reference state (stretch) | at most 10 dB | 9.0 dB | 10.5 dB (ss_hot) | missed |
 | model against transistors | at most 0.15 dB | | | open, no model yet |
 | control logic bench, slack and routing | | | | open, no RTL yet |
 
-At 31.5 dB the attenuator expands rather than compresses, so its stretch figure is the input power at
-which the gain has moved by 1 dB. The gain rows at tt give the range over the four supply and
-temperature points. The datasheet (doc/datasheet.md) has the plots.
+The drawn core (signoff/core.toml) passes Magic's and KLayout's DRC and its extraction matches the
+schematic, but its series resistance from RFA to AIN in the reference state is 37.3 ohm at tt and
+42.9 ohm at ss_hot on the extraction (19.2 and 25.0 ohm on the schematic) against 26 ohm, and its
+LVS stays open (see signoff/pending).
+
+At 31.5 dB the attenuator can expand rather than compress, so its stretch figure is the input power
+at which the gain has moved by 1 dB. The compression figures are taken after the gain stage's bias
+has settled under drive, on levels held for five of its 25 ns time constants. The gain rows at tt
+give the range over the four supply and temperature points.
 
 ## Pins
 

@@ -3,7 +3,8 @@
 snostep is a 6-bit step attenuator (0 to 31.5 dB in 0.5 dB steps) with one bidirectional gain stage
 between two 50 ohm ports, for one element of a 2.4 GHz phased-array radar on SKY130. Pins and blocks
 are described in the README. Every figure on this page is a schematic figure from one whole
-`signoff run signoff/snostep.toml` of this tree. The plots are drawn from that run's records by
+`signoff run signoff/snostep.toml` of this tree in a clean clone (the attenuator core is drawn, but
+the macro's rows still simulate its schematic). The plots are drawn from that run's records by
 python/snostep/plots.py (`make plots`), and are generated files.
 
 ## Operating conditions
@@ -23,24 +24,26 @@ are listed in signoff/pending.
 
 | parameter | condition | tt | worst | limit | unit |
 |---|---|---|---|---|---|
-| RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.36 | 0.37 (ss_hot) | 0.5 max | dB |
-| RMS attenuation error, mismatch | 30 samples at tt | | 0.71 (not met) | 0.5 max | dB |
-| RMS relative phase | 64 states, 2.4 GHz | 0.93 | 2.45 (ss_cold) | 6 max | deg |
-| smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.12 | 0.004 (ff_cold) | 0 min | dB |
-| return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 10.3 | 8.5 (ff_cold, not met) | 10 min | dB |
-| reference-state gain after trim | over supply and temperature, both directions | -0.75 to +0.69 | -1.55 (ff_cold, 85 C, 1.62 V, not met) | 0 +- 0.75 | dB |
-| forward minus reverse gain | trimmed code | -0.03 to -0.04 | -0.07 (ss_cold) | +-0.2 (project budget) | dB |
-| output P1dB, RFA to RFB | reference state | -3.1 | -7.0 (ss_cold) | -8 min | dBm |
-| output P1dB, RFB to RFA | reference state | -5.0 | -8.8 (ss_cold, not met) | -8 min | dBm |
-| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -53.5 | -42.2 (ss_cold, not met) | -45 max | dBc |
-| power | EN high, code 15 | 31.6 | | 36 max | mW |
-| stability factor mu | 10 MHz to 20 GHz, code 15 | 1.059 | 1.053 (ss_hot) | 1.0 min | |
-| start-up time | VDD ramp of 1 us or 100 us, or EN | 5.7 | 8.5 (ss_hot) | 10 max | us |
-| noise figure | reference state, 2.4 GHz | 8.2 | 9.1 (ss_hot) | 10 max (stretch) | dB |
-| attenuator 1 dB gain change | 31.5 dB state, input power | 14.2 | 14.2 (ff_cold) | 8 min (stretch) | dBm |
-| trim code chosen | trim at 27 C, 1.8 V | 11 | 11 at every corner | 0 to 15 | |
-| trim step | at the chosen code, tt | 0.10 | | 0.25 max (project budget) | dB |
-| trim range about code 8 | tt | -1.38 to +0.66 | | | dB |
+| RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.22 | 0.30 (ss_hot) | 0.5 max | dB |
+| RMS attenuation error, mismatch | 30 samples at tt | | 0.37 (sample 18) | 0.5 max | dB |
+| RMS relative phase | 64 states, 2.4 GHz | 1.96 | 2.56 (ff_cold) | 6 max | deg |
+| smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.32 | 0.21 (ss_hot) | 0 min | dB |
+| smallest attenuation step, mismatch | 30 samples at tt | | 0.20 (sample 22) | 0 min (project row) | dB |
+| return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 7.7 | 6.9 (ss_hot, not met) | 10 min | dB |
+| return loss, reference state | 2.2 to 2.6 GHz | 7.7 | 7.0 (ss_cold, not met) | 12 min (project row) | dB |
+| reference-state gain after trim | over supply and temperature, both directions | -0.57 to +0.36 | -1.39 (ff_cold, 85 C, 1.62 V, not met) | 0 +- 0.75 | dB |
+| forward minus reverse gain | trimmed code | -0.11 to -0.13 | -0.13 (ff_cold) | +-0.2 (project row) | dB |
+| output P1dB, RFA to RFB | reference state, bias settled | -0.9 | -5.4 (ss_hot) | -8 min | dBm |
+| output P1dB, RFB to RFA | reference state, bias settled | -3.4 | -8.06 (ss_hot, not met) | -8 min | dBm |
+| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -51.6 | -43.6 (ss_cold, not met) | -45 max | dBc |
+| power | EN high, code 15 | 33.0 | | 36 max | mW |
+| stability factor mu | 10 MHz to 20 GHz, code 15 | 1.063 | 1.058 (ss_hot) | 1.0 min | |
+| start-up time | VDD ramp of 1 us or 100 us, or EN | 2.1 | 3.5 (ss_cold) | 10 max | us |
+| noise figure | reference state, 2.4 GHz, source at 290 K | 9.0 | 10.5 (ss_hot, not met) | 10 max (stretch) | dB |
+| attenuator 1 dB gain change | 31.5 dB state, input power | 8.4 | 5.1 (ss_hot, not met) | 8 min (stretch) | dBm |
+| trim code chosen | trim at 27 C, 1.8 V | 11 | 13 (ss_cold, ss_hot), 8 (ff_cold) | 0 to 15 | |
+| trim step | at the chosen code, tt | 0.15 | | 0.25 max (project budget) | dB |
+| trim range about code 8 | tt | -1.95 to +0.99 | | | dB |
 
 ## Curves
 
