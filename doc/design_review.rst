@@ -258,7 +258,9 @@ named otherwise.
      - high
      - Cascoded supply-independent bias (within 1 % over the supply) and a filtered supply slope in
        the DAC against the VSW share. VSW itself still follows VDD (B4, D6).
-     - trim: the supply share of the gain at tt fell from 0.54 dB to about 0.25 dB.
+     - trim: at tt the gain over 1.62 to 1.98 V and -40 to 85 C lies within -0.57 and +0.36 dB
+       (it was -0.75 to +0.69 dB), and the DAC's slope cancels about a quarter of the 0.35 dB that
+       VSW, the bias and the drain add over the supply (D6).
    * - L3
      - Pad resistors were sized without their contact heads.
      - high
