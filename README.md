@@ -130,7 +130,11 @@ On a fresh machine with ngspice, Magic, netgen, KLayout, the SKY130 PDK under PD
 | `make crossed` | runs every block bench at each crossed corner of bench/crossed.toml |
 | `make gmid` | writes the gm/ID tables of nfet_01v8 and pfet_01v8 to build/gmid/ |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+CI runs `.ci/run`, which installs the Python packages and calls `make check`. A whole CI run in a
+clean clone took about 36 minutes on 8 cores, over the 30 minute aim (signoff/pending, ci_time). The
+longest benches were the settled compression staircases (up to 13 minutes a corner with the machine
+loaded), the function benches (up to 12) and the ripple bench (up to 10). A 2-core machine has not
+been timed.
 
 Two configurations are signed off. signoff/snostep.toml (kind models) holds every row of the
 specification on the macro's transistor netlist at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
