@@ -131,7 +131,8 @@ On a fresh machine with ngspice, Magic, netgen, KLayout, the SKY130 PDK under PD
 | `make gmid` | writes the gm/ID tables of nfet_01v8 and pfet_01v8 to build/gmid/ |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`. A whole CI run in a
-clean clone took about 36 minutes on 8 cores, over the 30 minute aim (signoff/pending, ci_time). The
+clean clone took 1897 s (32 minutes) on 8 cores with an empty HOME, over the 30 minute aim
+(signoff/pending, ci_time), and an earlier run of the same benches 36 minutes. The
 longest benches were the settled compression staircases (up to 13 minutes a corner with the machine
 loaded), the function benches (up to 12) and the ripple bench (up to 10). A 2-core machine has not
 been timed.
