@@ -221,9 +221,11 @@ class Switch:
     and the gate, p-well and deep n-well leave upwards."""
 
     PITCH = 0.44
+    COVER = 0.7
 
-    def __init__(self, sizes):
+    def __init__(self, sizes, feed=(False, False), widen=0.0):
         self.sizes = sizes
+        self.feed, self.widen = feed, widen
         self.finger = sizes.scope["w"] / sizes.scope["nf"]
         self.nf = round(sizes.scope["nf"])
         self.active = self.nf * self.PITCH + 0.29
@@ -260,28 +262,37 @@ class Switch:
         left = (finger - (across - 1) * 0.34 - 0.17) / 2
         mcons = math.floor(((across - 1) * 0.34 + 0.16 - 0.17) / 0.36) + 1
         mcon_left = (finger - (mcons - 1) * 0.36 - 0.17) / 2
+        # Each strip's mcons stop short of the far bus, so that drain and source met1 run side by side over less of
+        # the finger. In a Magic extraction of a lone 500 um cell this took its drain-source capacitance from 81 to
+        # 56 fF for 0.12 ohm more.
+        reach = max(1, round(mcons * self.COVER))
         for i in range(nf + 1):
             y = i * self.PITCH + 0.06
             for k in range(across):
                 frame.rect(LICON, left + k * 0.34, y, left + k * 0.34 + 0.17, y + 0.17)
             frame.rect(LI, left - 0.08, y, left + (across - 1) * 0.34 + 0.25, y + 0.17)
-            for k in range(mcons):
+            chosen = range(reach) if i % 2 else range(mcons - reach, mcons)
+            for k in chosen:
                 frame.rect(MCON, mcon_left + k * 0.36, y, mcon_left + k * 0.36 + 0.17, y + 0.17)
-            first, last = mcon_left - 0.06, mcon_left + (mcons - 1) * 0.36 + 0.23
+            first, last = mcon_left + chosen[0] * 0.36 - 0.06, mcon_left + chosen[-1] * 0.36 + 0.23
             if i % 2:
                 frame.rect(MET1, self.drain_x[0], y - 0.03, last, y + 0.2)
             else:
                 frame.rect(MET1, first, y - 0.03, self.source_x[1], y + 0.2)
 
         # drain and source buses, strapped on met2 and met3 over the device
+        # A fed bus takes its strap down to the foot of the met1 bus, where the lead lands on met2, and a wide one
+        # grows outward on met2 and met3 only, so that it never reaches a strap marker on met1.
         top_drain = (nf - 1 + nf % 2) * self.PITCH + 0.26
         top_source = (nf - nf % 2) * self.PITCH + 0.26
-        for x0, x1, top in ((*self.drain_x, top_drain), (*self.source_x, top_source)):
+        for x0, x1, top, feed, side in ((*self.drain_x, top_drain, self.feed[0], -1), (*self.source_x, top_source, self.feed[1], 1)):
+            bottom = -4.0 if feed else 0.0
+            outer = (x0 - self.widen, x1) if side < 0 else (x0, x1 + self.widen)
             frame.rect(MET1, x0, -4.0, x1, top)
-            frame.rect(MET2, x0, 0.0, x1, top)
-            frame.rect(MET3, x0, 0.0, x1, top)
-            frame.cuts(VIA1, x0 + 0.1, 0.1, x1 - 0.1, top - 0.1, groups=3)
-            frame.cuts(VIA2, x0 + 0.1, 0.1, x1 - 0.1, top - 0.1, groups=3)
+            frame.rect(MET2, outer[0], bottom, outer[1], top)
+            frame.rect(MET3, outer[0], bottom, outer[1], top)
+            frame.cuts(VIA1, x0 + 0.1, bottom + 0.1, x1 - 0.1, top - 0.1, groups=3)
+            frame.cuts(VIA2, outer[0] + 0.1, bottom + 0.1, outer[1] - 0.1, top - 0.1, groups=3)
 
         # p-well ring and deep n-well with its n-well ring
         tap_ring(frame, PSDM, *self.tap_inner)
@@ -408,6 +419,7 @@ class Core:
     TOP_RAIL, TOP_TUB = 3.0, 14.6
     PI_TUB = 6.0
     LANE = 6.0
+    WIDEN = 2.0
 
     def __init__(self):
         self.library = gdstk.Library("snostep", unit=1e-6, precision=1e-9)
@@ -422,8 +434,8 @@ class Core:
 
     # switch with its bias column registered for later
 
-    def switch(self, frame, sizes, tub, gate):
-        cell = Switch(sizes)
+    def switch(self, frame, sizes, tub, gate, feed=(False, False), widen=0.0):
+        cell = Switch(sizes, feed, widen)
         origin = frame.moved(0, tub - cell.well_outer[1])
         top = cell.draw(origin)
         if self.cell.name == "core":
@@ -502,7 +514,7 @@ class Core:
 
         # switch under the leg bar, drain to the leg and source through the return to the rail
         below = frame.moved(1.5, 0, 1, -1)
-        cell = self.switch(below, switch, tub, gate)
+        cell = self.switch(below, switch, tub, gate, feed=(True, False))
         bus_end = tub + 2.82 - 4.0
         lead(below, -2.6, low - 0.6, -0.4, bus_end + 0.3)
         self.strap(below, cell.source_x[0] + 0.1, rail + 1.0, cell.source_x[1] - 0.1, bus_end + 0.3, ret["l"], plain=True)
@@ -577,7 +589,7 @@ class Core:
         # bypass switch above, its return strap over the chain to b
         top = Frame(self.cell, x0 + 3.0)
         above = max(self.PI_TUB, series["w"] / 2 + 3.5, bar_half(series["w"]) + 1.5)
-        cell = self.switch(top, bypass, above, nodes[3])
+        cell = self.switch(top, bypass, above, nodes[3], feed=(True, True), widen=self.WIDEN)
         bus_end = above + 2.82 - 4.0
         lead(frame, 0.4, 0, 2.6, bus_end + 0.3)
         self.strap(frame, 3.0 + cell.source_x[0], bus_end - 1.7, width - 0.5, bus_end + 0.3, pad["rbypass"]["l"], grow=(0.0, 2.0))
@@ -601,16 +613,16 @@ class Core:
         shunt = switch_sizes(circuits, arm["xshunt"])
         bus_end = tub + 2.82 - 4.0
         first = 2.8
-        cell_a = self.switch(frame.moved(first, 0), series_a, tub, on)
+        cell_a = self.switch(frame.moved(first, 0), series_a, tub, on, feed=(True, True), widen=self.WIDEN)
         lead(frame, 0, -self.RF, first - 0.4, self.RF)
         lead(frame, first - 4.4, -self.RF, first - 0.4, bus_end + 0.3)
 
         # node a to the centre, then on met2 and met3 over the shunt's source to the second switch
         second = first + cell_a.finger + 12.5
         self.strap(frame, first + cell_a.source_x[0], bus_end - 1.7, second - 0.4, bus_end + 0.3, arm["rstrap_a"]["l"], grow=(2.0, 0.0))
-        cell_shunt = self.switch(frame.moved(second, 0), shunt, tub, off)
+        cell_shunt = self.switch(frame.moved(second, 0), shunt, tub, off, feed=(True, False))
         third = second + cell_shunt.finger + 12.0
-        cell_b = self.switch(frame.moved(third, 0), series_b, tub, on)
+        cell_b = self.switch(frame.moved(third, 0), series_b, tub, on, feed=(True, True), widen=self.WIDEN)
         frame.rect(MET2, second - 2.6, bus_end - 3.7, third - 0.4, bus_end + 0.3)
         frame.rect(MET3, second - 2.6, bus_end - 3.7, third - 0.4, bus_end + 0.3)
         for x in (second, third):

@@ -68,10 +68,11 @@ def tub_diodes(parts):
     return lines
 
 
-def reduced(text, capacitance):
+def reduced(text, capacitance, junctions=()):
     """The resistor network seen from the device terminals only, with each net's capacitance on one of its nodes.
     Wire RC at these ohms and femtofarads is far above 2.4 GHz, and the full network is too large for the state sweeps.
-    The capacitance comes from the extraction without resistance, because extresist counts coupling twice."""
+    The capacitance comes from the extraction without resistance, because extresist counts coupling twice.
+    Capacitors between the net pairs in junctions are dropped, because a diode stands for them."""
     links, capacitors, others = collections.defaultdict(dict), collections.Counter(), []
     for line in text.splitlines():
         line = line.split("**")[0].rstrip()
@@ -86,7 +87,7 @@ def reduced(text, capacitance):
         words = line.split("**")[0].split()
         if line.startswith("C") and len(words) == 4:
             a, b = sorted(word.split(".")[0].rstrip("#") for word in words[1:3])
-            if a != b:
+            if a != b and (a, b) not in junctions:
                 capacitors[a, b] += float(re.sub(r"([fp])F?$", lambda match: {"f": "e-15", "p": "e-12"}[match[1]], words[3]))
     kept = {word for line in others if line.startswith("X") for word in line.split()[1:-1] if "=" not in word}
     kept |= {node for node in links if "." not in node and not node.startswith("a_")}
@@ -138,7 +139,10 @@ def main():
                              capture_output=True, text=True)
         if "EXTRACTED" not in run.stdout or not (Path(folder) / "core.spice").exists():
             sys.exit(f"extract.py: magic did not finish\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        text = reduced((Path(folder) / "core.spice").read_text(), (Path(folder) / "capacitance.spice").read_text())
+        # Magic gives the tub's well and substrate junctions as plain capacitance, which the tub diodes replace
+        diodes = "diode_pw2dn" in (args.spice / "sw.spice").read_text()
+        junctions = {pair for n in range(len(parts["tubs"])) for pair in (tuple(sorted((f"tub{n}", "vss"))), (f"tub{n}", f"well{n}"))} if diodes else set()
+        text = reduced((Path(folder) / "core.spice").read_text(), (Path(folder) / "capacitance.spice").read_text(), junctions)
         aliases = re.findall(r'^equiv "([^"]+)" "([^"]+)"', (Path(folder) / "core.ext").read_text(), re.M)
 
     # every label of a net goes to the name that Magic gave the net
@@ -163,7 +167,7 @@ def main():
     # straps as the kit's metal resistors, and the tub diodes where the switch schematic has them
     lines = [f"Rstrap{n} {name.get(f'strap{n}a', f'strap{n}a')} {name.get(f'strap{n}b', f'strap{n}b')} sky130_fd_pr__res_generic_m1"
              f" w={strap['width']:g} l={strap['length']:g}" for n, strap in enumerate(parts["straps"])]
-    if "diode_pw2dn" in (args.spice / "sw.spice").read_text():
+    if diodes:
         lines += [re.sub(r"\b(well|tub)(\d+)\b", lambda match: name.get(match[0], match[0]), line) for line in tub_diodes(parts)]
     text = re.sub(r"(?m)^\.ends.*$", "\n".join(lines) + "\n.ends core", text, count=1)
     args.out.write_text("* core, extracted by Magic with resistance; straps and tub diodes added by layout/extract.py\n" + text)
