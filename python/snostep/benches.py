@@ -26,22 +26,32 @@ def lin_sweep(frequencies):
 
 
 def ac_runs(corner, name, runs, sweep, points=None, temp=None, vdd=None, probes=()):
-    """One deck of AC runs over one sweep command. runs is a list of (tag, pins); each is driven
-    from port A and from port B. Returns {tag: S matrix per frequency}, and with probes also
-    {tag: {port: probe voltages}} for the inner nets named in probes."""
+    """One deck of two-port runs over one sweep command ("ac ..."). runs is a list of (tag, pins).
+    Returns {tag: S matrix per frequency}. Without probes each run is one S-parameter analysis, which
+    drives both ports from a single operating point. With probes each run is driven from port A and
+    from port B by AC analyses, and {tag: {port: probe voltages}} of the inner nets is returned too."""
     vdd = corner.vdd if vdd is None else vdd
+    if not sweep.startswith("ac "):
+        raise ValueError(f"not an ac sweep: {sweep}")
     nets = " ".join(f"v({net})" for net in ("rfa", "rfb", *probes))
-    control = [f"save {nets}"]
+    control = [] if not probes else [f"save {nets}"]
     for index, (_, pins) in enumerate(runs):
         control += harness.alter_lines(pins, vdd)
+        if not probes:
+            control += ["sp" + sweep[2:], f"wrdata {name}_{index}.txt s_1_1 s_2_1 s_1_2 s_2_2", "destroy all"]
+            continue
         for port, other in (("a", "b"), ("b", "a")):
             control += [f"alter vs{port} acmag=2", f"alter vs{other} acmag=0", sweep,
                         f"wrdata {name}_{index}_{port}.txt {nets}", "destroy all"]
-    text = harness.deck(f"{name} AC runs", corner.models(temp, vdd), corner.netlist,
-                        harness.two_port_body(vdd, runs[0][1]), "\n".join(control))
+    text = harness.deck(f"{name} two-port runs", corner.models(temp, vdd), corner.netlist,
+                        harness.two_port_body(vdd, runs[0][1], sp_ports=not probes), "\n".join(control))
     harness.run(corner.folder, name, text)
     result, inner = {}, {}
     for index, (tag, _) in enumerate(runs):
+        if not probes:
+            _, (s11, s21, s12, s22) = measure.read_ac(corner.folder / f"{name}_{index}.txt", 4, points)
+            result[tag] = np.array([[s11, s12], [s21, s22]])
+            continue
         _, (a1, a2, *a_probes) = measure.read_ac(corner.folder / f"{name}_{index}_a.txt", 2 + len(probes), points)
         _, (b1, b2, *b_probes) = measure.read_ac(corner.folder / f"{name}_{index}_b.txt", 2 + len(probes), points)
         result[tag] = measure.sparams(a1, a2, b1, b2)
@@ -64,23 +74,24 @@ def reference_gains(corner, name, codes, temp=None, vdd=None):
     return {code: tuple(float(measure.db(through(result[(code, d)], d))[0]) for d in DIRECTIONS) for code in codes}
 
 
-def gain_shares(corner, name, code):
-    """Reference-state gain at 2.4 GHz split into its parts, by direction: the path from the input
-    port to AIN (against the incident wave), the amplifier from AIN to AOUT in the circuit, and the
-    path from AOUT to the output port. The three add up to S21 in dB."""
-    result, inner = ac_runs(corner, name, reference_runs([code]), lin_sweep([CENTRE]), 1,
+def gain_shares(corner, name, codes):
+    """Reference-state gain at 2.4 GHz for each code, split into its parts, by direction: the path
+    from the input port to AIN (against the incident wave), the amplifier from AIN to AOUT in the
+    circuit, and the path from AOUT to the output port. The three add up to S21 in dB."""
+    result, inner = ac_runs(corner, name, reference_runs(codes), lin_sweep([CENTRE]), 1,
                             probes=("xdut.ain", "xdut.aout"))
     shares = {}
-    for direction in DIRECTIONS:
-        ain, aout = inner[(code, direction)]["a" if direction == 0 else "b"]
-        # a 2 V open-circuit source makes a 1 V incident wave, so the output port's voltage is S21
-        s21 = through(result[(code, direction)], direction)
-        shares[direction] = {
-            "gain": float(measure.db(s21)[0]),
-            "path_in": float(measure.db(ain)[0]),
-            "amp": float(measure.db(aout / ain)[0]),
-            "path_out": float(measure.db(s21 / aout)[0]),
-        }
+    for code in codes:
+        for direction in DIRECTIONS:
+            ain, aout = inner[(code, direction)]["a" if direction == 0 else "b"]
+            # a 2 V open-circuit source makes a 1 V incident wave, so the output port's voltage is S21
+            s21 = through(result[(code, direction)], direction)
+            shares[code, direction] = {
+                "gain": float(measure.db(s21)[0]),
+                "path_in": float(measure.db(ain)[0]),
+                "amp": float(measure.db(aout / ain)[0]),
+                "path_out": float(measure.db(s21 / aout)[0]),
+            }
     return shares
 
 
@@ -145,17 +156,16 @@ def trim_bench(corner):
     say("trim_step_db", max(abs(mean(at_trim[c]) - mean(at_trim[code])) for c in neighbours))
     say("trim_range_low_db", mean(at_trim[0]) - mean(at_trim[trim.NOMINAL]))
     say("trim_range_high_db", mean(at_trim[15]) - mean(at_trim[trim.NOMINAL]))
-    held = reference_gains(corner, "held", [trim.NOMINAL])
-    shares = gain_shares(corner, "shares", code)
-    forward, reverse = shares[0]["gain"], shares[1]["gain"]
+    shares = gain_shares(corner, "held", sorted({trim.NOMINAL, code}))
+    forward, reverse = shares[code, 0]["gain"], shares[code, 1]["gain"]
     say("gain_fwd_db", forward)
     say("gain_rev_db", reverse)
     say("gain_diff_db", forward - reverse)
-    say("gain_untrimmed_fwd_db", held[trim.NOMINAL][0])
-    say("gain_untrimmed_rev_db", held[trim.NOMINAL][1])
+    say("gain_untrimmed_fwd_db", shares[trim.NOMINAL, 0]["gain"])
+    say("gain_untrimmed_rev_db", shares[trim.NOMINAL, 1]["gain"])
     for direction, label in zip(DIRECTIONS, ("fwd", "rev")):
         for part in ("path_in", "amp", "path_out"):
-            say(f"{part}_{label}_db", shares[direction][part])
+            say(f"{part}_{label}_db", shares[code, direction][part])
 
 
 def stability(corner):
@@ -177,6 +187,9 @@ EDGE = 1e-9
 STEP = 10e-12  # 20 ps read 0.08 dB more compression than 10, 5 and 2 ps, which agree within 0.01 dB
 TAU = 25e-9  # slowest bias time constant of the gain stage under drive, 22.9 ns measured at ss, -40 C
 SCAN_HOLD = 4e-9
+EXTENSIONS = 2
+OFFSETS_COMPRESSION = (0, 2, 4)
+OFFSETS_EXPANSION = (-4, -2, 0)
 
 
 def staircase(corner, name, pins, direction, powers_dbm, hold):
@@ -208,15 +221,36 @@ def staircase(corner, name, pins, direction, powers_dbm, hold):
 
 def settled_compression(corner, label, pins, direction, scan, offsets):
     """A fast scan of short holds finds where the gain has moved by 1 dB before the bias has
-    settled. A second staircase then holds a few levels from that point up for five of the slowest
-    bias time constants each, and those give the figure. The settled point lies up to 2.5 dB above
-    the scan's where the current limits, because the gate bias rises under drive, and at it where
-    the drain swing limits. Returns the scan's input 1 dB point, and
+    settled. Settled staircases then hold levels about that point for five of the slowest bias
+    time constants each, and those give the figure. The settled point lies up to 2.5 dB above the
+    scan's where the current limits, because the gate bias rises under drive, at it where the drain
+    swing limits, and below it where the off switches of the attenuator open up. Levels are added
+    2 dB apart below or above until two neighbouring held levels bracket the 1 dB change, so that
+    the point is never drawn from the small-signal level. Returns the scan's input 1 dB point, and
     the levels with their output power in the middle and at the end of each long hold."""
     early = staircase(corner, f"{label}_scan", pins, direction, scan, SCAN_HOLD)
     guess, _ = measure.gain_change_point(scan, [end for _, end in early])
-    levels = [scan[0]] + [round(guess + offset, 2) for offset in offsets]
-    return guess, levels, staircase(corner, f"{label}_settled", pins, direction, levels, 5 * TAU)
+    reference, *outputs = staircase(corner, f"{label}_settled", pins, direction,
+                                    [scan[0]] + [round(guess + offset, 2) for offset in offsets], 5 * TAU)
+    held = dict(zip([round(guess + offset, 2) for offset in offsets], outputs))
+
+    def bracketed():
+        change = [abs(held[level][1] - level - reference[1] + scan[0]) for level in sorted(held)]
+        return change[0] < 1.0 <= max(change), change[0] >= 1.0
+
+    for extension in range(1, EXTENSIONS + 1):
+        found, below = bracketed()
+        if found:
+            break
+        levels = sorted(held)
+        more = [round(levels[0] - 4, 2), round(levels[0] - 2, 2)] if below else [round(levels[-1] + 2, 2), round(levels[-1] + 4, 2)]
+        print(f"# {label}: the held levels do not bracket a 1 dB change, so {more[0]:g} and {more[1]:g} dBm are added")
+        _, *outputs = staircase(corner, f"{label}_settled{extension}", pins, direction, [scan[0]] + more, 5 * TAU)
+        held.update(zip(more, outputs))
+    if not bracketed()[0]:
+        raise measure.MeasureError(f"{label}: no two held levels bracket a 1 dB change of gain")
+    levels = sorted(held)
+    return guess, [scan[0]] + levels, [reference] + [held[level] for level in levels]
 
 
 def p1db(corner):
@@ -227,7 +261,7 @@ def p1db(corner):
     # one ngspice a direction, side by side, because each record is long
     with concurrent.futures.ThreadPoolExecutor(len(DIRECTIONS)) as pool:
         runs = {direction: pool.submit(settled_compression, corner, f"p1db_{label}", harness.levels(0, direction, code),
-                                       direction, scan, (0, 2, 4))
+                                       direction, scan, OFFSETS_COMPRESSION)
                 for direction, label in labels.items()}
     for direction, label in labels.items():
         guess, levels, outputs = runs[direction].result()
@@ -244,7 +278,7 @@ def p1db(corner):
 def ip1db(corner):
     scan = [-10, 4, 8, 10, 12, 14, 16, 18, 20, 22]
     guess, levels, outputs = settled_compression(corner, "ip1db", harness.levels(63, 0, trim.NOMINAL), 0, scan,
-                                                 (0, 2, 4))
+                                                 OFFSETS_EXPANSION)
     print(f"# 1 dB change at {guess:.2f} dBm in before the bias settles")
     for power, (middle, end) in zip(levels, outputs):
         print(f"# pin {power:g} dBm pout {middle:.3f} dBm at mid-hold, {end:.3f} dBm at its end")

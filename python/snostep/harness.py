@@ -77,16 +77,16 @@ quit
 """
 
 
-def two_port_body(vdd, pins, noiseless=False):
+def two_port_body(vdd, pins, noiseless=False, sp_ports=False):
     """The macro between two 50 ohm ports, each driven from its own source for AC. Noiseless
-    port resistors leave only the noise that the macro adds."""
+    port resistors leave only the noise that the macro adds. With sp_ports the ports are the
+    50 ohm port sources of an S-parameter analysis."""
     noisy = " noisy=0" if noiseless else ""
+    ports = ("vsa rfa 0 dc 0 ac 1 portnum 1 z0 50\nvsb rfb 0 dc 0 ac 1 portnum 2 z0 50" if sp_ports else
+             f"vsa sa 0 dc 0 ac 0\nrsa sa rfa 50{noisy}\nvsb sb 0 dc 0 ac 0\nrsb sb rfb 50{noisy}")
     return f"""vvdd vdd 0 dc {{vdd}}
 {control_sources(pins, vdd)}
-vsa sa 0 dc 0 ac 0
-rsa sa rfa 50{noisy}
-vsb sb 0 dc 0 ac 0
-rsb sb rfb 50{noisy}
+{ports}
 xdut {PORTS.replace('vss', '0')} snostep"""
 
 
