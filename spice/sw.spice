@@ -14,6 +14,10 @@ xm d gate s well sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
 + ad={floor((nf+1)/2)*finger*diffusion} as={floor((nf+2)/2)*finger*diffusion}
 + pd={2*floor((nf+1)/2)*(finger+diffusion)} ps={2*floor((nf+2)/2)*(finger+diffusion)}
 
+* finger metal drain to source, from magic's capacitance extraction of lone cells of 15 to 500 um at 5 um fingers
+* the li1 strips beside each gate give most of it; wire load, left out of the lvs netlist
+cwire_finger d s {0.111e-15*w + 0.13e-15}
+
 * bias resistors, about 19 kohm each so the gate, p-well and tub float at rf
 * do not raise them much: near 90 kohm the pw2dn model, whose series resistance is picoohms,
 * makes the matrix ill-conditioned and the operating point puts a false 0.5 v on the p-well
