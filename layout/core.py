@@ -543,10 +543,10 @@ class Core:
         self.strap(frame, start_b, -series_b["w"] / 2, end, series_b["w"] / 2, series_b["l"], width=series_b["w"])
         lead(frame, end, -max(half, self.RF), end + 1.0, max(half, self.RF))
 
-        # shunt leg from the centre node, its riser kept off both markers
+        # shunt leg from the centre node, its riser kept off both markers and 0.5 um below the elements
         sizes = switch_sizes(circuits, pad["xswitch"])
         tubs, plates = self.leg(Frame(self.cell, x0 + end_a + self.CENTRE / 2), pad["xshunt"], pad["xphase"], sizes, pad["rreturn"],
-                                max(half, self.RF) + 0.1, 0, rail, tub, nodes[2], f"{name}.xshunt", neck=self.CENTRE / 2 - 0.2)
+                                max(half, self.RF) + 0.5, 0, rail, tub, nodes[2], f"{name}.xshunt", neck=self.CENTRE / 2 - 0.2)
         return x0 + end + 1.0, {-1: tubs}, plates
 
     def pad_pi(self, x0, name, rail, tub):
@@ -684,7 +684,7 @@ class Core:
             if "xseries" in pad.elements:
                 depth = max(depth, self.leg_depth(pad["xshunt_a"], pad["xphase_a"], max(pad["xseries"]["w"] / 2, self.RF) + 0.1, f"{name}.xshunt_a"))
             else:
-                depth = max(depth, self.leg_depth(pad["xshunt"], pad["xphase"], max(pad["rseries_a"]["w"] / 2, self.RF) + 0.1, f"{name}.xshunt"))
+                depth = max(depth, self.leg_depth(pad["xshunt"], pad["xphase"], max(pad["rseries_a"]["w"] / 2, self.RF) + 0.5, f"{name}.xshunt"))
         rail = max(depth + 2.0, self.LANE + self.RF + 1.0)
         tub = rail + 2.0 + 10.5
         self.plate_edge = -1e9
