@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from snostep import harness, measure, trim
+from snostep import funcdeck, harness, measure, posts, trim
 
 BAND = [2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.6e9]
 CENTRE = 2.4e9
@@ -309,8 +309,23 @@ def noise(corner):
     say("nf_db", worst)
 
 
+# whole circuit
+
+def function(corner, bench):
+    """The function run of funcdeck.py, one ngspice a direction side by side, each from its own power-up."""
+    def run(reverse, label):
+        text = harness.deck(f"{bench} {label}", corner.models(), corner.netlist, funcdeck.circuit(bench, reverse),
+                            funcdeck.control(bench, label))
+        harness.run(corner.folder, f"{bench}_{label}", text)
+
+    with concurrent.futures.ThreadPoolExecutor(len(DIRECTIONS)) as pool:
+        list(pool.map(run, DIRECTIONS, ("fwd", "rev")))
+    posts.function(corner.folder, bench)
+
+
 COMMANDS = {"states": states, "trim": trim_bench, "p1db": p1db, "stability": stability,
-            "noise": noise, "ip1db": ip1db}
+            "noise": noise, "ip1db": ip1db, "func_tt": lambda corner: function(corner, "func_tt"),
+            "func": lambda corner: function(corner, "func")}
 
 
 def main(argv=None):
