@@ -111,12 +111,39 @@ Leg risers over strap markers
    RF line.
 
 Series resistance of the drawn core
-   The extracted core has 37.3 ohm from RFA to AIN at tt and 42.9 ohm at ss, 85 C, against 19.2 and
-   25.0 ohm on the schematic. Three attempts (met3 over the switch buses, 4 um strap leads, and a
-   first grouping of the contact arrays from 56.5 ohm) left about 7 ohm in the T pads' heads and
-   11 ohm in the conducting switches' contact strips. One 5.45 um bar head alone extracts at 8.8 ohm
-   with three rows of contacts, where 152 ohm a contact gives 3.2 ohm, so much of the excess is
-   Magic's model of contact rows. The row stays open.
+   The extracted core had 37.3 ohm from RFA to AIN at tt and 42.9 ohm at ss, 85 C, against 19.2 and
+   25.0 ohm on the schematic. Met3 over the switch buses, 4 um strap leads and a first grouping of
+   the contact arrays (from 56.5 ohm) came first. A nodal solve of the extraction at tt then split
+   the 37.1 ohm it gave into 8.5 ohm of channels, 3.4 of poly bodies, 3.0 of straps, 10.9 in the T
+   pads' heads and centre nodes (the contact rule gives 4.0) and 10.8 in the five conducting
+   switches' strips. Feeding the switch buses' met2 and met3 from where the lead lands, widening
+   them by 2 um and cutting the finger mcons back to the 70 % of each strip nearest its own bus left
+   34.5 ohm at tt and 40.0 ohm at ss, 85 C. The row stays open.
+
+Contact heads as Magic extracts them
+   Magic merges a contact array into one contact at its centre, so the poly from the body edge to
+   the middle of the rows counts as well. One 5.45 um segment head extracts at 45.6, 8.81, 8.66 and
+   9.19 ohm with one to four rows, where 152 ohm a contact gives 9.5, 4.75, 3.17 and 2.38. Rows
+   drawn apart read 15.0 ohm, and metal spread 5 um outward 8.38. No drawing agrees with the rule,
+   and each T pad segment head comes out 5 to 5.5 ohm high.
+
+Tub junctions counted twice
+   Magic gives each switch cell's tub-to-substrate and tub-to-well junctions as plain capacitance,
+   and layout/extract.py added the tub diodes as well. The extraction lost 0.62 dB to the tubs where
+   the schematic loses 0.29 dB. The plain capacitance is dropped where the diodes stand for it
+   (S21 of the core alone at tt, -5.61 to -5.35 dB).
+
+Bus straps short of the lead
+   The met2 and met3 over the series switches' buses stopped 4 um above where the lead lands, so the
+   current climbed through the met1 bus (0.41 ohm for each 500 um cell). They now reach the lead.
+
+Drain-to-source capacitance of the finger metal
+   A lone 500 um switch cell extracts 81 fF from drain to source, from its interleaved met1
+   fingers, which the schematic does not hold. It is 56 fF with the shortened mcons. The 80 fF
+   couplings between RF nets and strap nets of the first extraction were this capacitance, not
+   metal crossings, and no crossing couples more than 20 fF. Put into the switch schematic at
+   0.11 fF per um, it moves the states rows at tt from 0.22 to 0.39 dB RMS error and 1.96 to 5.09
+   deg RMS phase, and the trim from code 11 to 14, and at ss, 85 C to 0.53 dB with the trim at 15.
 
 Gain stage and trim DAC
 -----------------------
@@ -243,6 +270,14 @@ Compression read before the bias had settled
    knee, and a staircase of levels about it, each held for five of the slowest bias time
    constants with the state carried over, gives the figure from a window at the middle and at the
    end of each hold.
+
+Compression point drawn from the small-signal level
+   The settled staircase held three levels from the scan's 1 dB point upward. At 31.5 dB the
+   settled gain had already grown by 1.35 dB at the first held level (14.72 dBm in at tt), so the
+   1 dB point was interpolated between it and the -10 dBm reference level, 25 dB apart, and read
+   8.43 dBm (5.12 dBm at ss, 85 C). The attenuator's levels now start 4 dB below the scan's point,
+   and held levels are added 2 dB apart below or above until two neighbouring held levels bracket
+   the 1 dB change. The same state at tt reads 13.98 dBm (ip1db bench, schematic).
 
 Time step of the compression runs
    At ss, -40 C, reverse, -4 dBm in, a 20 ps step read 0.08 dB more compression than 10, 5 and 2 ps,

@@ -144,9 +144,13 @@ corners following the process, and a 30-sample fixed-seed mismatch run at tt. si
 (kind analog) holds the drawn core: Magic and KLayout DRC, netgen LVS, the extraction, and the
 core's series resistance at the same four corners.
 
-The benches are in bench/ and signoff/snostep.toml. states, trim, p1db, ip1db, stability and noise
-are command benches (python/snostep/benches.py) that write their own decks around the macro, and the
-others are plain ngspice decks, some with a post script (python/snostep/posts.py). A corner's model
+The benches are in bench/ and signoff/snostep.toml. states, trim, p1db, ip1db, stability, noise,
+func_tt and func are command benches (python/snostep/benches.py) that write their own decks around the
+macro, and the others are plain ngspice decks, some with a post script (python/snostep/posts.py).
+The two-port benches take each state's S-parameters from one operating point (an `sp` analysis),
+and the function and compression benches run the two directions as two ngspice processes side by
+side. The function benches' decks are also written to bench/func_tt.sp and bench/func.sp (`make
+decks`) for a run by hand, with both directions one after the other. A corner's model
 header for the block benches is composed from PDK_ROOT in the same way as the kit's combined library
 (python/snostep/corners.py), so no deck names a path of the kit.
 
