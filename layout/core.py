@@ -420,7 +420,6 @@ class Core:
     PI_TUB = 6.0
     LANE = 6.0
     WIDEN = 2.0
-    CENTRE = 3.0
 
     def __init__(self):
         self.library = gdstk.Library("snostep", unit=1e-6, precision=1e-9)
@@ -451,8 +450,8 @@ class Core:
         self.columns[frame.sy].append((origin, top, bias))
         return cell
 
-    def strap(self, frame, x0, y0, x1, y1, length, plain=False, grow=(0.0, 0.0), width=STRAP_WIDTH):
-        """A marked res_generic_m1 of the given length and width along a line; the rest of the line is a plain lead,
+    def strap(self, frame, x0, y0, x1, y1, length, plain=False, grow=(0.0, 0.0)):
+        """A marked res_generic_m1 of the given length, 2 um wide, along a line; the rest of the line is a plain lead,
         widened below and above a horizontal strap by grow."""
         horizontal = abs(x1 - x0) > abs(y1 - y0)
         if self.cell.name == "core":
@@ -460,19 +459,19 @@ class Core:
                 ends = [frame.at((x0 + x1) / 2 + side * (length / 2 + 0.15), (y0 + y1) / 2) for side in (-1, 1)]
             else:
                 ends = [frame.at((x0 + x1) / 2, (y0 + y1) / 2 + side * (length / 2 + 0.15)) for side in (-1, 1)]
-            self.parts["straps"].append({"ends": ends, "length": length, "width": width})
+            self.parts["straps"].append({"ends": ends, "length": length, "width": 2.0})
         if horizontal:
             middle, mid_y = (x0 + x1) / 2, (y0 + y1) / 2
-            frame.rect(MET1, middle - length / 2 - 0.3, mid_y - width / 2, middle + length / 2 + 0.3, mid_y + width / 2)
-            frame.rect(MET1_RES, middle - length / 2, mid_y - width / 2, middle + length / 2, mid_y + width / 2)
+            frame.rect(MET1, middle - length / 2 - 0.3, mid_y - 1.0, middle + length / 2 + 0.3, mid_y + 1.0)
+            frame.rect(MET1_RES, middle - length / 2, mid_y - 1.0, middle + length / 2, mid_y + 1.0)
             a, b = sorted((x0, x1))
             low, high = y0 - grow[0], y1 + grow[1]
             for box in ((a, low, middle - length / 2 - 0.3, high), (middle + length / 2 + 0.3, low, b, high)):
                 frame.rect(MET1, *box) if plain else lead(frame, *box)
         else:
             middle, mid_x = (y0 + y1) / 2, (x0 + x1) / 2
-            frame.rect(MET1, mid_x - width / 2, middle - length / 2 - 0.3, mid_x + width / 2, middle + length / 2 + 0.3)
-            frame.rect(MET1_RES, mid_x - width / 2, middle - length / 2, mid_x + width / 2, middle + length / 2)
+            frame.rect(MET1, mid_x - 1.0, middle - length / 2 - 0.3, mid_x + 1.0, middle + length / 2 + 0.3)
+            frame.rect(MET1_RES, mid_x - 1.0, middle - length / 2, mid_x + 1.0, middle + length / 2)
             a, b = sorted((y0, y1))
             for box in ((x0, a, x1, middle - length / 2 - 0.3), (x0, middle + length / 2 + 0.3, x1, b)):
                 frame.rect(MET1, *box) if plain else lead(frame, *box)
@@ -528,26 +527,35 @@ class Core:
 
     def pad_t(self, x0, name, rail, tub):
         _, nodes, pad, circuits = self.instances[name]
-        series_a, series_b = pad["rseries_a"], pad["rseries_b"]
-        half = max(series_a["w"], series_b["w"]) / 2
+        series_a, series_b = pad["xseries_a"], pad["xseries_b"]
+        rows_a = contact_rows(f"{name}.xseries_a", series_a["w"], series_a.get("r"))[1]
+        rows_b = contact_rows(f"{name}.xseries_b", series_b["w"], series_b.get("r"))[1]
+        width = series_a["w"]
         frame = Frame(self.cell, x0)
+        lead(frame, 0, -self.RF, 1.0, self.RF)
+        strap_a = pad["rstrap_a"]["l"] + 0.6
+        self.strap(frame, 1.0, -1.0, 1.0 + strap_a, 1.0, pad["rstrap_a"]["l"])
 
-        # series elements as marked met1, each from the pad's edge to the centre node
-        lead(frame, 0, -max(half, self.RF), 1.0, max(half, self.RF))
-        start = 1.0
-        end_a = start + series_a["l"] + 0.6
-        self.strap(frame, start, -series_a["w"] / 2, end_a, series_a["w"] / 2, series_a["l"], width=series_a["w"])
-        lead(frame, end_a, -half, end_a + self.CENTRE, half)
-        start_b = end_a + self.CENTRE
-        end = start_b + series_b["l"] + 0.6
-        self.strap(frame, start_b, -series_b["w"] / 2, end, series_b["w"] / 2, series_b["l"], width=series_b["w"])
-        lead(frame, end, -max(half, self.RF), end + 1.0, max(half, self.RF))
+        # series bars with a dummy strip at each end
+        start = 1.0 + strap_a + 2.45
+        heads_a, length_a, span = poly_bar(frame, start, 0, width, series_a["l"], rows_a)
+        second = start + length_a + SEGMENT_GAP
+        heads_b, length_b, _ = poly_bar(frame, second, 0, width, series_b["l"], rows_b)
+        for x0_head, x1_head, outward in ((*heads_a[0], 2.5), (heads_a[1][0], heads_b[0][1], 0), (*heads_b[1], -2.5)):
+            box = head_contact(frame, x0_head, x1_head, *span, outward)
+            lead(Frame(self.cell), *box)
+        end = heads_b[1][1] + 2.53
+        strap_b = pad["rstrap_b"]["l"] + 0.6
+        self.strap(frame, end, -1.0, end + strap_b, 1.0, pad["rstrap_b"]["l"])
+        lead(frame, end + strap_b, -self.RF, end + strap_b + 1.0, self.RF)
 
-        # shunt leg from the centre node, its riser kept off both markers and 0.5 um below the elements
+        # shunt leg from the centre
+        centre = (heads_a[1][0] + heads_b[0][1]) / 2
         sizes = switch_sizes(circuits, pad["xswitch"])
-        tubs, plates = self.leg(Frame(self.cell, x0 + end_a + self.CENTRE / 2), pad["xshunt"], pad["xphase"], sizes, pad["rreturn"],
-                                max(half, self.RF) + 0.5, 0, rail, tub, nodes[2], f"{name}.xshunt", neck=self.CENTRE / 2 - 0.2)
-        return x0 + end + 1.0, {-1: tubs}, plates
+        tubs, plates = self.leg(Frame(self.cell, x0 + centre), pad["xshunt"], pad["xphase"], sizes, pad["rreturn"],
+                                bar_half(width), span[0] + 0.3, rail, tub, nodes[2], f"{name}.xshunt",
+                                neck=(heads_b[0][1] - heads_a[1][0]) / 2 + 0.03)
+        return x0 + end + strap_b + 1.0, {-1: tubs}, plates
 
     def pad_pi(self, x0, name, rail, tub):
         _, nodes, pad, circuits = self.instances[name]
@@ -684,7 +692,7 @@ class Core:
             if "xseries" in pad.elements:
                 depth = max(depth, self.leg_depth(pad["xshunt_a"], pad["xphase_a"], max(pad["xseries"]["w"] / 2, self.RF) + 0.1, f"{name}.xshunt_a"))
             else:
-                depth = max(depth, self.leg_depth(pad["xshunt"], pad["xphase"], max(pad["rseries_a"]["w"] / 2, self.RF) + 0.5, f"{name}.xshunt"))
+                depth = max(depth, self.leg_depth(pad["xshunt"], pad["xphase"], bar_half(pad["xseries_a"]["w"]), f"{name}.xshunt"))
         rail = max(depth + 2.0, self.LANE + self.RF + 1.0)
         tub = rail + 2.0 + 10.5
         self.plate_edge = -1e9
