@@ -321,6 +321,88 @@ named otherwise.
        `make crossed` runs every block bench at the crossed corners.
      - make block-pads CORNER=tt and the other block benches, run by hand from a clean tree.
 
+Review of the T pad series elements and the switch finger load
+--------------------------------------------------------------
+
+The extraction of the drawn core showed two things that its schematic lacked, and the plan was
+changed for them: the T pads' series elements as metal resistors, and the switch cell's
+drain-to-source capacitance of its finger metal in its schematic. A reviewer who had only the
+specification and the changed plan reviewed both before they were built (M1 to M11). The metal
+elements were then built and measured, but not kept, because the specification asks for
+res_generic_po resistors in every pad; the T pads' series bars are poly, 75 um wide. Figures are
+from states at each corner with --samples 0 and the 30 mismatch samples at tt (schematic), and
+from signoff run signoff/core.toml (extraction), on the kept tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 33 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by, with the figure
+   * - M1
+     - A metal element of about 1 ohm is comparable with its own wiring and vias.
+     - high
+     - Each metal element was drawn node to node on one layer. Not kept (poly bars, see above).
+     - core.toml on the metal version: 25.3 ohm at tt.
+   * - M2
+     - The resistance extraction gives no inductance, and the pad chain is long.
+     - high
+     - None. No hand sum from RFA to MID and no inductance sensitivity run were made.
+     - Not run (signoff/pending, review_checks).
+   * - M3
+     - Metal's temperature coefficient adds reference-state loss hot that the poly bias does not track.
+     - medium
+     - Moot with poly bars.
+     - None.
+   * - M4
+     - The metal resistor model may carry no corner or mismatch.
+     - medium
+     - Read from the kit's model card: res_generic_m1 has rsh 0.124 ohm/sq, +-0.019 at the resistor
+       corners, tc1 3.179e-3 and no mismatch term. Moot with poly bars.
+     - None.
+   * - M5
+     - Electromigration of narrow metal elements.
+     - low
+     - Moot with poly bars, which are 75 um wide.
+     - None.
+   * - M6
+     - The pads must be sized with the off capacitance of the switch as drawn.
+     - high
+     - The switch schematic carries 0.111 fF per um plus 0.13 fF, and the 16 and 8 dB series bars and
+       phase capacitors and the T legs were re-sized with it.
+     - states: RMS error 0.13 dB at tt, 0.30 dB at ss_cold; RMS phase 3.96 deg at ff_cold. The 16 dB
+       step's phase is 2.0 to 2.9 deg (plan budget 1.5 deg, missed; the row is met).
+   * - M7
+     - An ideal capacitor in the switch schematic has nothing to match in lvs.
+     - medium
+     - It is named as a wire load (cwire_finger), so it leaves the lvs copy with the other loads.
+     - core.toml lvs lists it with the other loads (open, signoff/pending). The gate-short fault was
+       not rerun on such a copy.
+   * - M8
+     - Finger capacitance does not scale with width alone.
+     - medium
+     - Fitted over eight lone cells of 15 to 500 um. All have 5 um fingers, so width and finger count
+       are not separated.
+     - Magic extraction of the lone cells.
+   * - M9
+     - Moving drain and source metal apart raises on-resistance.
+     - medium
+     - The cover of the fingers was chosen by the lone cell's extracted Ron times Coff at ss, 85 C.
+     - 930 fs with 70 % cover, against 933 to 1303 fs for the other splits.
+   * - M10
+     - Open-arm isolation goes as Coff squared, and mu has little margin.
+     - low
+     - None for isolation, which was not rerun. mu runs in the whole run.
+     - stability (signoff run).
+   * - M11
+     - The phase capacitors follow the capacitor corner and the finger capacitance does not.
+     - low
+     - states at ss and ff.
+     - 16 dB phase step 2.7 to 2.9 deg at ss_hot, 2.0 to 2.1 deg at ff_cold.
+
 Crossed corners
 ---------------
 

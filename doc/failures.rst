@@ -139,11 +139,33 @@ Bus straps short of the lead
 
 Drain-to-source capacitance of the finger metal
    A lone 500 um switch cell extracts 81 fF from drain to source, from its interleaved met1
-   fingers, which the schematic does not hold. It is 56 fF with the shortened mcons. The 80 fF
+   fingers, which the schematic did not hold. It is 56 fF with the shortened mcons. The 80 fF
    couplings between RF nets and strap nets of the first extraction were this capacitance, not
    metal crossings, and no crossing couples more than 20 fF. Put into the switch schematic at
-   0.11 fF per um, it moves the states rows at tt from 0.22 to 0.39 dB RMS error and 1.96 to 5.09
-   deg RMS phase, and the trim from code 11 to 14, and at ss, 85 C to 0.53 dB with the trim at 15.
+   0.11 fF per um with the old pads, it moved the states rows at tt from 0.22 to 0.39 dB RMS error
+   and 1.96 to 5.09 deg RMS phase and the trim from code 11 to 14, and at ss, 85 C to 0.53 dB with
+   the trim at 15. The switch schematic now carries 0.111 fF per um plus 0.13 fF, fitted to Magic's
+   extraction of lone cells of 15 to 500 um, and the pads were re-sized with it (legs of the T pads,
+   the 16 and 8 dB series bars and their phase capacitors).
+
+Finger capacitance from li1
+   Cutting the met1 overlap of the fingers took a 500 um cell only from 56 to 40 fF (0.080 fF per
+   um, 7 % more on-resistance), and one mcon a strip to 36 fF (52 % more). Most of what remains is
+   the li1 strips on both sides of every gate, 0.27 um apart along the whole finger, about
+   0.062 fF per um in Magic's model. None of the splits beat the 70 % cover on Ron times Coff at
+   ss, 85 C (930 fs), so that cover stays.
+
+T pad series elements in metal
+   Met1 series elements (5 um by 40 um, 0.99 ohm, no contact in the path) brought the extracted
+   series resistance to 25.3 ohm at tt and 31.9 ohm at ss, 85 C, and the core's extracted S21 to
+   1.16 dB below its schematic's. The specification asks for res_generic_po resistors in every pad,
+   so the series elements stay poly bars, now 75 um wide and 0.5 um long, 0.98 ohm with their
+   straps, which gives 30.6 ohm at tt, 35.9 ohm at ss, 85 C, and a gap of 1.94 dB (core.toml and
+   the scratch deck of the core alone at tt).
+
+Return loss against series resistance
+   Lower T series resistance lowered the return loss further, because the legs then set more of
+   each step: 0.6 ohm elements gave 6.84 dB at tt and 0.99 ohm elements 6.99 dB.
 
 Gain stage and trim DAC
 -----------------------

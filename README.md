@@ -93,12 +93,16 @@ All control pins are static CMOS levels on VDD.
 | drawing of the attenuator core (gdstk), from the sizes in spice/ | layout/core.py |
 | extraction of the drawn core with its resistance | layout/extract.py |
 
-The drawn core is 350.0 by 334.2 um. Every poly bar of the pads carries its two contact heads in
+The drawn core is 355.1 by 348.1 um. Every poly bar of the pads carries its two contact heads in
 its r parameter (152 ohm a licon, three rows of licons at each end), and layout/core.py draws
-exactly those contacts. Magic's resistance extraction crashes on metal resistors, so
-layout/extract.py cuts the strap markers out of met1, extracts the rest with its resistance, puts
-the straps back as the kit's res_generic_m1 and adds the tub diodes from the drawn wells, which
-Magic does not extract. signoff/core.toml signs off on that netlist (its `extracted` key), which it
+exactly those contacts. Magic's extraction puts a contact array's node at its centre, so each head
+extracts about 5 ohm above that rule for every 5.45 um segment, and the T pads' series bars are
+75 um wide to keep that small. The switch schematic carries the drain-to-source capacitance of its
+finger metal (0.111 fF per um of width), fitted to Magic's extraction of lone cells. Magic's
+resistance extraction crashes on metal resistors, so layout/extract.py cuts the strap markers out
+of met1, extracts the rest with its resistance, puts the straps back as the kit's res_generic_m1
+and adds the tub diodes from the drawn wells, which Magic does not extract, in place of the plain
+tub capacitance that Magic gives. signoff/core.toml signs off on that netlist (its `extracted` key), which it
 holds to the schematic and to Magic's capacitance.
 
 ![drawn core](doc/plots/core_layout.png)
