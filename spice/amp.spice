@@ -45,13 +45,27 @@ xm6 vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.
 xm8 vcas vcas stack vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=16 ad=16.24 as=18.27 pd=116.6 ps=131.2
 * m7 at gm/id 17.5 also biases the canceller
 xm7 stack stack vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 12.8 pf, because ripple on vcas reaches the gain device's drain through m2
+xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+
+* drain bleed
+* xmb carries about a tenth of the stage current past the load, so the drain sits near 0.1 v
+* higher at 1.62 v while the load and the gain stay as they are. Its output conductance adds
+* to the load's supply ripple, which the canceller covers.
+* m9: twice m4, about 110 ua at ss, 85 c, code 13
+xm9 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=4.56 l=0.15 nf=1 ad=1.322 as=1.322 pd=9.70 ps=9.70
+xm10 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* xmb: 18 times m10, about 1.7 ma at ss, 85 c, code 13
+xmb d pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=0.5 nf=18 ad=18.27 as=20.3 pd=131.2 ps=145.8
+xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ripple canceller
 * The load brings vdd ripple onto the drain, and the feedback capacitor passes it to the
 * gate, where it modulates the gain. mc sinks the same ripple current at node x so the
-* drain stays mostly quiet: 15 ms at gm/id 17.7 and 0.83 mA at tt, against 1/rload of 21 ms.
-xmc x cancel vss vss sky130_fd_pr__nfet_01v8 w=392 l=0.15 nf=56 ad=56.84 as=58.87 pd=408.2 ps=422.8
+* drain stays mostly quiet.
+* mc: 25 ms at 1.5 ma at tt, code 8, against 1/rload of 21 ms and the bleed's 0.7 ms. Cold, its
+* gm falls to about 0.75/rload, so it is set high at tt.
+xmc x cancel vss vss sky130_fd_pr__nfet_01v8 w=490 l=0.15 nf=70 ad=71.05 as=73.08 pd=510.3 ps=524.9
 xccancel vdd cancel sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xrcancel stack cancel sky130_fd_pr__res_generic_po w=0.5 l=400
 
@@ -64,4 +78,5 @@ cwg g vss 20f
 cwgate gate vss 10f
 cwx x vss 20f
 cwcancel cancel vss 10f
+cwpb pb vss 10f
 .ends
