@@ -65,7 +65,7 @@ xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * drain stays mostly quiet.
 * mc: 25 ms at 1.5 ma at tt, code 8, against 1/rload of 21 ms and the bleed's 0.7 ms. Cold, its
 * gm falls to about 0.75/rload, so it is set high at tt.
-xmc x cancel vss vss sky130_fd_pr__nfet_01v8 w=490 l=0.15 nf=70 ad=71.05 as=73.08 pd=510.3 ps=524.9
+xmc x cancel vss vss sky130_fd_pr__nfet_01v8 w=588 l=0.15 nf=84 ad=85.26 as=87.29 pd=612.4 ps=626.9
 xccancel vdd cancel sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xrcancel stack cancel sky130_fd_pr__res_generic_po w=0.5 l=400
 
