@@ -49,13 +49,13 @@ xm7 stack stack vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
 * drain bleed
-* xmb carries about a tenth of the stage current past the load, so the drain sits near 0.1 v
+* xmb carries about an eighth of the stage current past the load, so the drain sits near 0.1 v
 * higher at 1.62 v while the load and the gain stay as they are. Its output conductance adds
 * to the load's supply ripple, which the canceller covers.
-* m9: twice m4, about 110 ua at ss, 85 c, code 13
+* m9: twice m4, about 95 ua at ss, 85 c, code 13
 xm9 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=4.56 l=0.15 nf=1 ad=1.322 as=1.322 pd=9.70 ps=9.70
 xm10 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* xmb: 18 times m10, about 1.7 ma at ss, 85 c, code 13
+* xmb: 18 times m10, about 1.7 ma at ss, 85 c, code 13 (schematic operating point)
 xmb d pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=0.5 nf=18 ad=18.27 as=20.3 pd=131.2 ps=145.8
 xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -63,8 +63,8 @@ xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * The load brings vdd ripple onto the drain, and the feedback capacitor passes it to the
 * gate, where it modulates the gain. mc sinks the same ripple current at node x so the
 * drain stays mostly quiet.
-* mc: 25 ms at 1.5 ma at tt, code 8, against 1/rload of 21 ms and the bleed's 0.7 ms. Cold, its
-* gm falls to about 0.75/rload, so it is set high at tt.
+* mc: 30 ms at 1.8 ma at tt, code 8 (schematic operating point), against 1/rload of 21 ms and
+* the bleed's 0.7 ms. At ss, -40 c its gm falls to about 0.9/rload, so it is set high at tt.
 xmc x cancel vss vss sky130_fd_pr__nfet_01v8 w=588 l=0.15 nf=84 ad=85.26 as=87.29 pd=612.4 ps=626.9
 xccancel vdd cancel sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xrcancel stack cancel sky130_fd_pr__res_generic_po w=0.5 l=400
