@@ -403,6 +403,72 @@ from signoff run signoff/core.toml (extraction), on the kept tree.
      - states at ss and ff.
      - 16 dB phase step 2.7 to 2.9 deg at ss_hot, 2.0 to 2.1 deg at ff_cold.
 
+Review of the gain stage's drain bleed, after building
+------------------------------------------------------
+
+The PMOS drain bleed of the gain stage and its larger ripple canceller were built before they were
+reviewed, and were then reviewed by a reviewer who had only the specification and the changed plan
+(A1 to A9). Figures are from the schematic, from the whole run of this tree unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 33 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by, with the figure
+   * - A1
+     - The headroom is argued at ss, 85 C, but the plan's worst case is ff, 85 C, 1.62 V, code 15,
+       which no sign-off corner holds.
+     - high
+     - None. The cascode margin there is still below its budget (X2).
+     - make block-amp CORNER=ff_hot_lowvdd: cascode margin -0.007 V at code 15 against 0.1 V.
+   * - A2
+     - The bleed's drain capacitance loads the output and moves its match and the direction
+       balance.
+     - medium
+     - The bleed is 126 um at l = 0.5 um with its junction areas in the schematic.
+     - states (return loss) and trim (direction_difference) at every corner.
+   * - A3
+     - The bleed's gate node decides how much supply ripple and mirror noise reach the drain.
+     - medium
+     - The gate is a PMOS diode on VDD with a 20 by 20 um MIM to VDD, mirror ratio 18.
+     - ripple and noise at every corner.
+   * - A4
+     - Upward swing room shrinks cold, at high resistance and low codes, so the bleed may set P1dB
+       there.
+     - medium
+     - None.
+     - p1db at ss_cold and ff_cold at the trimmed code. Code 0 was not run.
+   * - A5
+     - The larger canceller's dc current and noise count against the current and power budgets.
+     - medium
+     - None beyond the rows.
+     - power at code 15, noise at every corner, amp_current (signoff/pending).
+   * - A6
+     - The cancellation depends on gm_c, which moves with the code and corner.
+     - medium
+     - None. The canceller is biased from the cascode stack, which follows the DAC.
+     - ripple at every corner at the nominal code.
+   * - A7
+     - The ripple bench runs at the nominal code and -20 dBm, not at the trimmed code or code 15.
+     - medium
+     - None.
+     - Not run at code 15 (signoff/pending, review_checks).
+   * - A8
+     - The bleed and the canceller add noise.
+     - low
+     - None beyond the row.
+     - noise at every corner (stretch row, 10 dB).
+   * - A9
+     - With EN low the bleed's gate could float.
+     - low
+     - The bleed's mirror takes its current from the DAC, so with EN low its diode pulls the gate to
+       VDD and the bleed is off.
+     - startup (EN power-down) at every corner.
+
 Crossed corners
 ---------------
 

@@ -270,6 +270,26 @@ Return loss against the core's capacitance
    the gain device's gate capacitance, and an inductorless shunt-feedback stage does not leave that
    without a noisy gate resistor. The return-loss rows stay open.
 
+Reverse compression at ss, 85 C
+   The reverse output P1dB read -8.06 dBm at ss, 85 C, 1.62 V (settled). On the gain stage alone a
+   1.8 V supply gave 1.35 dB more, and under drive the rectified current pulled the drain's dc down
+   by about 80 mV, so the cascode and the gain device both reached the triode edge at the bottom
+   of the swing. A cascode gate 40 to 80 mV lower gained 0.35 dB at a fixed code but cost 0.11 dB
+   of gain, so the trim rose a code and the net was 0.07 dB. A 1.5 times wider cascode lost 0.7 dB.
+   A 0.4 pF drain capacitor gained 0.65 dB but took the forward minus reverse gain to -0.20 dB, and
+   a 7.5 ohm output resistor took the return loss at tt to 7.46 dB. A PMOS drain bleed mirrored from
+   the DAC's current now carries about an eighth of the stage current past the load, and the
+   figure is -7.21 dBm (p1db at ss_hot).
+
+Supply ripple through the drain bleed
+   The bleed's output conductance adds to the load's path for VDD ripple, and the sidebands at ss,
+   -40 C went from -43.6 to -42.7 dBc. A ripple canceller of 70 fingers and a four times larger
+   cascode gate capacitor gave -44.3 dBc, and 84 fingers -44.95 dBc (ripple at ss_cold). With an
+   ideal bias current the gain stage alone reads 1.6 dB better, so part of the rest comes through
+   the DAC and the reference, and filtering it in the gain stage would slow the bias that the
+   compression bench settles.
+
+
 Benches
 -------
 
