@@ -222,3 +222,12 @@ def test_gain_change_point_expansion_and_compression():
     assert point == pytest.approx(10.0) and sign == -1
     with pytest.raises(measure.MeasureError):
         measure.gain_change_point(pin, pin - 31.5)
+
+
+def test_read_sp_orders_the_matrix(tmp_path):
+    frequency = np.array([2.2e9, 2.4e9])
+    s11, s21, s12, s22 = (np.full(2, value) for value in (0.1 + 0.2j, 0.9 - 0.1j, 0.8 + 0.05j, -0.2j))
+    write_ac(tmp_path / "s.txt", frequency, s11, s21, s12, s22)
+    s = measure.read_sp(tmp_path / "s.txt", 2)
+    assert s.shape == (2, 2, 2)
+    assert s[1, 0, 1] == pytest.approx(0.9 - 0.1j) and s[0, 1, 0] == pytest.approx(0.8 + 0.05j)

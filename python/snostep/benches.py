@@ -49,8 +49,7 @@ def ac_runs(corner, name, runs, sweep, points=None, temp=None, vdd=None, probes=
     result, inner = {}, {}
     for index, (tag, _) in enumerate(runs):
         if not probes:
-            _, (s11, s21, s12, s22) = measure.read_ac(corner.folder / f"{name}_{index}.txt", 4, points)
-            result[tag] = np.array([[s11, s12], [s21, s22]])
+            result[tag] = measure.read_sp(corner.folder / f"{name}_{index}.txt", points)
             continue
         _, (a1, a2, *a_probes) = measure.read_ac(corner.folder / f"{name}_{index}_a.txt", 2 + len(probes), points)
         _, (b1, b2, *b_probes) = measure.read_ac(corner.folder / f"{name}_{index}_b.txt", 2 + len(probes), points)

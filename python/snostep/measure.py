@@ -46,6 +46,12 @@ def read_ac(path, nodes, points=None):
     return frequency, voltages
 
 
+def read_sp(path, points=None):
+    """Read wrdata of an S-parameter analysis (s_1_1 s_2_1 s_1_2 s_2_2): the S matrix per frequency."""
+    _, (s11, s21, s12, s22) = read_ac(path, 4, points)
+    return np.array([[s11, s12], [s21, s22]])
+
+
 def read_tran(path, signals):
     """Read wrdata of transient signals: time and one real array per signal."""
     data = read_columns(path, 2 * signals)

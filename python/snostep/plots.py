@@ -15,14 +15,12 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 
 def state_tables(folder):
-    """S matrices of the states bench per (direction, state), from its AC records."""
+    """S matrices of the states bench per (direction, state), from its S-parameter records."""
     tables = {}
     for direction in benches.DIRECTIONS:
         for state in benches.STATES:
             index = direction * len(benches.STATES) + state
-            _, (a1, a2) = measure.read_ac(folder / f"states_{index}_a.txt", 2, len(benches.BAND))
-            _, (b1, b2) = measure.read_ac(folder / f"states_{index}_b.txt", 2, len(benches.BAND))
-            tables[(direction, state)] = measure.sparams(a1, a2, b1, b2)
+            tables[(direction, state)] = measure.read_sp(folder / f"states_{index}.txt", len(benches.BAND))
     return tables
 
 

@@ -85,7 +85,7 @@ All control pins are static CMOS levels on VDD.
 | series-bypass pi pad with phase correction (4, 8 and 16 dB) | spice/pad_pi.spice |
 | bridge arm | spice/arm.spice |
 | attenuator core: six pads, four arms, port bleed resistors | spice/core.spice |
-| cascode shunt-feedback amplifier, bias time constant near 23 ns under drive | spice/amp.spice |
+| cascode shunt-feedback amplifier with a PMOS drain bleed and a supply ripple canceller, bias time constant near 23 ns under drive | spice/amp.spice |
 | constant-gm reference of 0.15 um devices, cascoded, with start-up and EN power-down | spice/cgm_ref.spice |
 | trim DAC, base 16 plus 1, 2, 4 and 8 units, with a temperature shaping and a filtered supply slope | spice/trim_dac.spice |
 | drivers and control gates, VSW filter | spice/drivers.spice |
