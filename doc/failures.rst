@@ -319,7 +319,9 @@ Compression point drawn from the small-signal level
    1 dB point was interpolated between it and the -10 dBm reference level, 25 dB apart, and read
    8.43 dBm (5.12 dBm at ss, 85 C). The attenuator's levels now start 4 dB below the scan's point,
    and held levels are added 2 dB apart below or above until two neighbouring held levels bracket
-   the 1 dB change. The same state at tt reads 13.98 dBm (ip1db bench, schematic).
+   the 1 dB change. The same state at tt reads 13.98 dBm (ip1db bench, schematic). In reverse at ss,
+   85 C the first held level of the output P1dB had already compressed by 1.01 dB, and the two
+   levels added below it put the point between held levels 2 dB apart (p1db at ss_hot).
 
 Time step of the compression runs
    At ss, -40 C, reverse, -4 dBm in, a 20 ps step read 0.08 dB more compression than 10, 5 and 2 ps,
