@@ -28,11 +28,17 @@ layout:
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/extract.py
 
+# the configurations run side by side, each into its own log, which is printed once all have ended
 signoff: decks layout
-	@set -e; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config; \
-	done
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 # a block bench at a named corner, for example make block-amp CORNER=ss_hot
 block-%:

@@ -30,38 +30,42 @@ worst corner, and a row marked open is listed in signoff/pending with its reason
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.22 dB | 0.30 dB (ss_hot) | met |
-| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.37 dB (sample 18) | met |
-| RMS relative phase, 64 states | at most 6 deg | 1.96 deg | 2.56 deg (ff_cold) | met |
-| smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.32 dB | 0.21 dB (ss_hot) | met |
-| the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.20 dB (sample 22) | met |
-| return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 7.67 dB | 6.88 dB (ss_hot) | open |
-| reference-state return loss (project row) | at least 12 dB | 7.68 dB | 7.00 dB (ss_cold) | open |
-| gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -0.57 to +0.23 dB | -1.39 dB (ff_cold, 85 C, 1.62 V) | open |
-| gain after trim, RFB to RFA | 0 +- 0.75 dB | -0.46 to +0.36 dB | -1.25 dB (ff_cold, 85 C, 1.62 V) | open |
-| forward minus reverse gain (project row) | +-0.2 dB | -0.11 to -0.13 dB | -0.13 dB (ff_cold) | met |
-| output P1dB, RFA to RFB | at least -8 dBm | -0.91 dBm | -5.40 dBm (ss_hot) | met |
-| output P1dB, RFB to RFA | at least -8 dBm | -3.37 dBm | -8.06 dBm (ss_hot) | open |
-| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -51.6 dBc | -43.6 dBc (ss_cold) | open |
-| power, code 15 | at most 36 mW | 33.0 mW | | met |
+| RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.13 dB | 0.31 dB (ss_cold) | met |
+| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.21 dB (sample 18) | met |
+| RMS relative phase, 64 states | at most 6 deg | 3.46 deg | 4.02 deg (ff_cold) | met |
+| smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.18 dB | 0.06 dB (ss_hot) | met |
+| the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.12 dB (sample 20) | met |
+| return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 6.77 dB | 6.18 dB (ss_cold) | open |
+| reference-state return loss (project row) | at least 12 dB | 6.77 dB | 6.18 dB (ss_cold) | open |
+| gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -0.63 to +0.25 dB | -1.39 dB (ff_cold, 85 C, 1.62 V) | open |
+| gain after trim, RFB to RFA | 0 +- 0.75 dB | -0.49 to +0.42 dB | -1.22 dB (ff_cold, 85 C, 1.62 V) | open |
+| forward minus reverse gain (project row) | +-0.2 dB | -0.14 to -0.17 dB | -0.18 dB (ff_cold, -40 C, 1.98 V) | met |
+| output P1dB, RFA to RFB | at least -8 dBm | -0.74 dBm | -4.94 dBm (ss_hot) | met |
+| output P1dB, RFB to RFA | at least -8 dBm | -3.12 dBm | -7.76 dBm (ss_hot) | met |
+| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -49.9 dBc | -44.9 dBc (ss_cold) | open |
+| power, code 15 | at most 36 mW | 34.4 mW | | met |
 | stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.063 | 1.058 (ss_hot) | met |
-| start-up time | at most 10 us | 2.1 us | 3.5 us (ss_cold) | met |
-| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.35 dB | | met |
-| whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.34 dB | 0.49 dB (ss_hot) | met |
-| attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 8.4 dBm | 5.1 dBm (ss_hot) | missed |
-| noise figure, reference state (stretch) | at most 10 dB | 9.0 dB | 10.5 dB (ss_hot) | missed |
+| start-up time | at most 10 us | 2.2 us | 3.5 us (ss_cold) | met |
+| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.28 dB | | met |
+| whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.25 dB | 0.58 dB (ss_cold) | met |
+| attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 14.1 dBm | 13.7 dBm (ss_hot) | met |
+| noise figure, reference state (stretch) | at most 10 dB | 9.3 dB | 10.8 dB (ss_hot) | missed |
 | model against transistors | at most 0.15 dB | | | open, no model yet |
 | control logic bench, slack and routing | | | | open, no RTL yet |
 
 The drawn core (signoff/core.toml) passes Magic's and KLayout's DRC and its extraction matches the
-schematic, but its series resistance from RFA to AIN in the reference state is 37.3 ohm at tt and
-42.9 ohm at ss_hot on the extraction (19.2 and 25.0 ohm on the schematic) against 26 ohm, and its
+schematic, but its series resistance from RFA to AIN in the reference state is 30.6 ohm at tt and
+35.9 ohm at ss_hot on the extraction (17.1 and 22.6 ohm on the schematic) against 26 ohm, and its
 LVS stays open (see signoff/pending).
 
 At 31.5 dB the attenuator can expand rather than compress, so its stretch figure is the input power
 at which the gain has moved by 1 dB. The compression figures are taken after the gain stage's bias
-has settled under drive, on levels held for five of its 25 ns time constants. The gain rows at tt
-give the range over the four supply and temperature points.
+has settled under drive, on levels held for five of its 25 ns time constants, and always between two
+held levels 2 dB apart. The gain rows at tt give the range over the four supply and temperature
+points. The trim picks code 13 at tt, 15 at ss_cold and ss_hot (clamped, 15.6 wanted) and 10 at
+ff_cold. The smallest step at ss_hot, 0.06 dB, is thin, and in a hand run of the 30 mismatch samples
+at ss_hot, made before the gain stage's drain bleed, it fell below 0 in four of them (signoff/pending,
+mismatch_corners).
 
 ## Pins
 

@@ -24,26 +24,26 @@ are listed in signoff/pending.
 
 | parameter | condition | tt | worst | limit | unit |
 |---|---|---|---|---|---|
-| RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.22 | 0.30 (ss_hot) | 0.5 max | dB |
-| RMS attenuation error, mismatch | 30 samples at tt | | 0.37 (sample 18) | 0.5 max | dB |
-| RMS relative phase | 64 states, 2.4 GHz | 1.96 | 2.56 (ff_cold) | 6 max | deg |
-| smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.32 | 0.21 (ss_hot) | 0 min | dB |
-| smallest attenuation step, mismatch | 30 samples at tt | | 0.20 (sample 22) | 0 min (project row) | dB |
-| return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 7.7 | 6.9 (ss_hot, not met) | 10 min | dB |
-| return loss, reference state | 2.2 to 2.6 GHz | 7.7 | 7.0 (ss_cold, not met) | 12 min (project row) | dB |
-| reference-state gain after trim | over supply and temperature, both directions | -0.57 to +0.36 | -1.39 (ff_cold, 85 C, 1.62 V, not met) | 0 +- 0.75 | dB |
-| forward minus reverse gain | trimmed code | -0.11 to -0.13 | -0.13 (ff_cold) | +-0.2 (project row) | dB |
-| output P1dB, RFA to RFB | reference state, bias settled | -0.9 | -5.4 (ss_hot) | -8 min | dBm |
-| output P1dB, RFB to RFA | reference state, bias settled | -3.4 | -8.06 (ss_hot, not met) | -8 min | dBm |
-| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -51.6 | -43.6 (ss_cold, not met) | -45 max | dBc |
-| power | EN high, code 15 | 33.0 | | 36 max | mW |
+| RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.13 | 0.31 (ss_cold) | 0.5 max | dB |
+| RMS attenuation error, mismatch | 30 samples at tt | | 0.21 (sample 18) | 0.5 max | dB |
+| RMS relative phase | 64 states, 2.4 GHz | 3.46 | 4.02 (ff_cold) | 6 max | deg |
+| smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.18 | 0.06 (ss_hot) | 0 min | dB |
+| smallest attenuation step, mismatch | 30 samples at tt | | 0.12 (sample 20) | 0 min (project row) | dB |
+| return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 6.8 | 6.2 (ss_cold, not met) | 10 min | dB |
+| return loss, reference state | 2.2 to 2.6 GHz | 6.8 | 6.2 (ss_cold, not met) | 12 min (project row) | dB |
+| reference-state gain after trim | over supply and temperature, both directions | -0.63 to +0.42 | -1.39 (ff_cold, 85 C, 1.62 V, not met) | 0 +- 0.75 | dB |
+| forward minus reverse gain | trimmed code | -0.14 to -0.17 | -0.18 (ff_cold, -40 C, 1.98 V) | +-0.2 (project row) | dB |
+| output P1dB, RFA to RFB | reference state, bias settled | -0.7 | -4.9 (ss_hot) | -8 min | dBm |
+| output P1dB, RFB to RFA | reference state, bias settled | -3.1 | -7.8 (ss_hot) | -8 min | dBm |
+| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -49.9 | -44.9 (ss_cold, not met) | -45 max | dBc |
+| power | EN high, code 15 | 34.4 | | 36 max | mW |
 | stability factor mu | 10 MHz to 20 GHz, code 15 | 1.063 | 1.058 (ss_hot) | 1.0 min | |
-| start-up time | VDD ramp of 1 us or 100 us, or EN | 2.1 | 3.5 (ss_cold) | 10 max | us |
-| noise figure | reference state, 2.4 GHz, source at 290 K | 9.0 | 10.5 (ss_hot, not met) | 10 max (stretch) | dB |
-| attenuator 1 dB gain change | 31.5 dB state, input power | 8.4 | 5.1 (ss_hot, not met) | 8 min (stretch) | dBm |
-| trim code chosen | trim at 27 C, 1.8 V | 11 | 13 (ss_cold, ss_hot), 8 (ff_cold) | 0 to 15 | |
-| trim step | at the chosen code, tt | 0.15 | | 0.25 max (project budget) | dB |
-| trim range about code 8 | tt | -1.95 to +0.99 | | | dB |
+| start-up time | VDD ramp of 1 us or 100 us, or EN | 2.2 | 3.5 (ss_cold) | 10 max | us |
+| noise figure | reference state, 2.4 GHz, source at 290 K | 9.3 | 10.8 (ss_hot, not met) | 10 max (stretch) | dB |
+| attenuator 1 dB gain change | 31.5 dB state, input power | 14.1 | 13.7 (ss_hot) | 8 min (stretch) | dBm |
+| trim code chosen | trim at 27 C, 1.8 V | 13 | 15 (ss_cold, ss_hot, clamped), 10 (ff_cold) | 0 to 15 | |
+| trim step | at the chosen code, tt | 0.14 | | 0.25 max (project budget) | dB |
+| trim range about code 8 | tt | -2.05 to +1.05 | | | dB |
 
 ## Curves
 
