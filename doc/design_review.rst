@@ -474,7 +474,13 @@ Crossed corners
 
 Each block bench ran once outside CI at the crossings that the specification's ranges allow and
 the locked corners leave out (make crossed), and states and trim ran there through
-bench/crossed.toml. What failed is listed in signoff/pending under crossed.
+bench/crossed.toml. What failed is listed in signoff/pending under crossed. The figures below are
+from the first run. On the tree with the switches' finger capacitance, the re-sized pads and the
+gain stage's drain bleed, states, trim and every block bench ran again at each crossed corner:
+RMS error 0.84 dB at ss_hot_reslow and 0.85 dB at ff_cold_reshigh, RMS phase 7.28 deg at
+ss_hot_reslow (X6), trim code 18.2 wanted at ss with res low, gain -1.39 dB at ff_hot_lowvdd,
+return loss 6.45 dB at ff_hot_reshigh, and a cascode margin at code 15 of -0.02 V at
+ff_hot_reshigh and ss_hot_reslow with up to 24.6 mA at ff_hot_lowvdd.
 
 .. list-table::
    :header-rows: 1
@@ -516,3 +522,10 @@ bench/crossed.toml. What failed is listed in signoff/pending under crossed.
      - high
      - None yet (D5). A wider DAC range or a smaller untrimmed spread is needed.
      - trim at ss_cold_reslow and ff_cold_reshigh (trim_exact printed).
+   * - X6
+     - ss transistors with res and cap low: RMS phase 7.28 deg at 85 C and 6.16 deg at -40 C against
+       6 deg, once the finger capacitance is in the switch schematic; ff at 85 C, 1.62 V reads 6.11 deg.
+     - medium
+     - None yet. The phase capacitors follow the capacitor corner, and the finger capacitance and
+       the switches' off capacitance do not (M11).
+     - states at ss_hot_reslow, ss_cold_reslow and ff_hot_lowvdd.
