@@ -132,18 +132,16 @@ On a fresh machine with ngspice, Magic, netgen, KLayout, the SKY130 PDK under PD
 | command | what it does |
 |---|---|
 | `make` | writes the generated decks and runs the whole circuit at typical (bench func_tt), printing its gains against the available source power |
-| `make check` | runs the tests of the Python code, draws and extracts the core, then `signoff run` on each configuration in signoff/ |
+| `make check` | runs the tests of the Python code, draws and extracts the core, then `signoff run` on each configuration in signoff/, side by side, and prints each one's output when all have ended |
 | `make layout` | draws the attenuator core (layout/core.py) and extracts it with its resistance (layout/extract.py) into build/layout/ |
 | `make block-NAME CORNER=C` | runs the block bench bench/NAME.sp (switch, pads, amp, bias, drivers) at corner C, in build/bench/NAME-C/ |
 | `make crossed` | runs every block bench at each crossed corner of bench/crossed.toml |
 | `make gmid` | writes the gm/ID tables of nfet_01v8 and pfet_01v8 to build/gmid/ |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`. A whole CI run in a
-clean clone took 1897 s (32 minutes) on 8 cores with an empty HOME, over the 30 minute aim
-(signoff/pending, ci_time), and an earlier run of the same benches 36 minutes. The
-longest benches were the settled compression staircases (up to 13 minutes a corner with the machine
-loaded), the function benches (up to 12) and the ripple bench (up to 10). A 2-core machine has not
-been timed.
+clean clone took 1400 s (23 minutes) on 8 cores with an empty HOME. The longest jobs were the
+settled compression staircases at ss_hot, where held levels are added below the first guess, and
+the function run at ff_cold. A 2-core machine has not been timed.
 
 Two configurations are signed off. signoff/snostep.toml (kind models) holds every row of the
 specification on the macro's transistor netlist at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
