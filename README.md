@@ -140,8 +140,8 @@ On a fresh machine with ngspice, Magic, netgen, KLayout, the SKY130 PDK under PD
 
 CI runs `.ci/run`, which installs the Python packages and calls `make check`. A whole CI run in a
 clean clone took 1400 s (23 minutes) on 8 cores with an empty HOME. The longest jobs were the
-settled compression staircases at ss_hot, where held levels are added below the first guess, and
-the function run at ff_cold. A 2-core machine has not been timed.
+settled compression staircases (12 to 14 minutes a corner with the machine loaded, the longest at
+ss_hot, where held levels are added below the first guess) and the ripple bench at ss_cold (9). A 2-core machine has not been timed.
 
 Two configurations are signed off. signoff/snostep.toml (kind models) holds every row of the
 specification on the macro's transistor netlist at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
