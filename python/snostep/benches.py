@@ -229,9 +229,9 @@ def settled_compression(corner, label, pins, direction, scan, offsets):
     the levels with their output power in the middle and at the end of each long hold."""
     early = staircase(corner, f"{label}_scan", pins, direction, scan, SCAN_HOLD)
     guess, _ = measure.gain_change_point(scan, [end for _, end in early])
-    reference, *outputs = staircase(corner, f"{label}_settled", pins, direction,
-                                    [scan[0]] + [round(guess + offset, 2) for offset in offsets], 5 * TAU)
-    held = dict(zip([round(guess + offset, 2) for offset in offsets], outputs))
+    first = [round(guess + offset, 2) for offset in offsets]
+    reference, *outputs = staircase(corner, f"{label}_settled", pins, direction, [scan[0]] + first, 5 * TAU)
+    held = dict(zip(first, outputs))
 
     def bracketed():
         change = [abs(held[level][1] - level - reference[1] + scan[0]) for level in sorted(held)]
