@@ -112,11 +112,11 @@ Leg risers over strap markers
 
 Series resistance of the drawn core
    The extracted core had 37.3 ohm from RFA to AIN at tt and 42.9 ohm at ss, 85 C, against 19.2 and
-   25.0 ohm on the schematic. Met3 over the switch buses, 4 um strap leads and a first grouping of
+   25.0 ohm on the schematic. Met3 over the switch buses, 4 um strap feed lines and a first grouping of
    the contact arrays (from 56.5 ohm) came first. A nodal solve of the extraction at tt then split
    the 37.1 ohm it gave into 8.5 ohm of channels, 3.4 of poly bodies, 3.0 of straps, 10.9 in the T
    pads' heads and centre nodes (the contact rule gives 4.0) and 10.8 in the five conducting
-   switches' strips. Feeding the switch buses' met2 and met3 from where the lead lands, widening
+   switches' strips. Feeding the switch buses' met2 and met3 from where the feed line lands, widening
    them by 2 um and cutting the finger mcons back to the 70 % of each strip nearest its own bus left
    34.5 ohm at tt and 40.0 ohm at ss, 85 C. The row stays open.
 
@@ -133,9 +133,9 @@ Tub junctions counted twice
    the schematic loses 0.29 dB. The plain capacitance is dropped where the diodes stand for it
    (S21 of the core alone at tt, -5.61 to -5.35 dB).
 
-Bus straps short of the lead
-   The met2 and met3 over the series switches' buses stopped 4 um above where the lead lands, so the
-   current climbed through the met1 bus (0.41 ohm for each 500 um cell). They now reach the lead.
+Bus straps short of the feed line
+   The met2 and met3 over the series switches' buses stopped 4 um above where the feed line lands, so the
+   current climbed through the met1 bus (0.41 ohm for each 500 um cell). They now reach the feed line.
 
 Drain-to-source capacitance of the finger metal
    A lone 500 um switch cell extracts 81 fF from drain to source, from its interleaved met1

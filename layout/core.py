@@ -281,7 +281,7 @@ class Switch:
                 frame.rect(MET1, first, y - 0.03, self.source_x[1], y + 0.2)
 
         # drain and source buses, strapped on met2 and met3 over the device
-        # A fed bus takes its strap down to the foot of the met1 bus, where the lead lands on met2, and a wide one
+        # A fed bus takes its strap down to the foot of the met1 bus, where the feed line lands on met2, and a wide one
         # grows outward on met2 and met3 only, so that it never reaches a strap marker on met1.
         top_drain = (nf - 1 + nf % 2) * self.PITCH + 0.26
         top_source = (nf - nf % 2) * self.PITCH + 0.26
