@@ -163,6 +163,25 @@ T pad series elements in metal
    straps, which gives 30.6 ohm at tt, 35.9 ohm at ss, 85 C, and a gap of 1.94 dB (core.toml and
    the scratch deck of the core alone at tt).
 
+Extraction that changed from run to run, and its operating point
+   The reduced network of the core had 44,554 to 44,714 resistors in four runs of the same drawing,
+   and ngspice took about 50 s to read it. Magic numbers the nodes of its resistance extraction
+   differently in each run (the capacitance-only pass repeats exactly), and the reduction eliminated
+   nodes only up to twelve neighbours, in an order that followed those numbers. Reading took so long
+   because each of the 1,149 fingers was its own kit transistor (about 30 s for the transistors
+   alone). That netlist's operating point also put 0.60 V on the p-wells of two switches of the open
+   arms (the false operating point above): with a nodeset of 0 V its series figure at tt moves from
+   30.62 to 30.84 ohm. Each net's capacitance sat on one of its nodes, and the node chosen moved the
+   core's S21 at 2.4 GHz by 0.3 dB. layout/extract.py now eliminates every inner node of a net,
+   names the kept nodes from the drawn place of their device, merges ten neighbouring fingers into
+   one transistor of m = 10 with their mean diffusion, and spreads each net's capacitance over its
+   kept nodes as extresist spreads it. Two runs give the same netlist but the sixth digit of one
+   capacitor; 7,198 resistors and 365 devices, read in about 3 s. At tt the series figure is 30.84
+   ohm with every finger its own device (nodeset) and 30.82, 30.81 and 30.81 ohm with 5, 10 and 20
+   fingers merged, and the core's S21 at 2.4 GHz is -4.720, -4.716 and -4.731 dB (scratch decks
+   of the core alone between 50 ohm ports). tests/test_extract.py holds the reduction to a
+   hand-written case.
+
 Return loss against series resistance
    Lower T series resistance lowered the return loss further, because the legs then set more of
    each step: 0.6 ohm elements gave 6.84 dB at tt and 0.99 ohm elements 6.99 dB.

@@ -68,60 +68,203 @@ def tub_diodes(parts):
     return lines
 
 
-def reduced(text, capacitance, junctions=()):
-    """The resistor network seen from the device terminals only, with each net's capacitance on one of its nodes.
+# the fingers of a switch, up to 100, merged into one device of m fingers: ngspice spends about 30 s reading 1,149
+# kit transistors, and every finger's own node makes each operating point slow. At tt the reference-state series
+# resistance is 30.84 ohm with every finger its own device (wells held at 0 V by a nodeset) and 30.81, 30.80 and
+# 30.79 ohm with 10, 50 and 100 merged; the core's S21 at 2.4 GHz is -4.720 dB with 10 and -4.726 dB with 100
+FINGERS = 100
+
+
+def farads(word):
+    return float(re.sub(r"([fp])F?$", lambda match: {"f": "e-15", "p": "e-12"}[match[1]], word))
+
+
+def terminals(words):
+    """The nodes of a device line: its words before the model name, without parameters."""
+    nodes = [word for word in words[1:] if "=" not in word]
+    return nodes[:-1]
+
+
+def placed(res_ext):
+    """Each device's drawn place and its terminal nodes, from Magic's resistance extraction."""
+    devices = []
+    for line in res_ext.splitlines():
+        if line.startswith("device"):
+            words = line.split()
+            devices.append(((int(words[3]), int(words[4])), {word.strip('"') for word in words if word.startswith('"')}))
+    return devices
+
+
+def merged_fingers(devices, size):
+    """Runs of `size` neighbouring switch fingers as one device of m equal fingers, each net's terminals joined.
+    devices: (place, words) of the nfets; words are the spice line's words."""
+    columns = collections.defaultdict(list)
+    for place, words in devices:
+        d, g, s, b = words[1:5]
+        values = dict(word.split("=") for word in words[6:])
+        key = (g.split(".")[0], b.split(".")[0], tuple(sorted((d.split(".")[0], s.split(".")[0]))), values["w"], values["l"])
+        columns[key].append((place, words, values))
+    joins, lines = [], []
+    for key in sorted(columns):
+        column = sorted(columns[key], key=lambda entry: entry[0])
+        for start in range(0, len(column), size):
+            run = column[start:start + size]
+            area = collections.defaultdict(lambda: [0.0, 0.0])
+            for _, words, values in run:
+                for node, a, p in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
+                    area[node.split(".")[0]][0] += float(values[a])
+                    area[node.split(".")[0]][1] += float(values[p])
+            for roles in ((1, 3), (2,), (4,)):
+                nodes = [words[role] for _, words, _ in run for role in roles]
+                for net in sorted({node.split(".")[0] for node in nodes}):
+                    joins.append([node for node in nodes if node.split(".")[0] == net])
+            first = run[0][1]
+            d, s = key[2]
+            ends = {net: next(words[role] for _, words, _ in run for role in (1, 3) if words[role].split(".")[0] == net) for net in (d, s)}
+            # m equal fingers, each with the run's mean diffusion: the junctions are linear in area and perimeter
+            k = len(run)
+            lines.append([first[0], ends[d], first[2], ends[s], first[4], first[5], f"ad={area[d][0] / k:.6g}", f"pd={area[d][1] / k:.6g}",
+                          f"as={area[s][0] / k:.6g}", f"ps={area[s][1] / k:.6g}", f"w={key[3]}", f"l={key[4]}", f"m={k}"])
+    return joins, lines
+
+
+def reduced(text, capacitance, res_ext, junctions=(), fingers=FINGERS):
+    """The resistor network seen from the device terminals only, with each net's capacitance spread on its nodes.
     Wire RC at these ohms and femtofarads is far above 2.4 GHz, and the full network is too large for the state sweeps.
     The capacitance comes from the extraction without resistance, because extresist counts coupling twice.
-    Capacitors between the net pairs in junctions are dropped, because a diode stands for them."""
-    links, capacitors, others = collections.defaultdict(dict), collections.Counter(), []
+    Capacitors between the net pairs in junctions are dropped, because a diode stands for them.
+    Every node inside a net is eliminated, so the result does not hang on the order of Magic's node numbers,
+    which changes from run to run; the kept nodes are named from the drawn place of their device."""
+    resistors, capacitors, others, devices, shares = [], collections.Counter(), [], [], []
     for line in text.splitlines():
         line = line.split("**")[0].rstrip()
         words = line.split()
         if line.startswith("R") and len(words) == 4:
-            a, b, ohms = words[1], words[2], max(float(words[3]), 1e-3)
-            if a != b:
-                links[a][b] = links[b][a] = links[a].get(b, 0) + 1 / ohms
-        elif not line.startswith("C"):
+            if words[1] != words[2]:
+                resistors.append((words[1], words[2], max(float(words[3]), 1e-3)))
+        elif line.startswith("X"):
+            devices.append(words)
+        elif line.startswith("C") and len(words) == 4:
+            if "." in words[1]:  # a node's share of its net's capacitance, as extresist spreads it
+                shares.append((words[1], farads(words[3])))
+        else:
             others.append(line)
     for line in capacitance.splitlines():
         words = line.split("**")[0].split()
         if line.startswith("C") and len(words) == 4:
             a, b = sorted(word.split(".")[0].rstrip("#") for word in words[1:3])
             if a != b and (a, b) not in junctions:
-                capacitors[a, b] += float(re.sub(r"([fp])F?$", lambda match: {"f": "e-15", "p": "e-12"}[match[1]], words[3]))
-    kept = {word for line in others if line.startswith("X") for word in line.split()[1:-1] if "=" not in word}
-    kept |= {node for node in links if "." not in node and not node.startswith("a_")}
-    place = {}
-    for node in sorted(kept):
-        place.setdefault(node.split(".")[0].rstrip("#"), node)
-    for net in {net for pair in capacitors for net in pair} - set(place):
-        place[net] = net
-        kept.add(net)
-    capacitors = collections.Counter({tuple(sorted((place[a], place[b]))): farads for (a, b), farads in capacitors.items()})
+                capacitors[a, b] += farads(words[3])
+
+    # each device's place: the drawn device whose terminals hold all of the spice line's nodes
+    drawn = placed(res_ext)
+    holding = collections.defaultdict(set)
+    for index, (_, nodes) in enumerate(drawn):
+        for node in nodes:
+            holding[node].add(index)
+    placed_words, used = [], set()
+    for words in devices:
+        nodes = terminals(words)
+        candidates = sorted(set.intersection(*(holding[node] for node in nodes)) - used, key=lambda index: drawn[index][0])
+        if not candidates:
+            sys.exit(f"extract.py: no drawn device holds {' '.join(nodes)}")
+        used.add(candidates[0])
+        placed_words.append((drawn[candidates[0]][0], words))
+    placed_words.sort()
+
+    # kept nodes: device terminals and the labelled nodes of named nets; a run of fingers shares its terminals
+    fets = [(place, words) for place, words in placed_words if any("nfet" in word for word in words)]
+    joins, fet_lines = merged_fingers(fets, fingers) if fingers > 1 else ([], [words for _, words in fets])
+    lines = [words for place, words in placed_words if (place, words) not in fets] + fet_lines
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    # the high-ohm bias resistors carry microamps: their ends on a labelled net (vss, vsw, a well or a tub) go to
+    # the label, which keeps the net's nodes few; a substrate terminal carries no current at all
+    labels = {node for a, b, _ in resistors for node in (a, b) if "." not in node and not node.startswith("a_")}
+    for _, words in placed_words:
+        if "res_high_po" in words[len(terminals(words)) + 1]:
+            joins += [[node.split(".")[0], node] for node in terminals(words) if node.split(".")[0] in labels]
+    for group in joins:
+        for node in group[1:]:
+            parent[root(node)] = root(group[0])
+    name = {}
+    for place, words in placed_words:
+        for role, node in enumerate(terminals(words)):
+            label = f"{node.split('.')[0]}.x{place[0]}y{place[1]}t{role}".replace("-", "m")
+            name[root(node)] = min(name.get(root(node), label), label)
+    # a node without a number is a whole net without resistance, or a net's label, and keeps its name
+    ends = {node for _, words in placed_words for node in terminals(words)}
+    for node in sorted({node for a, b, _ in resistors for node in (a, b)} | ends):
+        if "." not in node and (node in ends or not node.startswith("a_")):
+            name[root(node)] = node
+    kept = set(name.values())
+
+    def terminal(node):
+        return name.get(root(node), node)
+
+    # the conductance graph of each net, then every node that is not kept eliminated exactly (star to mesh)
+    links = collections.defaultdict(dict)
+    for a, b, ohms in resistors:
+        a, b = terminal(a), terminal(b)
+        if a != b:
+            links[a][b] = links[b][a] = links[a].get(b, 0) + 1 / ohms
+    weight = collections.Counter()
+    for node, share in shares:
+        weight[terminal(node)] += share
     queue = [(len(around), node) for node, around in links.items() if node not in kept]
     heapq.heapify(queue)
     while queue:
         degree, node = heapq.heappop(queue)
-        if node not in links or len(links[node]) != degree or degree > 12:
+        if node not in links or len(links[node]) != degree:
             continue
         around = links.pop(node)
         total = sum(around.values())
-        for a, b in itertools.combinations(around, 2):
+        for a, b in itertools.combinations(sorted(around), 2):
             links[a][b] = links[b][a] = links[a].get(b, 0) + around[a] * around[b] / total
         for other in around:
+            weight[other] += weight[node] * around[other] / total
             del links[other][node]
             if other not in kept:
                 heapq.heappush(queue, (len(links[other]), other))
-    lines = [f"Rw{n} {a} {b} {1 / siemens:.6g}" for n, (a, b, siemens) in
-             enumerate((a, b, siemens) for a, around in links.items() for b, siemens in around.items() if a < b)]
-    lines += [f"Cw{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(capacitors.items()))]
+    resistors = sorted((a, b, siemens) for a, around in links.items() for b, siemens in around.items() if a < b)
+
+    # each net's capacitance spread over its kept nodes as extresist spreads it, carried through the elimination
+    # (a node's share goes to its neighbours by conductance); a coupling capacitor is spread on both sides in halves,
+    # each half to the other net's heaviest node, and a capacitor to vss is spread on the other side only
+    spread = collections.defaultdict(list)
+    for node in sorted(kept | set(links)):
+        spread[node.split(".")[0].rstrip("#")].append(node)
+    for net, nodes in spread.items():
+        total_weight = sum(weight[node] for node in nodes)
+        spread[net] = [(node, weight[node] / total_weight) for node in nodes if weight[node] > 0.01 * total_weight] \
+            if total_weight > 0 else [(nodes[0], 1.0)]
+        kept_weight = sum(share for _, share in spread[net])
+        spread[net] = [(node, share / kept_weight) for node, share in spread[net]]
+    heaviest = {net: max(nodes, key=lambda entry: (entry[1], entry[0]))[0] for net, nodes in spread.items()}
+    placed_caps = collections.Counter()
+    for (a, b), value in capacitors.items():
+        for here, there, part in ((a, b, 0.5), (b, a, 0.5)) if "vss" not in (a, b) else ((b, a, 1.0),) if a == "vss" else ((a, b, 1.0),):
+            for node, share in spread.get(here, [(here, 1.0)]):
+                other = heaviest.get(there, there)
+                placed_caps[tuple(sorted((node, other)))] += value * part * share
+    capacitors = placed_caps
+    out = [f"Rw{n} {a} {b} {1 / siemens:.6g}" for n, (a, b, siemens) in enumerate(resistors)]
+    out += [f"Cw{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(capacitors.items()))]
+    devices_out = [" ".join([f"X{n}"] + [terminal(node) for node in terminals(words)] + words[len(terminals(words)) + 1:])
+                   for n, words in enumerate(lines)]
     # floating metal and the dummy poly strips need a path to ground at dc
-    wired = {node for node, around in links.items() if around} | kept - {net for pair in capacitors for net in pair}
-    wired |= {word for line in others if line.startswith("X") for word in line.split()[1:-1] if "=" not in word}
+    wired = {node for a, b, _ in resistors for node in (a, b)} | {word for line in devices_out for word in line.split()[1:] if "=" not in word}
     loose = sorted({net for pair in capacitors for net in pair} - wired)
-    lines += [f"Rfloat{n} {node} 0 1e12" for n, node in enumerate(loose)]
+    out += [f"Rfloat{n} {node} 0 1e12" for n, node in enumerate(loose)]
     body = [line for line in others if not line.startswith(".ends")]
-    return "\n".join(body + lines + [".ends"]) + "\n"
+    return "\n".join(body + devices_out + out + [".ends"]) + "\n"
 
 
 def main():
@@ -142,7 +285,8 @@ def main():
         # Magic gives the tub's well and substrate junctions as plain capacitance, which the tub diodes replace
         diodes = "diode_pw2dn" in (args.spice / "sw.spice").read_text()
         junctions = {pair for n in range(len(parts["tubs"])) for pair in (tuple(sorted((f"tub{n}", "vss"))), (f"tub{n}", f"well{n}"))} if diodes else set()
-        text = reduced((Path(folder) / "core.spice").read_text(), (Path(folder) / "capacitance.spice").read_text(), junctions)
+        text = reduced((Path(folder) / "core.spice").read_text(), (Path(folder) / "capacitance.spice").read_text(),
+                       (Path(folder) / "core.res.ext").read_text(), junctions)
         aliases = re.findall(r'^equiv "([^"]+)" "([^"]+)"', (Path(folder) / "core.ext").read_text(), re.M)
 
     # every label of a net goes to the name that Magic gave the net

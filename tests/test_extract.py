@@ -1,0 +1,67 @@
+"""The core's reduced extraction (layout/extract.py) on a small hand-written case in Magic's format."""
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "extract"
+spec = importlib.util.spec_from_file_location("extract", ROOT / "layout" / "extract.py")
+extract = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(extract)
+
+
+def case(rename=None):
+    texts = [(CASE / name).read_text() for name in ("core.spice", "capacitance.spice", "core.res.ext")]
+    if rename:
+        texts = [re.sub(r"\b(\w+\.[tn]\d+)\b", lambda match: rename.get(match[1], match[1]), text) for text in texts]
+    return texts
+
+
+def resistance(lines, a, b):
+    """DC resistance between two nodes of one net, from the resistor lines."""
+    net = a.split(".")[0]
+    edges = [(words[1], words[2], float(words[3])) for words in (line.split() for line in lines)
+             if words and words[0].startswith("R") and words[1].split(".")[0] == net]
+    nodes = sorted({node for edge in edges for node in edge[:2]})
+    index = {node: n for n, node in enumerate(nodes)}
+    laplacian = np.zeros((len(nodes), len(nodes)))
+    for x, y, ohms in edges:
+        for p, q in ((x, y), (y, x)):
+            laplacian[index[p], index[p]] += 1 / ohms
+            laplacian[index[p], index[q]] -= 1 / ohms
+    rest = [n for n in range(len(nodes)) if n != index[b]]
+    current = np.zeros(len(nodes))
+    current[index[a]] = 1
+    return np.linalg.solve(laplacian[np.ix_(rest, rest)], current[rest])[rest.index(index[a])]
+
+
+def test_reduction_keeps_the_dc_resistance_between_kept_nodes():
+    text, capacitance, res_ext = case()
+    out = extract.reduced(text, capacitance, res_ext, fingers=1).splitlines()
+    # the first finger (drawn at 100, 0) has its drain d.t1 as terminal 0
+    assert abs(resistance(out, "d", "d.x100y0t0") - resistance(text.splitlines(), "d", "d.t1")) < 1e-4
+    assert abs(resistance(out, "d.x100y88t2", "d.x300y40t0") - resistance(text.splitlines(), "d.t2", "d.t3")) < 1e-4
+    assert not any(re.search(r"\.n\d", line) for line in out)
+
+
+def test_reduction_does_not_hang_on_magic_node_numbers():
+    first = extract.reduced(*case(), fingers=1)
+    swapped = extract.reduced(*case({"d.n1": "d.n2", "d.n2": "d.n1", "s.t1": "s.t2", "s.t2": "s.t1", "d.t1": "d.t7"}), fingers=1)
+    assert first == swapped
+
+
+def test_fingers_merge_into_one_device_with_their_mean_diffusion():
+    out = extract.reduced(*case(), fingers=2)
+    fets = [line for line in out.splitlines() if "nfet" in line]
+    assert len(fets) == 1
+    words = dict(word.split("=") for word in fets[0].split() if "=" in word)
+    assert words["m"] == "2" and words["w"] == "5"
+    assert abs(float(words["ad"]) + float(words["as"]) - (1.45 + 0.725 + 0.725 + 1.45) / 2) < 1e-9
+
+
+def test_capacitance_keeps_its_total():
+    out = extract.reduced(*case(), fingers=2)
+    total = sum(extract.farads(line.split()[3]) for line in out.splitlines() if line.startswith("Cw"))
+    assert abs(total - (4 + 3 + 0.6 + 0.5) * 1e-15) < 1e-20

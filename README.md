@@ -54,9 +54,12 @@ worst corner, and a row marked open is listed in signoff/pending with its reason
 | control logic bench, slack and routing | | | | open, no RTL yet |
 
 The drawn core (signoff/core.toml) passes Magic's and KLayout's DRC and its extraction matches the
-schematic, but its series resistance from RFA to AIN in the reference state is 30.6 ohm at tt and
-35.9 ohm at ss_hot on the extraction (17.1 and 22.6 ohm on the schematic) against 26 ohm, and its
-LVS stays open (see signoff/pending).
+schematic, but its series resistance from RFA to AIN in the reference state is 30.8 ohm at tt and
+36.0 ohm at ss_hot on the extraction (17.1 and 22.6 ohm on the schematic) against 26 ohm, and its
+LVS stays open (see signoff/pending). By hand, with the core's extraction in place of its schematic,
+states at tt wants trim code 33.6 (clamped at 15) and reads 0.80 dB RMS error and 7.34 dB return
+loss (signoff sim of states at tt with the core's layout key, nominal run); the extraction's
+wiring holds 15.9 ohm of the 30.8.
 
 At 31.5 dB the attenuator can expand rather than compress, so its stretch figure is the input power
 at which the gain has moved by 1 dB. The compression figures are taken after the gain stage's bias
@@ -106,8 +109,13 @@ finger metal (0.111 fF per um of width), fitted to Magic's extraction of lone ce
 resistance extraction crashes on metal resistors, so layout/extract.py cuts the strap markers out
 of met1, extracts the rest with its resistance, puts the straps back as the kit's res_generic_m1
 and adds the tub diodes from the drawn wells, which Magic does not extract, in place of the plain
-tub capacitance that Magic gives. signoff/core.toml signs off on that netlist (its `extracted` key), which it
-holds to the schematic and to Magic's capacitance.
+tub capacitance that Magic gives. It then eliminates every node inside a net, so that only device
+terminals and labels remain, names those from the drawn place of their device (Magic numbers its
+nodes differently in each run), merges the fingers of each switch into one transistor of m
+fingers, and spreads each net's capacitance over the kept nodes as Magic's resistance pass spreads
+it: 520 nodes, 3,030 resistors and 24 switch devices, read by ngspice in about 3 s.
+signoff/core.toml signs off on that netlist (its `extracted` key), which it holds to the schematic
+and to Magic's capacitance.
 
 ![drawn core](doc/plots/core_layout.png)
 
