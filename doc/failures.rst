@@ -173,14 +173,14 @@ Extraction that changed from run to run, and its operating point
    arms (the false operating point above): with a nodeset of 0 V its series figure at tt moves from
    30.62 to 30.84 ohm. Each net's capacitance sat on one of its nodes, and the node chosen moved the
    core's S21 at 2.4 GHz by 0.3 dB. layout/extract.py now eliminates every inner node of a net,
-   names the kept nodes from the drawn place of their device, merges ten neighbouring fingers into
-   one transistor of m = 10 with their mean diffusion, and spreads each net's capacitance over its
-   kept nodes as extresist spreads it. Two runs give the same netlist but the sixth digit of one
-   capacitor; 7,198 resistors and 365 devices, read in about 3 s. At tt the series figure is 30.84
-   ohm with every finger its own device (nodeset) and 30.82, 30.81 and 30.81 ohm with 5, 10 and 20
-   fingers merged, and the core's S21 at 2.4 GHz is -4.720, -4.716 and -4.731 dB (scratch decks
-   of the core alone between 50 ohm ports). tests/test_extract.py holds the reduction to a
-   hand-written case.
+   names the kept nodes from the drawn place of their device, merges the fingers of each switch
+   into one transistor of m fingers with their mean diffusion, and spreads each net's capacitance
+   over its kept nodes as extresist spreads it. Runs of the same drawing give the same netlist or
+   differ in the last of six digits of a few values (520 nodes, 3,030 resistors, read in about 3 s).
+   At tt the series figure is 30.84 ohm with every finger its own device (nodeset) and 30.81, 30.80
+   and 30.79 ohm with 10, 50 and 100 fingers merged, and the core's S21 at 2.4 GHz -4.720 dB with
+   10 and -4.726 dB with 100 (scratch decks of the core alone between 50 ohm ports).
+   tests/test_extract.py holds the reduction to a hand-written case.
 
 Return loss against series resistance
    Lower T series resistance lowered the return loss further, because the legs then set more of
