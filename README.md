@@ -55,7 +55,7 @@ worst corner, and a row marked open is listed in signoff/pending with its reason
 
 The drawn core (signoff/core.toml) passes Magic's and KLayout's DRC and its extraction matches the
 schematic, but its series resistance from RFA to AIN in the reference state is 30.8 ohm at tt and
-36.0 ohm at ss_hot on the extraction (17.1 and 22.6 ohm on the schematic) against 26 ohm, and its
+36.2 ohm at ss_hot on the extraction (17.1 and 22.6 ohm on the schematic) against 26 ohm, and its
 LVS stays open (see signoff/pending). By hand, with the core's extraction in place of its schematic,
 states at tt wants trim code 33.6 (clamped at 15) and reads 0.80 dB RMS error and 7.34 dB return
 loss (signoff sim of states at tt with the core's layout key, nominal run); the extraction's
