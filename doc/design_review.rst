@@ -441,7 +441,10 @@ reviewed, and were then reviewed by a reviewer who had only the specification an
        there.
      - medium
      - None.
-     - p1db at ss_cold and ff_cold at the trimmed code. Code 0 was not run.
+     - p1db at ss_cold and ff_cold at the trimmed code. At ss_cold and code 0, by hand (the p1db
+       bench with the code held at 0, in signoff's ngspice settings, schematic): output P1dB
+       -0.26 dBm forward and -2.67 dBm reverse, against -1.64 and -4.10 dBm at the trimmed code 15.
+       Code 0 was not run at the other corners.
    * - A5
      - The larger canceller's dc current and noise count against the current and power budgets.
      - medium
@@ -456,7 +459,9 @@ reviewed, and were then reviewed by a reviewer who had only the specification an
      - The ripple bench runs at the nominal code and -20 dBm, not at the trimmed code or code 15.
      - medium
      - None.
-     - Not run at code 15 (signoff/pending, review_checks).
+     - At ss_cold, where the trim clamps at code 15: -47.68 dBc at code 15 against -44.91 dBc at code
+       8 (the ripple deck by hand with all trim inputs high, in signoff's ngspice settings,
+       schematic). Not run at the other corners.
    * - A8
      - The bleed and the canceller add noise.
      - low
