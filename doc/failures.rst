@@ -363,6 +363,14 @@ Attenuator compression point
    up at large swing, so a compression search found no point. The stretch figure is the input
    power at which the gain has moved by 1 dB either way.
 
+Hand runs outside signoff's ngspice settings
+   A copy of the ripple deck run by hand at ss_cold read -46.60 dBc where the whole run reads
+   -44.91 dBc, and so did the whole run's own deck and cells run again by hand. signoff runs
+   ngspice with its own start-up file (HSPICE compatibility, ten digits in the records); with
+   it, the hand run gives -44.91 dBc again. Hand runs of the benches now take that file from a
+   signoff sim folder (its spice/.spiceinit, by HOME). The core-alone S21 decks give -4.726 dB on
+   the extraction either way, and the schematic reads -2.98 dB with the file and -2.96 dB without.
+
 Constant-gm reference
 ---------------------
 
