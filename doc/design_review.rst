@@ -441,10 +441,10 @@ reviewed, and were then reviewed by a reviewer who had only the specification an
        there.
      - medium
      - None.
-     - p1db at ss_cold and ff_cold at the trimmed code. At ss_cold and code 0, by hand (the p1db
-       bench with the code held at 0, in signoff's ngspice settings, schematic): output P1dB
-       -0.26 dBm forward and -2.67 dBm reverse, against -1.64 and -4.10 dBm at the trimmed code 15.
-       Code 0 was not run at the other corners.
+     - p1db at ss_cold and ff_cold at the trimmed code. At code 0, by hand (the p1db bench with the
+       code held at 0, in signoff's ngspice settings, schematic): output P1dB -0.26 dBm forward and
+       -2.67 dBm reverse at ss_cold (-1.64 and -4.10 dBm at the trimmed code 15), 2.95 and 0.95 dBm
+       at ff_cold (1.91 and -0.15 dBm at the trimmed code 10). Code 0 was not run at tt and ss_hot.
    * - A5
      - The larger canceller's dc current and noise count against the current and power budgets.
      - medium
@@ -459,9 +459,10 @@ reviewed, and were then reviewed by a reviewer who had only the specification an
      - The ripple bench runs at the nominal code and -20 dBm, not at the trimmed code or code 15.
      - medium
      - None.
-     - At ss_cold, where the trim clamps at code 15: -47.68 dBc at code 15 against -44.91 dBc at code
-       8 (the ripple deck by hand with all trim inputs high, in signoff's ngspice settings,
-       schematic). Not run at the other corners.
+     - At code 15, by hand (the ripple deck with all trim inputs high, in signoff's ngspice settings,
+       schematic): -47.68 dBc at ss_cold, -49.98 at tt, -50.27 at ss_hot and -52.76 at ff_cold,
+       against -44.91, -49.87, -49.62 and -50.78 dBc at code 8 in the whole run. The trimmed codes
+       lie between 8 and 15 at every corner but were not run apart.
    * - A8
      - The bleed and the canceller add noise.
      - low
