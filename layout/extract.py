@@ -85,6 +85,11 @@ def terminals(words):
     return nodes[:-1]
 
 
+def model(words):
+    """The model name of a device line, the last word that is not a parameter."""
+    return [word for word in words if "=" not in word][-1]
+
+
 def placed(res_ext):
     """Each device's drawn place and its terminal nodes, from Magic's resistance extraction."""
     devices = []
@@ -173,9 +178,9 @@ def reduced(text, capacitance, res_ext, junctions=(), fingers=FINGERS):
     placed_words.sort()
 
     # kept nodes: device terminals and the labelled nodes of named nets; a run of fingers shares its terminals
-    fets = [(place, words) for place, words in placed_words if any("nfet" in word for word in words)]
+    fets = [(place, words) for place, words in placed_words if "nfet" in model(words)]
     joins, fet_lines = merged_fingers(fets, fingers) if fingers > 1 else ([], [words for _, words in fets])
-    lines = [words for place, words in placed_words if (place, words) not in fets] + fet_lines
+    lines = [words for _, words in placed_words if "nfet" not in model(words)] + fet_lines
     parent = {}
 
     def root(node):
@@ -189,7 +194,7 @@ def reduced(text, capacitance, res_ext, junctions=(), fingers=FINGERS):
     # the label, which keeps the net's nodes few; a substrate terminal carries no current at all
     labels = {node for a, b, _ in resistors for node in (a, b) if "." not in node and not node.startswith("a_")}
     for _, words in placed_words:
-        if "res_high_po" in words[len(terminals(words)) + 1]:
+        if "res_high_po" in model(words):
             joins += [[node.split(".")[0], node] for node in terminals(words) if node.split(".")[0] in labels]
     for group in joins:
         for node in group[1:]:
@@ -200,10 +205,8 @@ def reduced(text, capacitance, res_ext, junctions=(), fingers=FINGERS):
             label = f"{node.split('.')[0]}.x{place[0]}y{place[1]}t{role}".replace("-", "m")
             name[root(node)] = min(name.get(root(node), label), label)
     # a node without a number is a whole net without resistance, or a net's label, and keeps its name
-    ends = {node for _, words in placed_words for node in terminals(words)}
-    for node in sorted({node for a, b, _ in resistors for node in (a, b)} | ends):
-        if "." not in node and (node in ends or not node.startswith("a_")):
-            name[root(node)] = node
+    for node in sorted(labels | {node for _, words in placed_words for node in terminals(words) if "." not in node}):
+        name[root(node)] = node
     kept = set(name.values())
 
     def terminal(node):
@@ -238,26 +241,30 @@ def reduced(text, capacitance, res_ext, junctions=(), fingers=FINGERS):
     # each net's capacitance spread over its kept nodes as extresist spreads it, carried through the elimination
     # (a node's share goes to its neighbours by conductance); a coupling capacitor is spread on both sides in halves,
     # each half to the other net's heaviest node, and a capacitor to vss is spread on the other side only
-    spread = collections.defaultdict(list)
+    members = collections.defaultdict(list)
     for node in sorted(kept | set(links)):
-        spread[node.split(".")[0].rstrip("#")].append(node)
-    for net, nodes in spread.items():
+        members[node.split(".")[0].rstrip("#")].append(node)
+    spread = {}
+    for net, nodes in members.items():
         total_weight = sum(weight[node] for node in nodes)
-        spread[net] = [(node, weight[node] / total_weight) for node in nodes if weight[node] > 0.01 * total_weight] \
-            if total_weight > 0 else [(nodes[0], 1.0)]
-        kept_weight = sum(share for _, share in spread[net])
-        spread[net] = [(node, share / kept_weight) for node, share in spread[net]]
+        heavy = [node for node in nodes if weight[node] > 0.01 * total_weight] if total_weight > 0 else nodes[:1]
+        heavy_weight = sum(weight[node] for node in heavy)
+        spread[net] = [(node, weight[node] / heavy_weight) for node in heavy] if heavy_weight > 0 else [(heavy[0], 1.0)]
     heaviest = {net: max(nodes, key=lambda entry: (entry[1], entry[0]))[0] for net, nodes in spread.items()}
     placed_caps = collections.Counter()
     for (a, b), value in capacitors.items():
-        for here, there, part in ((a, b, 0.5), (b, a, 0.5)) if "vss" not in (a, b) else ((b, a, 1.0),) if a == "vss" else ((a, b, 1.0),):
+        if "vss" in (a, b):
+            sides = [(b, a, 1.0)] if a == "vss" else [(a, b, 1.0)]
+        else:
+            sides = [(a, b, 0.5), (b, a, 0.5)]
+        for here, there, part in sides:
             for node, share in spread.get(here, [(here, 1.0)]):
                 other = heaviest.get(there, there)
                 placed_caps[tuple(sorted((node, other)))] += value * part * share
     capacitors = placed_caps
     out = [f"Rw{n} {a} {b} {1 / siemens:.6g}" for n, (a, b, siemens) in enumerate(resistors)]
     out += [f"Cw{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(capacitors.items()))]
-    devices_out = [" ".join([f"X{n}"] + [terminal(node) for node in terminals(words)] + words[len(terminals(words)) + 1:])
+    devices_out = [" ".join([f"X{n}"] + [terminal(node) for node in terminals(words)] + words[words.index(model(words)):])
                    for n, words in enumerate(lines)]
     # floating metal and the dummy poly strips need a path to ground at dc
     wired = {node for a, b, _ in resistors for node in (a, b)} | {word for line in devices_out for word in line.split()[1:] if "=" not in word}

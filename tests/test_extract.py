@@ -6,14 +6,16 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "extract"
+CASE = ROOT / "tests" / "cases" / "extract" / "two_fingers.txt"
 spec = importlib.util.spec_from_file_location("extract", ROOT / "layout" / "extract.py")
 extract = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(extract)
 
 
 def case(rename=None):
-    texts = [(CASE / name).read_text() for name in ("core.spice", "capacitance.spice", "core.res.ext")]
+    """The case's three texts: the resistance pass's spice, the capacitance pass's spice and the device lines."""
+    sections = dict(re.findall(r"(?ms)^== (\S+)\n(.*?)(?=^== |\Z)", CASE.read_text()))
+    texts = [sections[name] for name in ("core.spice", "capacitance.spice", "core.res.ext")]
     if rename:
         texts = [re.sub(r"\b(\w+\.[tn]\d+)\b", lambda match: rename.get(match[1], match[1]), text) for text in texts]
     return texts
