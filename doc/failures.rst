@@ -182,6 +182,22 @@ Extraction that changed from run to run, and its operating point
    10 and -4.726 dB with 100 (scratch decks of the core alone between 50 ohm ports).
    tests/test_extract.py holds the reduction to a hand-written case.
 
+Pruned links and split finger terminals in the reduction
+   A first version of the new reduction dropped every link under 1e-4 of both its nodes'
+   conductance. Near-shorts (Magic's zero-ohm links, read as 1 mohm) make a node's total huge, so
+   all the weak links out of a shorted island were dropped together and islands came loose: the
+   series figure read 27.7 ohm and an open arm's nodes sat at 217 to 540 mV. Nothing is pruned now.
+   The first finger merge joined a run's terminals by their place in the device line, and since
+   neighbouring fingers swap drain and source, each net's terminals fell into two groups and the
+   merged device reached only one: 31.2 ohm against 30.8. Terminals are now joined by net.
+
+The macro's rows on the extraction
+   With the core's layout key in signoff/snostep.toml, each operating point of the whole circuit
+   took about 0.73 s against 0.15 s on the schematic (matrix fill 6,450 against 1,460), one states
+   run 359 to 540 s against 74 to 117 s, and p1db at tt ran past 30 minutes; the drawn core's loss
+   clamps the trim at tt (code 33.6 wanted). The key is not kept until the series resistance comes
+   down (signoff/pending, core_extraction).
+
 Return loss against series resistance
    Lower T series resistance lowered the return loss further, because the legs then set more of
    each step: 0.6 ohm elements gave 6.84 dB at tt and 0.99 ohm elements 6.99 dB.
