@@ -146,9 +146,9 @@ On a fresh machine with ngspice, Magic, netgen, KLayout, the SKY130 PDK under PD
 | `make crossed` | runs every block bench at each crossed corner of bench/crossed.toml |
 | `make gmid` | writes the gm/ID tables of nfet_01v8 and pfet_01v8 to build/gmid/ |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`. Four whole CI runs of
-the same benches in a clean clone on 8 cores with an empty HOME took 1818, 1400, 1877 and 1673 s
-(23 to 31 minutes) with identical figures, so the 30 minute aim is not held reliably
+CI runs `.ci/run`, which installs the Python packages and calls `make check`. Five whole CI runs of
+the same benches in a clean clone on 8 cores with an empty HOME took 1818, 1400, 1877, 1673 and
+1846 s (23 to 31 minutes) with identical figures, so the 30 minute aim is not held reliably
 (signoff/pending, ci_time). The longest jobs were the settled compression staircases (12 to 21
 minutes a corner with the machine loaded, the longest at ss_hot, where held levels are added below
 the first guess; 12 to 18 minutes in the last run). A 2-core machine has not been timed.
