@@ -187,8 +187,15 @@ built. Its findings stand open.
        (current at -40 and 85 C against 27 C: 0.52 and 1.43 at ss, 0.81 and 1.20 at ff, against
        0.78 and 1.28, and 0.62 and more than 1.6 needed). No shaping resistor fits every corner.
      - high
-     - None yet. A slope whose process sign matches the need (for example a PTAT current added in
-       a ratio fixed by layout) is the fix named by the review, and is not built.
+     - The DAC's shaping was reworked with the 0.15 um loop and the DAC's supply slope, and the
+       ratios above no longer hold. The DAC's output into the gain stage's replica at code 8 and
+       1.8 V is now 0.785 and 1.119 of its 27 C value at -40 and 85 C at tt, 0.814 and 1.156 at ss
+       with resistors high, and 0.709 and 1.199 at ff with resistors low (a scratch deck of
+       cgm_ref, trim_dac and amp, schematic), so it is no longer shallowest at ff. The gain rows
+       still miss at ff, 85 C, 1.62 V for another cause: the constant-gm loop holds gm at its own
+       current density, not at the gain device's. At ff, code 8, 1.8 V the gain device's gm is
+       160.5, 154.7 and 141.0 mS at -40, 27 and 85 C while its current rises from 10.8 to 14.9 and
+       17.6 mA (the same scratch deck).
      - trim: gain_fwd and gain_rev miss at ff, 85 C, 1.62 V (signoff/pending).
    * - D2
      - Because of D1 the current at ss, -40 C is about half its 27 C value, so the reverse output
@@ -290,8 +297,10 @@ named otherwise.
    * - L7
      - Return loss passed by 0.3 dB at tt and missed at the other corners.
      - medium
-     - Not fixed. The contact heads and poly loads of the re-sized pads made it worse, because the
-       core alone presents 38.9 - j27.5 ohm at RFA with an ideal 50 ohm amplifier port. Three
+     - Not fixed. The contact heads and poly loads of the re-sized pads and the switches' finger
+       capacitance made it worse. The core alone in the reference state at tt, with ideal 50 ohm
+       ports at AIN, AOUT and RFB, presents 33.1 - j27.0 ohm at RFA, a return loss of 8.77 dB (a
+       scratch deck of spice/core.spice with the gates at 1.8 V and 0 V, schematic). Three
        attempts on the pads and four on the gain stage are in doc/failures.rst.
      - return_loss and return_loss_reference at every corner (signoff/pending).
    * - L8

@@ -265,8 +265,10 @@ Small reference pair
    samples. A pair four times larger, a one-unit output and an eight-unit DAC input give 1.35.
 
 Too many gain-device fingers
-   An 84-finger gain device made the input too capacitive. It has 70 fingers and a 132 ohm
-   feedback resistor.
+   An 84-finger gain device made the input too capacitive, so it went to 70 fingers with a 132 ohm
+   feedback resistor. Once a 10 ohm gate resistor isolated the gate capacitance from AIN, the
+   device went back to 84 fingers for gm at the headroom of ff, 85 C, 1.62 V, and the feedback
+   resistor rose to 150 ohm to recentre the trim (spice/amp.spice).
 
 Supply slope and ripple
    Filtering the DAC's supply slope left the ripple sidebands at ss, -40 C unchanged (-42.98 and
