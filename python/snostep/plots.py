@@ -1,5 +1,6 @@
 """Datasheet plots from the run folders of a whole sign-off run (build/signoff/snostep)."""
 import argparse
+import csv
 import re
 from pathlib import Path
 
@@ -24,22 +25,66 @@ def state_tables(folder):
     return tables
 
 
-def attenuation_error(tables_by_corner, out):
+def per_state(tables_by_corner, relative, ylabel, path):
+    """One panel a direction of a figure of each state at 2.4 GHz, one line a corner."""
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     centre = benches.BAND.index(benches.CENTRE)
     for axis, direction in zip(axes, benches.DIRECTIONS):
         for corner, tables in tables_by_corner.items():
             s21 = np.array([benches.through(tables[(direction, state)], direction)[centre]
                             for state in benches.STATES])
-            error = measure.relative_attenuation(s21) - 0.5 * np.arange(64)
-            axis.plot(benches.STATES, error, marker=".", linewidth=0.8, label=corner)
+            axis.plot(benches.STATES, relative(s21), marker=".", linewidth=0.8, label=corner)
         axis.set_title("RFA to RFB" if direction == 0 else "RFB to RFA")
         axis.set_xlabel("ATT code")
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("attenuation error at 2.4 GHz (dB)")
+    axes[0].set_ylabel(ylabel)
     axes[1].legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(out / "attenuation_error.png", dpi=90)
+    figure.savefig(path, dpi=90)
+
+
+def attenuation_error(tables_by_corner, out):
+    per_state(tables_by_corner, lambda s21: measure.relative_attenuation(s21) - 0.5 * np.arange(len(s21)),
+              "attenuation error at 2.4 GHz (dB)", out / "attenuation_error.png")
+
+
+def relative_phase(tables_by_corner, out):
+    per_state(tables_by_corner, lambda s21: np.angle(s21 / s21[0], deg=True),
+              "phase relative to code 0 at 2.4 GHz (deg)", out / "relative_phase.png")
+
+
+def trimmed_gain(run, out):
+    """Reference-state gain at the trimmed code at each supply and temperature point of each corner,
+    from the run's table of row values."""
+    points = {}
+    with open(run / "values.csv", newline="") as table:
+        for record in csv.DictReader(table):
+            if record["row"] in ("gain_fwd", "gain_rev"):
+                corner, *where = record["where"].split()
+                points.setdefault(corner, {}).setdefault(" ".join(where), {})[record["row"]] = float(record["value"])
+    missing = [corner for corner in CORNERS if corner not in points]
+    if missing:
+        raise measure.MeasureError(f"no gain rows in {run / 'values.csv'} for {', '.join(missing)}")
+    figure, axis = plt.subplots(figsize=(8, 3.4))
+    labels = []
+    for corner in CORNERS:
+        for where, gains in sorted(points[corner].items()):
+            position = len(labels)
+            temp, vdd = (value.split("=")[1] for value in where.split())
+            labels.append(f"{corner}\n{temp} C\n{vdd} V")
+            axis.plot([position], [gains["gain_fwd"]], "o", color="C0")
+            axis.plot([position], [gains["gain_rev"]], "s", color="C1")
+    axis.plot([], [], "o", color="C0", label="RFA to RFB")
+    axis.plot([], [], "s", color="C1", label="RFB to RFA")
+    for limit in (-0.75, 0.75):
+        axis.axhline(limit, color="k", linewidth=0.8)
+    axis.set_xticks(range(len(labels)))
+    axis.set_xticklabels(labels, fontsize=6)
+    axis.set_ylabel("gain after trim at 2.4 GHz (dB)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "trimmed_gain.png", dpi=90)
 
 
 def return_loss(tables_by_corner, out):
@@ -94,8 +139,10 @@ def main():
     run = Path(args.run)
     tables_by_corner = {corner: state_tables(run / "states" / corner) for corner in CORNERS}
     attenuation_error(tables_by_corner, out)
+    relative_phase(tables_by_corner, out)
     return_loss(tables_by_corner, out)
     compression(run, out)
+    trimmed_gain(run, out)
 
 
 if __name__ == "__main__":
