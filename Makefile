@@ -4,21 +4,34 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all decks typical check test signoff layout gmid plots crossed clean
+.PHONY: all decks logic typical check test signoff layout gmid plots crossed clean
 CORNER ?= tt
 BLOCKS := switch pads amp bias drivers
 
-all: decks typical
+all: decks logic typical
 
 decks: bench/func_tt.sp bench/func.sp
 
 bench/func_tt.sp bench/func.sp: python/snostep/funcdeck.py
 	$(PYTHON) -m snostep.funcdeck --out bench
 
-typical: decks
+typical: decks logic
 	$(SIGNOFF) sim signoff/snostep.toml func_tt --corner tt
 
 check: test signoff
+
+# control logic in the kit's standard cells, one netlist for the flow and the benches
+LOGIC := build/logic
+KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+logic: $(LOGIC)/ctrl.spice
+
+$(LOGIC)/ctrl.json $(LOGIC)/ctrl.v &: rtl/snostep_ctrl.sv flow/synth.tcl
+	@mkdir -p $(LOGIC)
+	TMPDIR=/tmp LOGIC_DIR=$(LOGIC) yosys -q -l $(LOGIC)/synth.log -c flow/synth.tcl
+
+$(LOGIC)/ctrl.spice: $(LOGIC)/ctrl.json python/snostep/netlist.py
+	$(PYTHON) -m snostep.netlist $< --kit $(KIT_CELLS) --name ctrl --top snostep_ctrl --out $@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -29,7 +42,7 @@ layout:
 	$(PYTHON) layout/extract.py
 
 # the configurations run side by side, each into its own log, which is printed once all have ended
-signoff: decks layout
+signoff: decks layout logic
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
@@ -41,7 +54,7 @@ signoff: decks layout
 	exit $$status
 
 # a block bench at a named corner, for example make block-amp CORNER=ss_hot
-block-%:
+block-%: logic
 	$(PYTHON) -m snostep.blockbench $* --corner $(CORNER)
 
 # every block bench at the crossed corners, outside CI
