@@ -1,7 +1,8 @@
 .subckt snostep rfa rfb att0 att1 att2 att3 att4 att5 dir en trim0 trim1 trim2 trim3 vdd vss
 
-* control and gate levels
-xdrivers att0 att1 att2 att3 att4 att5 dir en a0 a1 a2 a3 a3b a4 a4b a5 a5b ai aib bo bob bi bib ao aob vsw vdd vss drivers
+* control logic on vdd, gate levels on vsw
+xctrl att0 att1 att2 att3 att4 att5 dir en a0_logic a1_logic a2_logic a3_logic a3b_logic a4_logic a4b_logic a5_logic a5b_logic ai_logic aib_logic bo_logic bob_logic bi_logic bib_logic ao_logic aob_logic vdd vss ctrl
+xdrivers a0_logic a1_logic a2_logic a3_logic a3b_logic a4_logic a4b_logic a5_logic a5b_logic ai_logic aib_logic bo_logic bob_logic bi_logic bib_logic ao_logic aob_logic a0 a1 a2 a3 a3b a4 a4b a5 a5b ai aib bo bob bi bib ao aob vsw vdd vss drivers
 
 * attenuator core and bridge
 xcore rfa rfb ain aout a0 a1 a2 a3 a3b a4 a4b a5 a5b ai aib bo bob bi bib ao aob vsw vss core

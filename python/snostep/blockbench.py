@@ -7,12 +7,11 @@ import sys
 from snostep import corners
 
 BENCHES = corners.ROOT / "bench"
-SPICE = corners.ROOT / "spice"
 
 
 def deck(bench, corner):
     """The bench's deck with the corner's header after its title line and its cells found from
-    the project's spice folder."""
+    the project's spice and build folders."""
     source = BENCHES / f"{bench}.sp"
     if not source.is_file():
         raise SystemExit(f"{source}: no such bench")
@@ -21,7 +20,7 @@ def deck(bench, corner):
     for line in body:
         if re.match(r"\s*\.(lib|temp)\b|\s*\.param\s+vdd\s*=", line, re.IGNORECASE):
             raise SystemExit(f"{source}: a block bench takes its models, temperature and supply from the corner: {line}")
-        kept.append(re.sub(r"^(\s*\.include\s+)\.\./spice/", rf"\g<1>{SPICE}/", line))
+        kept.append(re.sub(r"^(\s*\.include\s+)\.\./(spice|build)/", rf"\g<1>{corners.ROOT}/\g<2>/", line))
     return "\n".join([title, corners.header(corner), *kept]) + "\n"
 
 
