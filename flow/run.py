@@ -1,5 +1,4 @@
-"""Places and routes the control logic with the kit's stock OpenROAD flow, proves the routed netlist
-equal to the simulated one and to the RTL, and prints the worst slack and the violation count."""
+"""Runs the kit's stock OpenROAD flow on the control logic and prints its worst slack and violations."""
 import os
 import re
 import shutil
@@ -21,6 +20,8 @@ read_db {odb}
 define_corners slow fast
 read_liberty -corner slow {slow}
 read_liberty -corner fast {fast}
+
+# the platform's extraction rules have one corner, so both corners read the same parasitics
 read_spef -corner slow {spef}
 read_spef -corner fast {spef}
 read_sdc {sdc}
@@ -118,6 +119,7 @@ def main():
                                      **{corner: libs / name for corner, name in CORNERS.items()}))
         found = figures(run(["openroad", "-no_init", "-exit", script], work / "final.log", cwd=work, env=environment))
 
+        # the routed netlist against the one that the benches simulate, and that one against the rtl
         script = work / "equivalence.ys"
         script.write_text(EQUIVALENCE.format(lib=libs / TYPICAL, routed=results / "6_final.v", netlist=NETLIST,
                                              rtl=RTL, top=TOP))

@@ -169,10 +169,14 @@ def convert(design, kit, subcircuit, top=None):
     module = top_module(design, top)
     names = node_names(module)
     lines = [f".subckt {subcircuit} {' '.join(node for node, _ in port_nodes(module))} vdd vss"]
+    instances = set()
     for name, cell in module.get("cells", {}).items():
         if cell["type"] not in kit:
             raise NetlistError(f"{name}: {cell['type']} is not a cell of the kit netlist")
         lines.append(instance(name, cell, kit[cell["type"]][0], names))
+        if lines[-1].split()[0] in instances:
+            raise NetlistError(f"{name}: two cells are named {lines[-1].split()[0]} in SPICE")
+        instances.add(lines[-1].split()[0])
     lines += [f".ends {subcircuit}", ""]
     for name in needed(kit, {cell["type"] for cell in module.get("cells", {}).values()}):
         ports, body = kit[name]
