@@ -58,7 +58,7 @@ block-%: logic
 	$(PYTHON) -m snostep.blockbench $* --corner $(CORNER)
 
 # every block bench at the crossed corners, outside CI
-crossed:
+crossed: logic
 	@set -e; for corner in $$($(PYTHON) -c 'from snostep import corners; print(*corners.named(corners.CROSSED))'); do \
 		for block in $(BLOCKS); do $(PYTHON) -m snostep.blockbench $$block --corner $$corner; done; \
 	done
