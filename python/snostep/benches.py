@@ -94,29 +94,40 @@ def gain_shares(corner, name, codes):
     return shares
 
 
-def trim_search(corner):
-    """The production trim at 27 C and 1.8 V, at this corner's process and mismatch sample."""
+def trim_search(corner, suffix=""):
+    """The production trim at 27 C and 1.8 V, at this corner's process and mismatch sample. Its
+    figures are printed with the suffix after their names."""
     probes = reference_gains(corner, "trim_probes", trim.PROBES, harness.TRIM_TEMP, harness.TRIM_VDD)
     trimmed = trim.run(lambda code: probes[code], trim.dac_base())
-    say("trim_code", trimmed.code)
-    say("trim_exact", trimmed.exact)
-    say("trim_slope_db_per_neper", trimmed.slope_db_per_neper)
+    say(f"trim_code{suffix}", trimmed.code)
+    say(f"trim_exact{suffix}", trimmed.exact)
+    say(f"trim_slope{suffix}_db_per_neper", trimmed.slope_db_per_neper)
     if trimmed.clamped:
-        say("trim_clamped", 1)
+        say(f"trim_clamped{suffix}", 1)
     return trimmed.code
 
 
 # benches
 
-def states(corner):
-    code = trim_search(corner)
+def state_runs(corner, code):
+    """S matrices of the 64 states in both directions at one code over the band: {(direction, state): S}."""
     runs = [((direction, state), harness.levels(state, direction, code))
             for direction in DIRECTIONS for state in STATES]
-    result = ac_runs(corner, "states", runs, lin_sweep(BAND), len(BAND))
+    return ac_runs(corner, "states", runs, lin_sweep(BAND), len(BAND))
+
+
+def through_table(result, direction):
+    """Transmission of each state in the direction that DIR selects: rows are states, columns the band."""
+    return np.array([through(result[(direction, state)], direction) for state in STATES])
+
+
+def states(corner):
+    code = trim_search(corner)
+    result = state_runs(corner, code)
     centre = BAND.index(CENTRE)
     errors, phases, steps, losses, references = [], [], [], [], []
     for direction in DIRECTIONS:
-        table = np.array([through(result[(direction, state)], direction) for state in STATES])
+        table = through_table(result, direction)
         errors.append(float(measure.rms_error_db(table[:, centre])))
         phases.append(float(measure.rms_phase_deg(table[:, centre])))
         steps.append(measure.min_step_db(table[:, MONOTONIC]))
@@ -289,12 +300,14 @@ def ip1db(corner):
     say("att_ip1db_dbm", point)
 
 
-def noise(corner):
-    worst = -math.inf
+def noise_figures(corner, code=trim.NOMINAL):
+    """Reference-state noise figure at 2.4 GHz in each direction, from .noise of the macro between
+    noiseless 50 ohm ports: {direction: dB}."""
+    figures = {}
     for direction in DIRECTIONS:
         label = "fwd" if direction == 0 else "rev"
         port, other = ("a", "b") if direction == 0 else ("b", "a")
-        pins = harness.levels(0, direction, trim.NOMINAL)
+        pins = harness.levels(0, direction, code)
         control = [f"noise v(rf{other}) vs{port} lin 1 {CENTRE:g} {CENTRE:g}",
                    "setplot noise1", f"wrdata noise_{label}.txt inoise_spectrum"]
         body = harness.two_port_body(corner.vdd, pins, noiseless=True).replace(
@@ -302,10 +315,15 @@ def noise(corner):
         text = harness.deck(f"noise {label}", corner.models(), corner.netlist, body, "\n".join(control))
         harness.run(corner.folder, f"noise_{label}", text)
         data = measure.read_columns(corner.folder / f"noise_{label}.txt", 2, 1)
-        figure = float(measure.noise_figure_db(data[0, 1]))
-        say(f"nf_{label}_db", figure)
-        worst = max(worst, figure)
-    say("nf_db", worst)
+        figures[direction] = float(measure.noise_figure_db(data[0, 1]))
+    return figures
+
+
+def noise(corner):
+    figures = noise_figures(corner)
+    for direction in DIRECTIONS:
+        say(f"nf_{'fwd' if direction == 0 else 'rev'}_db", figures[direction])
+    say("nf_db", max(figures.values()))
 
 
 # whole circuit
