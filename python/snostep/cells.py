@@ -1,0 +1,474 @@
+"""The model's cells, cut from the netlist that the rows simulate at the named nets of the core, and
+the decks that simulate them."""
+import ast
+import math
+import operator
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from snostep import benches, corners, harness, measure, model
+
+BAR = "sky130_fd_pr__res_generic_po"
+MISMATCH_PARAMETER = f"sw_mm_{BAR}"
+MISMATCH_FILE = Path("continuous") / "models_global.spice"
+PADS = ("pad_pi", "pad_t")
+ARMS = ("arm",)
+# control ports of a cell, and whether each is high in the cell's active state (attenuating or conducting)
+CONTROLS = {"att": True, "attb": False, "on": True, "off": False}
+STEP = 0.01
+NOISE_SOURCES = [(50, 0), (25, 0), (100, 0), (50, 50), (25, 40), (100, 100), (35, -30)]
+
+
+# netlist text
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.sub(r"\s\$.*", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def tokens(line):
+    return re.findall(r"[^\s{=]+=\{[^}]*\}|\{[^}]*\}|\S+", re.sub(r"\s*=\s*", "=", line))
+
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+
+    def line(self, name=None, nodes=None):
+        parts = [name or self.name, *(nodes or self.nodes), self.model]
+        return " ".join(parts + [f"{key}={value}" for key, value in self.params.items()])
+
+
+def element(line):
+    words = tokens(line)
+    positional = [word for word in words if "=" not in word or word.startswith("{")]
+    params = dict(word.split("=", 1) for word in words if "=" in word and not word.startswith("{"))
+    name = positional[0].lower()
+    if name[0] == "x":
+        if len(positional) < 3:
+            raise ValueError(f"an instance with no nodes: {line}")
+        return Element(name, [node.lower() for node in positional[1:-1]], positional[-1].lower(), params)
+    if name[0] in "rcl" and len(positional) >= 4:
+        return Element(name, [node.lower() for node in positional[1:3]], " ".join(positional[3:]), params)
+    raise ValueError(f"an element that the model does not place: {line}")
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    defaults: dict
+    body: list = field(default_factory=list)
+
+
+def subcircuits(text):
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = tokens(line)
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            current = Subckt(words[1].lower(), ports, defaults)
+        elif keyword == ".ends":
+            if current is None:
+                raise ValueError(".ends with no .subckt")
+            found[current.name] = current
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current.body.append(line)
+    return found
+
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def value(text, params):
+    """A plain number, or an arithmetic expression in braces over subcircuit parameters."""
+    def evaluate(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id.lower() in params:
+            return value(params[node.id.lower()], params)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](evaluate(node.left), evaluate(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](evaluate(node.operand))
+        raise ValueError(f"cannot evaluate {text!r}")
+    return evaluate(ast.parse(text.strip().strip("{}"), mode="eval").body)
+
+
+# the cut
+
+@dataclass
+class Bar:
+    """A res_generic_po bar: the instance that holds it (as the deck names it) and its size in um."""
+    owner: str
+    name: str
+    width: float
+    length: float
+
+    def path(self, instance):
+        return f"@r.{instance}.{self.name}.r{BAR}[resistance]"
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    ports: list
+    nets: dict
+    params: dict
+    bars: list
+
+    @property
+    def ends(self):
+        return self.nets["a"], self.nets["b"]
+
+    @property
+    def bit(self):
+        control = self.nets.get("att")
+        match = re.fullmatch(r"a(\d+)", control or "")
+        if not match:
+            raise ValueError(f"{self.name}: its att port is on {control}, not on a bit's gate net")
+        return int(match.group(1))
+
+    def line(self, instance, nodes):
+        return Element(instance, [nodes[port] for port in self.ports], self.kind, self.params).line()
+
+
+def bars_of(subckt, params, owner):
+    scope = {key.lower(): text for key, text in {**subckt.defaults, **params}.items()}
+    found = []
+    for line in subckt.body:
+        if not line.lower().startswith("x"):
+            continue
+        part = element(line)
+        if part.model == BAR:
+            sizes = {key.lower(): text for key, text in part.params.items()}
+            found.append(Bar(owner, part.name, value(sizes["w"], scope), value(sizes["l"], scope)))
+    return found
+
+
+@dataclass
+class Netlist:
+    """The core's pads and arms and the loads on the nets between them, with the gain stage, its
+    bias and the drivers as the top level joins them."""
+    pads: list
+    arms: list
+    loads: dict
+    vsw: str
+    drivers: list
+    gain_stage: list
+    gain_bars: list
+    amp_ports: tuple = ("ain", "aout")
+    ports: tuple = ("rfa", "rfb")
+
+
+def cut(netlist_text, top_text):
+    library = subcircuits(netlist_text)
+    top = subcircuits(top_text)
+    if "core" not in library or "snostep" not in top:
+        raise ValueError("the netlist holds no core or the top level no snostep subcircuit")
+    core_element = next((element(line) for line in top["snostep"].body if element(line).model == "core"), None)
+    if core_element is None:
+        raise ValueError("the top level holds no core instance")
+    outside = dict(zip(library["core"].ports, core_element.nodes))
+
+    # pads, arms and the loads on the nets between them
+    pads, arms, loads = [], [], {}
+    for line in library["core"].body:
+        part = element(line)
+        nets = [outside.get(node, node) for node in part.nodes]
+        if part.model in PADS + ARMS:
+            subckt = library[part.model]
+            cell = Cell(part.name, part.model, subckt.ports, dict(zip(subckt.ports, nets)), part.params,
+                        bars_of(subckt, part.params, part.name))
+            (pads if part.model in PADS else arms).append(cell)
+            continue
+        add_load(loads, part, nets)
+    if not pads or len(arms) != 4:
+        raise ValueError(f"the core holds {len(pads)} pads and {len(arms)} arms, where the model cuts pads and four arms")
+
+    # top level: drivers, gain stage with its bias, and loads on the named nets
+    named = {net for cell in pads + arms for net in cell.ends}
+    drivers, gain_stage = [], []
+    for line in top["snostep"].body:
+        part = element(line)
+        if part.model == "core":
+            continue
+        if part.model == "drivers":
+            drivers.append(part)
+        elif part.name[0] in "rcl" and set(part.nodes) - {"vss"} <= named:
+            add_load(loads, part, part.nodes)
+        else:
+            gain_stage.append(part)
+    amp = next((part for part in gain_stage if {"ain", "aout"} <= set(part.nodes)), None)
+    if amp is None or len(drivers) != 1:
+        raise ValueError("the top level has no gain stage between ain and aout, or not one drivers instance")
+    gain_bars = bars_of(library[amp.model], amp.params, amp.name)
+    return Netlist(chain(pads), arms, loads, outside["vsw"], drivers, gain_stage, gain_bars)
+
+
+def add_load(loads, part, nets):
+    others = set(nets) - {"vss"}
+    if len(others) != 1:
+        raise ValueError(f"{part.name} is not a load from one net to vss")
+    net = others.pop()
+    loads.setdefault(net, []).append(Element(part.name, list(nets), part.model, part.params))
+
+
+def chain(pads, start="rfa"):
+    """The pads in order from RFA to MID."""
+    order, net, left = [], start, list(pads)
+    while left:
+        following = [pad for pad in left if pad.ends[0] == net]
+        if len(following) != 1:
+            raise ValueError(f"the pads do not form one chain from {start} at {net}")
+        order.append(following[0])
+        left.remove(following[0])
+        net = following[0].ends[1]
+    return order
+
+
+def mismatch_coefficient(folder=None):
+    """The kit's relative mismatch of a res_generic_po bar of 1 um2."""
+    path = (folder or corners.kit()) / MISMATCH_FILE
+    match = re.search(rf"^\+?\s*{MISMATCH_PARAMETER}\s*=\s*(\S+)", path.read_text(), re.MULTILINE)
+    if not match:
+        raise ValueError(f"{path}: no {MISMATCH_PARAMETER}")
+    return float(match.group(1))
+
+
+# decks
+
+def renamed(part, net, node):
+    nodes = [node if each == net else "0" if each == "vss" else each for each in part.nodes]
+    return part.line(f"{part.name}_{net}", nodes)
+
+
+def top_lines(parts):
+    return [part.line(nodes=["0" if node == "vss" else node for node in part.nodes]) for part in parts]
+
+
+def sp_ports(nodes):
+    return [f"vport{k} {node} 0 dc 0 ac 1 portnum {k} z0 50" for k, node in enumerate(nodes, 1)]
+
+
+def passive_deck(netlist, vdd, sweep, name, bars):
+    """Every pad and arm in both of its states, each between two 50 ohm ports of its own, and each
+    net's loads on a port of their own, gates at the drivers' VSW level or at ground. All cells are
+    driven at once from their a ports, then from their b ports. With bars, one more pair of runs
+    for each bar position, with that bar of every pad raised by STEP."""
+    lines = [f"vvdd vdd 0 dc {{vdd}}", harness.control_sources(harness.levels(), vdd), *top_lines(netlist.drivers)]
+    instances = []
+    for cell in netlist.pads + netlist.arms:
+        for state in (0, 1):
+            instance = f"{cell.name}_{state}"
+            wiring = {"a": f"{instance}_a", "b": f"{instance}_b", "vsw": netlist.vsw, "vss": "0"}
+            for port in cell.ports:
+                if port in CONTROLS:
+                    wiring[port] = netlist.vsw if CONTROLS[port] == bool(state) else "0"
+            if set(cell.ports) - set(wiring):
+                raise ValueError(f"{cell.name}: ports {sorted(set(cell.ports) - set(wiring))} that the model does not drive")
+            lines.append(cell.line(instance, wiring))
+            instances.append(instance)
+    loads = []
+    for net, parts in netlist.loads.items():
+        lines += [renamed(part, net, f"load_{net}") for part in parts]
+        loads.append(f"load_{net}")
+    driven = {end: [f"{instance}_{end}" for instance in instances] for end in "ab"}
+    driven["a"] += loads
+    for node in driven["a"] + driven["b"]:
+        lines += [f"vport_{node} drive_{node} 0 dc 0 ac 0", f"rport_{node} drive_{node} {node} 50"]
+
+    def runs(suffix, only=None):
+        commands = []
+        for end, other in ("a", "b"), ("b", "a"):
+            commands += [f"alter vport_{node} acmag=2" for node in driven[end]]
+            commands += [f"alter vport_{node} acmag=0" for node in driven[other]]
+            commands.append(sweep)
+            commands += [f"wrdata {name}_{instance}{suffix}_{end}.txt v({instance}_a) v({instance}_b)"
+                         for instance in instances if only is None or instance in only]
+            if only is None and end == "a":
+                commands += [f"wrdata {name}_{node}.txt v({node})" for node in loads]
+            commands.append("destroy all")
+        return commands
+
+    control = runs("")
+    if bars:
+        for position in range(max(len(pad.bars) for pad in netlist.pads)):
+            altered = [(f"{pad.name}_{state}", pad.bars[position]) for pad in netlist.pads
+                       if position < len(pad.bars) for state in (0, 1)]
+            control += alter(altered, 1 + STEP)
+            control += runs(f"_bar{position}", {instance for instance, _ in altered})
+            control += alter(altered, 1 / (1 + STEP))
+    return "\n".join(lines), "\n".join(control)
+
+
+def alter(bars, factor):
+    return [f"alter {bar.path(instance)} = {bar.path(instance)}*{factor:.15g}" for instance, bar in bars]
+
+
+def gain_stage_deck(netlist, vdd, sweep, name, codes, bars):
+    """The gain stage with its bias between two ports at AIN and AOUT, one run a code; with bars,
+    the runs again with each of its bars raised by STEP in turn."""
+    lines = [f"vvdd vdd 0 dc {{vdd}}", harness.control_sources(harness.levels(0, 0, codes[0]), vdd),
+             *top_lines(netlist.gain_stage), *sp_ports(netlist.amp_ports)]
+    control = []
+    for bar in [None] + (netlist.gain_bars if bars else []):
+        suffix = "" if bar is None else f"_{bar.name}"
+        if bar is not None:
+            control += alter([(bar.owner, bar)], 1 + STEP)
+        for code in codes:
+            control += harness.alter_lines(harness.levels(0, 0, code), vdd)
+            control += ["sp" + sweep[2:], f"wrdata {name}_code{code}{suffix}.txt s_1_1 s_2_1 s_1_2 s_2_2", "destroy all"]
+        if bar is not None:
+            control += alter([(bar.owner, bar)], 1 / (1 + STEP))
+    return "\n".join(lines), "\n".join(control)
+
+
+def noise_deck(netlist, vdd, frequency, name, code):
+    """The gain stage driven from noiseless sources of several impedances, R in series with an
+    inductor or a capacitor, its output loaded by a noiseless 50 ohm. A capacitive source keeps its
+    DC path through a noiseless 1 Gohm across the capacitor."""
+    ain, aout = netlist.amp_ports
+    lines = [f"vvdd vdd 0 dc {{vdd}}", harness.control_sources(harness.levels(0, 0, code), vdd),
+             *top_lines(netlist.gain_stage),
+             "vnoise source 0 dc 0 ac 1", "rnoise source series 50 noisy=0", "lnoise series reactance 1e-15",
+             f"cnoise reactance {ain} 1", f"rdc reactance {ain} 1e9 noisy=0", f"rload {aout} 0 50 noisy=0"]
+    control = []
+    for k, (resistance, reactance) in enumerate(NOISE_SOURCES):
+        inductance, capacitance = source_parts(reactance, frequency)
+        control += [f"alter rnoise = {resistance:g}", f"alter lnoise = {inductance:.6g}", f"alter cnoise = {capacitance:.6g}",
+                    f"noise v({aout}) vnoise lin 1 {frequency:g} {frequency:g}", "setplot noise1",
+                    f"wrdata {name}_{k}.txt inoise_spectrum", "destroy all"]
+    return "\n".join(lines), "\n".join(control)
+
+
+def source_parts(reactance, frequency):
+    """Series inductor and capacitor of a source's reactance; the one not needed is made negligible."""
+    omega = 2 * math.pi * frequency
+    inductance = reactance / omega if reactance > 0 else 1e-15
+    capacitance = -1 / (omega * reactance) if reactance < 0 else 1.0
+    return inductance, capacitance
+
+
+def source_impedance(resistance, reactance, frequency):
+    """The impedance that a NOISE_SOURCES entry presents at the gain stage's input, with the 1 Gohm
+    across its capacitor."""
+    omega = 2 * math.pi * frequency
+    inductance, capacitance = source_parts(reactance, frequency)
+    capacitor = 1 / (1j * omega * capacitance)
+    return resistance + 1j * omega * inductance + capacitor * 1e9 / (capacitor + 1e9)
+
+
+# records
+
+def read_two_port(path, frequency):
+    """S matrix per frequency from a record of s_1_1 s_2_1 s_1_2 s_2_2 on the expected frequencies."""
+    s11, s21, s12, s22 = read_voltages(path, 4, frequency)
+    return np.moveaxis(np.array([[s11, s12], [s21, s22]]), -1, 0)
+
+
+def read_voltages(path, nodes, frequency):
+    found, voltages = measure.read_ac(path, nodes, len(frequency))
+    if not np.allclose(found, frequency, rtol=1e-9, atol=0):
+        raise measure.MeasureError(f"{path}: frequencies other than those of the sweep")
+    return voltages
+
+
+def read_driven(stem, frequency):
+    """S matrix per frequency from the port voltages of a two-port driven from a (stem_a.txt) and
+    from b (stem_b.txt), each through 50 ohm from a 2 V source."""
+    forward = read_voltages(f"{stem}_a.txt", 2, frequency)
+    reverse = read_voltages(f"{stem}_b.txt", 2, frequency)
+    return np.moveaxis(measure.sparams(*forward, *reverse), -1, 0)
+
+
+def read_one_port(path, frequency):
+    """Reflection of a one-port driven through 50 ohm from a 2 V source."""
+    (voltage,) = read_voltages(path, 1, frequency)
+    return voltage - 1
+
+
+# simulations
+
+def grid(frequency):
+    frequency = np.asarray(frequency, dtype=float)
+    if len(frequency) > 1 and not np.allclose(np.diff(frequency), frequency[1] - frequency[0]):
+        raise ValueError("the cells are swept on an even grid")
+    return frequency
+
+
+def passive(corner, netlist, name, frequency, temp=None, vdd=None, bars=False):
+    """model.Cells of the pads and arms at a corner (or at another temperature and supply), and with
+    bars, each pad bar's S matrices raised by STEP: {(pad, bar index): S of both states}."""
+    frequency = grid(frequency)
+    temp = corner.temp if temp is None else temp
+    vdd = corner.vdd if vdd is None else vdd
+    body, control = passive_deck(netlist, vdd, benches.lin_sweep(list(frequency)), name, bars)
+    harness.run(corner.folder, name, harness.deck(f"{name} cells of the model", corner.models(temp, vdd),
+                                                  corner.netlist, body, control))
+
+    def states(cell, suffix=""):
+        return np.array([read_driven(corner.folder / f"{name}_{cell.name}_{state}{suffix}", frequency)
+                         for state in (0, 1)])
+
+    pads = [model.Pad(cell.name, cell.bit, cell.ends, states(cell)) for cell in netlist.pads]
+    arms = [model.Arm(cell.name, cell.ends, states(cell)) for cell in netlist.arms]
+    loads = {net: model.admittance(read_one_port(corner.folder / f"{name}_load_{net}.txt", frequency))
+             for net in netlist.loads}
+    cells = model.Cells(frequency, temp, pads, arms, loads, netlist.ports, netlist.amp_ports)
+    altered = {}
+    if bars:
+        for cell in netlist.pads:
+            for position in range(len(cell.bars)):
+                altered[cell.name, position] = states(cell, f"_bar{position}")
+    return cells, altered
+
+
+def gain_stage(corner, netlist, name, frequency, codes, temp=None, vdd=None, bars=False):
+    """S matrices of the gain stage from AIN to AOUT for each code: {code: S}; with bars, also
+    {(bar name, code): S with that bar raised by STEP}."""
+    frequency = grid(frequency)
+    temp = corner.temp if temp is None else temp
+    vdd = corner.vdd if vdd is None else vdd
+    codes = list(codes)
+    body, control = gain_stage_deck(netlist, vdd, benches.lin_sweep(list(frequency)), name, codes, bars)
+    harness.run(corner.folder, name, harness.deck(f"{name} gain stage of the model", corner.models(temp, vdd),
+                                                  corner.netlist, body, control))
+    stage = {code: read_two_port(corner.folder / f"{name}_code{code}.txt", frequency) for code in codes}
+    altered = {}
+    for bar in netlist.gain_bars if bars else []:
+        for code in codes:
+            altered[bar.name, code] = read_two_port(corner.folder / f"{name}_code{code}_{bar.name}.txt", frequency)
+    return stage, altered
+
+
+def gain_stage_noise(corner, netlist, name, frequency, code):
+    """Chain-form noise correlation of the gain stage with its bias at one frequency and code, fitted
+    to .noise runs from several source impedances, and the fit's largest relative misfit."""
+    body, control = noise_deck(netlist, corner.vdd, frequency, name, code)
+    harness.run(corner.folder, name, harness.deck(f"{name} gain stage noise of the model", corner.models(),
+                                                  corner.netlist, body, control))
+    added = [measure.read_columns(corner.folder / f"{name}_{k}.txt", 2, 1)[0, 1] for k in range(len(NOISE_SOURCES))]
+    sources = [source_impedance(r, x, frequency) for r, x in NOISE_SOURCES]
+    return model.fit_noise(sources, added)
