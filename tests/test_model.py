@@ -170,13 +170,16 @@ def test_mismatch_spread_follows_the_area_law():
     assert np.array_equal(draw, model.mismatch_draw(sigmas, count, seed=7))
 
 
-def test_sensitivity_run_predicts_a_raised_bar():
-    resistance = 100.0
-    nominal = model.s_from_abcd(series(np.full(3, resistance)))
-    raised = model.s_from_abcd(series(np.full(3, resistance * (1 + cells.STEP))))
-    sampled = model.perturbed(nominal, [(raised, cells.STEP)], np.array([[0.03], [-0.03]]))
-    assert np.allclose(sampled[0], model.s_from_abcd(series(np.full(3, resistance * 1.03))), atol=2e-4)
-    assert np.allclose(sampled[1], model.s_from_abcd(series(np.full(3, resistance * 0.97))), atol=2e-4)
+def test_sensitivity_runs_predict_a_bar_under_mismatch():
+    def bar(resistance):
+        return model.s_from_abcd(model.shunt(np.full(3, 1 / resistance, dtype=complex)))
+
+    resistance = 30.0
+    runs = [(bar(resistance * (1 + cells.STEP)), bar(resistance * (1 - cells.STEP)), cells.STEP)]
+    sampled = model.perturbed(bar(resistance), runs, np.array([[0.06], [-0.06]]))
+    assert np.allclose(sampled[0], bar(resistance * 1.06), atol=2e-5)
+    assert np.allclose(sampled[1], bar(resistance * 0.94), atol=2e-5)
+    assert not np.allclose(sampled[0], bar(resistance * 0.94), atol=1e-3)
 
 
 def test_mismatch_coefficient_is_read_from_the_kit(tmp_path):

@@ -275,8 +275,8 @@ def sp_ports(nodes):
 def passive_deck(netlist, vdd, sweep, name, bars):
     """Every pad and arm in both of its states, each between two 50 ohm ports of its own, and each
     net's loads on a port of their own, gates at the drivers' VSW level or at ground. All cells are
-    driven at once from their a ports, then from their b ports. With bars, one more pair of runs
-    for each bar position, with that bar of every pad raised by STEP."""
+    driven at once from their a ports, then from their b ports. With bars, two more pairs of runs
+    for each bar position, with that bar of every pad raised and then lowered by STEP."""
     lines = [f"vvdd vdd 0 dc {{vdd}}", harness.control_sources(harness.levels(), vdd), *top_lines(netlist.drivers)]
     instances = []
     for cell in netlist.pads + netlist.arms:
@@ -317,9 +317,10 @@ def passive_deck(netlist, vdd, sweep, name, bars):
         for position in range(max(len(pad.bars) for pad in netlist.pads)):
             altered = [(f"{pad.name}_{state}", pad.bars[position]) for pad in netlist.pads
                        if position < len(pad.bars) for state in (0, 1)]
-            control += alter(altered, 1 + STEP)
-            control += runs(f"_bar{position}", {instance for instance, _ in altered})
-            control += alter(altered, 1 / (1 + STEP))
+            only = {instance for instance, _ in altered}
+            control += alter(altered, 1 + STEP) + runs(f"_bar{position}_up", only)
+            control += alter(altered, (1 - STEP) / (1 + STEP)) + runs(f"_bar{position}_down", only)
+            control += alter(altered, 1 / (1 - STEP))
     return "\n".join(lines), "\n".join(control)
 
 
@@ -329,19 +330,22 @@ def alter(bars, factor):
 
 def gain_stage_deck(netlist, vdd, sweep, name, codes, bars):
     """The gain stage with its bias between two ports at AIN and AOUT, one run a code; with bars,
-    the runs again with each of its bars raised by STEP in turn."""
+    the runs again with each of its bars raised and then lowered by STEP in turn."""
     lines = [f"vvdd vdd 0 dc {{vdd}}", harness.control_sources(harness.levels(0, 0, codes[0]), vdd),
              *top_lines(netlist.gain_stage), *sp_ports(netlist.amp_ports)]
-    control = []
-    for bar in [None] + (netlist.gain_bars if bars else []):
-        suffix = "" if bar is None else f"_{bar.name}"
-        if bar is not None:
-            control += alter([(bar.owner, bar)], 1 + STEP)
+    def runs(suffix):
+        commands = []
         for code in codes:
-            control += harness.alter_lines(harness.levels(0, 0, code), vdd)
-            control += ["sp" + sweep[2:], f"wrdata {name}_code{code}{suffix}.txt s_1_1 s_2_1 s_1_2 s_2_2", "destroy all"]
-        if bar is not None:
-            control += alter([(bar.owner, bar)], 1 / (1 + STEP))
+            commands += harness.alter_lines(harness.levels(0, 0, code), vdd)
+            commands += ["sp" + sweep[2:], f"wrdata {name}_code{code}{suffix}.txt s_1_1 s_2_1 s_1_2 s_2_2", "destroy all"]
+        return commands
+
+    control = runs("")
+    for bar in netlist.gain_bars if bars else []:
+        altered = [(bar.owner, bar)]
+        control += alter(altered, 1 + STEP) + runs(f"_{bar.name}_up")
+        control += alter(altered, (1 - STEP) / (1 + STEP)) + runs(f"_{bar.name}_down")
+        control += alter(altered, 1 / (1 - STEP))
     return "\n".join(lines), "\n".join(control)
 
 
@@ -420,7 +424,8 @@ def grid(frequency):
 
 def passive(corner, netlist, name, frequency, temp=None, vdd=None, bars=False):
     """model.Cells of the pads and arms at a corner (or at another temperature and supply), and with
-    bars, each pad bar's S matrices raised by STEP: {(pad, bar index): S of both states}."""
+    bars, the pads' S matrices with each bar raised and lowered by STEP:
+    {(pad, bar index): (S+, S-), each of both states}."""
     frequency = grid(frequency)
     temp = corner.temp if temp is None else temp
     vdd = corner.vdd if vdd is None else vdd
@@ -441,13 +446,13 @@ def passive(corner, netlist, name, frequency, temp=None, vdd=None, bars=False):
     if bars:
         for cell in netlist.pads:
             for position in range(len(cell.bars)):
-                altered[cell.name, position] = states(cell, f"_bar{position}")
+                altered[cell.name, position] = tuple(states(cell, f"_bar{position}_{way}") for way in ("up", "down"))
     return cells, altered
 
 
 def gain_stage(corner, netlist, name, frequency, codes, temp=None, vdd=None, bars=False):
     """S matrices of the gain stage from AIN to AOUT for each code: {code: S}; with bars, also
-    {(bar name, code): S with that bar raised by STEP}."""
+    {(bar name, code): (S+, S-)} with that bar raised and lowered by STEP."""
     frequency = grid(frequency)
     temp = corner.temp if temp is None else temp
     vdd = corner.vdd if vdd is None else vdd
@@ -459,7 +464,8 @@ def gain_stage(corner, netlist, name, frequency, codes, temp=None, vdd=None, bar
     altered = {}
     for bar in netlist.gain_bars if bars else []:
         for code in codes:
-            altered[bar.name, code] = read_two_port(corner.folder / f"{name}_code{code}_{bar.name}.txt", frequency)
+            altered[bar.name, code] = tuple(read_two_port(corner.folder / f"{name}_code{code}_{bar.name}_{way}.txt", frequency)
+                                            for way in ("up", "down"))
     return stage, altered
 
 

@@ -280,11 +280,15 @@ def mismatch_draw(sigmas, count, seed):
 
 
 def perturbed(nominal, sensitivities, deviations):
-    """S matrices under mismatch from per-bar sensitivity runs: S = S0 + sum_k x_k dS_k / step_k.
-    sensitivities is a list of (S with bar k altered by step_k, step_k); deviations is
+    """S matrices under mismatch from per-bar runs with each bar raised and lowered by a step h,
+    to second order in each bar:
+    S = S0 + sum_k [x_k (S+ - S-) / 2h + x_k^2 (S+ - 2 S0 + S-) / 2h^2].
+    sensitivities is a list of (S+, S-, h) in the order of the columns of deviations, which is
     (sample, bar). The result has a leading sample axis."""
     result = np.broadcast_to(nominal, (len(deviations),) + nominal.shape).copy()
-    for k, (altered, step) in enumerate(sensitivities):
-        slope = (altered - nominal) / step
-        result += deviations[:, k].reshape((-1,) + (1,) * nominal.ndim) * slope
+    for k, (raised, lowered, step) in enumerate(sensitivities):
+        slope = (raised - lowered) / (2 * step)
+        curvature = (raised - 2 * nominal + lowered) / (2 * step * step)
+        x = deviations[:, k].reshape((-1,) + (1,) * nominal.ndim)
+        result += x * slope + x * x * curvature
     return result
