@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all decks typical check test signoff layout gmid plots crossed clean
+.PHONY: all decks typical check test signoff layout gmid plots crossed model-mismatch touchstone clean
 CORNER ?= tt
 BLOCKS := switch pads amp bias drivers
 
@@ -49,6 +49,13 @@ crossed:
 	@set -e; for corner in $$($(PYTHON) -c 'from snostep import corners; print(*corners.named(corners.CROSSED))'); do \
 		for block in $(BLOCKS); do $(PYTHON) -m snostep.blockbench $$block --corner $$corner; done; \
 	done
+
+# the model's resistor mismatch samples at typical and its Touchstone files of every state, outside CI
+model-mismatch:
+	$(PYTHON) -m snostep.modelruns mismatch --corner tt --samples 1000
+
+touchstone:
+	$(PYTHON) -m snostep.modelruns touchstone --corner tt
 
 gmid:
 	$(PYTHON) -m snostep.gmid --out build/gmid
