@@ -2,8 +2,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from snostep import benches, cells, harness, measure, model, trim
 from snostep.benches import say
 
@@ -63,6 +61,8 @@ def run(corner):
     # side by side
     say("trim_code", trimmed.code)
     say("trim_exact", trimmed.exact)
+    if trimmed.clamped:
+        say("trim_clamped", 1)
     for direction in DIRECTIONS:
         label = LABELS[direction]
         say(f"rms_error_{label}_db", predicted[direction]["error"])
