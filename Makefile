@@ -64,10 +64,10 @@ crossed: logic
 	done
 
 # the model's resistor mismatch samples at typical and its Touchstone files of every state, outside CI
-model-mismatch:
+model-mismatch: logic
 	$(PYTHON) -m snostep.modelruns mismatch --corner tt --samples 1000
 
-touchstone:
+touchstone: logic
 	$(PYTHON) -m snostep.modelruns touchstone --corner tt
 
 gmid:

@@ -207,21 +207,22 @@ def cut(netlist_text, top_text):
     if not pads or len(arms) != 4:
         raise ValueError(f"the core holds {len(pads)} pads and {len(arms)} arms, where the model cuts pads and four arms")
 
-    # top level: drivers, gain stage with its bias, and loads on the named nets
+    # top level: control logic and drivers, gain stage with its bias, and loads on the named nets
+    # the drivers' inputs must be driven, because a floating buffer input pulls vsw down
     named = {net for cell in pads + arms for net in cell.ends}
     drivers, gain_stage = [], []
     for line in top["snostep"].body:
         part = element(line)
         if part.model == "core":
             continue
-        if part.model == "drivers":
+        if part.model in ("ctrl", "drivers"):
             drivers.append(part)
         elif part.name[0] in "rcl" and set(part.nodes) - {"vss"} <= named:
             add_load(loads, part, part.nodes)
         else:
             gain_stage.append(part)
     amp = next((part for part in gain_stage if {"ain", "aout"} <= set(part.nodes)), None)
-    if amp is None or len(drivers) != 1:
+    if amp is None or [part.model for part in drivers].count("drivers") != 1:
         raise ValueError("the top level has no gain stage between ain and aout, or not one drivers instance")
     gain_bars = bars_of(library[amp.model], amp.params, amp.name)
     return Netlist(chain(pads), arms, loads, outside["vsw"], drivers, gain_stage, gain_bars)

@@ -29,10 +29,12 @@ class HandCorner(harness.Corner):
         self.vdd = float(entry["vdd"])
         self.temp = float(entry["temp"])
         folder.mkdir(parents=True, exist_ok=True)
-        library = tomllib.loads(CONFIGURATION.read_text())["library"]
+        configuration = tomllib.loads(CONFIGURATION.read_text())
+        library = configuration["library"]
+        files = [library["schematic"].format(cell=cell) for cell in library["cells"]]
+        files += [cell["netlist"] for cell in configuration.get("cell", [])]
         self.netlist = folder / "cells.spice"
-        self.netlist.write_text("\n".join((corners.ROOT / library["schematic"].format(cell=cell)).read_text()
-                                          for cell in library["cells"]))
+        self.netlist.write_text("\n".join((corners.ROOT / path).read_text() for path in files))
         (folder / ".spiceinit").write_text("\n".join(START_UP) + "\n")
         os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
@@ -138,7 +140,9 @@ def nominal_figures(passive, stage, trim_passive, probes, base):
 
 
 def touchstone(corner_name):
-    corner = HandCorner(corner_name, corners.ROOT / "build" / "touchstone")
+    out = corners.ROOT / "build" / "touchstone"
+    out.mkdir(parents=True, exist_ok=True)
+    corner = HandCorner(corner_name, corners.ROOT / "build" / "touchstone-runs")
     netlist = modelbench.netlist_of(corner)
     trimmed = modelbench.model_trim(corner, netlist)
     passive, _ = cells.passive(corner, netlist, "cells", TOUCHSTONE_BAND)
@@ -152,10 +156,10 @@ def touchstone(corner_name):
                                    name=f"snostep_dir{direction}_state{state:02d}")
             network.comments = (f"snostep model at {corner_name}, DIR={direction}, ATT={state}, TRIM={trimmed.code}; "
                                 "port 1 is RFA and port 2 is RFB")
-            network.write_touchstone(dir=corner.folder, skrf_comment=False)
+            network.write_touchstone(dir=out, skrf_comment=False)
             written += 1
     print(f"model at {corner_name}, trim code {trimmed.code}: {written} Touchstone files, "
-          f"{TOUCHSTONE_BAND[0] / 1e9:g} to {TOUCHSTONE_BAND[-1] / 1e9:g} GHz, in {corner.folder}")
+          f"{TOUCHSTONE_BAND[0] / 1e9:g} to {TOUCHSTONE_BAND[-1] / 1e9:g} GHz, in {out}")
     reference = {direction: model.macro_s(passive, direction, stage[trimmed.code], [0])[0] for direction in benches.DIRECTIONS}
     for direction in benches.DIRECTIONS:
         through = reference[direction][:, 1, 0] if direction == 0 else reference[direction][:, 0, 1]
