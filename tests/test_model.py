@@ -261,3 +261,14 @@ def test_cells_are_driven_into_their_states():
     assert lines["xpad16_0"][3:5] == ["0", "vsw"] and lines["xpad16_1"][3:5] == ["vsw", "0"]
     assert lines["xpad05_0"][3] == "0" and lines["xpad05_1"][3] == "vsw"
     assert lines["xarm_ai_0"][3:5] == ["0", "vsw"] and lines["xarm_ai_1"][3:5] == ["vsw", "0"]
+
+
+def test_model_table_record_keeps_each_state(tmp_path):
+    from snostep import modelbench
+    table = np.outer(10 ** (-0.025 * np.arange(64)), np.exp(1j * np.linspace(0.1, 0.5, len(modelbench.BAND))))
+    path = tmp_path / "model_fwd.txt"
+    modelbench.write_table(path, table)
+    assert np.allclose(modelbench.read_table(path), table)
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]))
+    with pytest.raises(measure.MeasureError):
+        modelbench.read_table(path)

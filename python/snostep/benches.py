@@ -302,20 +302,24 @@ def ip1db(corner):
 
 def noise_figures(corner, code=trim.NOMINAL):
     """Reference-state noise figure at 2.4 GHz in each direction, from .noise of the macro between
-    noiseless 50 ohm ports: {direction: dB}."""
+    noiseless 50 ohm ports over the band: {direction: dB}. Each direction's spectrum stays in its
+    record for the datasheet."""
     figures = {}
+    centre = BAND.index(CENTRE)
     for direction in DIRECTIONS:
         label = "fwd" if direction == 0 else "rev"
         port, other = ("a", "b") if direction == 0 else ("b", "a")
         pins = harness.levels(0, direction, code)
-        control = [f"noise v(rf{other}) vs{port} lin 1 {CENTRE:g} {CENTRE:g}",
+        control = [f"noise v(rf{other}) vs{port} lin {len(BAND)} {BAND[0]:g} {BAND[-1]:g}",
                    "setplot noise1", f"wrdata noise_{label}.txt inoise_spectrum"]
         body = harness.two_port_body(corner.vdd, pins, noiseless=True).replace(
             f"vs{port} s{port} 0 dc 0 ac 0", f"vs{port} s{port} 0 dc 0 ac 1")
         text = harness.deck(f"noise {label}", corner.models(), corner.netlist, body, "\n".join(control))
         harness.run(corner.folder, f"noise_{label}", text)
-        data = measure.read_columns(corner.folder / f"noise_{label}.txt", 2, 1)
-        figures[direction] = float(measure.noise_figure_db(data[0, 1]))
+        data = measure.read_columns(corner.folder / f"noise_{label}.txt", 2, len(BAND))
+        if not np.allclose(data[:, 0], BAND):
+            raise measure.MeasureError(f"noise_{label}.txt: not the band's frequencies")
+        figures[direction] = float(measure.noise_figure_db(data[centre, 1]))
     return figures
 
 

@@ -2,6 +2,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from snostep import benches, cells, harness, measure, model, trim
 from snostep.benches import say
 
@@ -39,6 +41,16 @@ def figures(tables):
             for direction, table in tables.items()}
 
 
+def write_table(path, table):
+    """One row a state, the real and imaginary parts of S21 at each frequency of the band."""
+    np.savetxt(path, np.column_stack([table.real, table.imag]))
+
+
+def read_table(path):
+    data = measure.read_columns(path, 2 * len(BAND), len(model.STATES))
+    return data[:, :len(BAND)] + 1j * data[:, len(BAND):]
+
+
 def run(corner):
     netlist = netlist_of(corner)
 
@@ -53,10 +65,14 @@ def run(corner):
     passive, _ = cells.passive(corner, netlist, "model_cells", BAND)
     stage, _ = cells.gain_stage(corner, netlist, "model_amp", BAND, sorted({trimmed.code, trim.NOMINAL}))
     noise, misfit = cells.gain_stage_noise(corner, netlist, "model_noise", benches.CENTRE, trim.NOMINAL)
-    predicted = figures({direction: model.through_table(passive, direction, stage[trimmed.code])
-                         for direction in DIRECTIONS})
+    tables = {direction: model.through_table(passive, direction, stage[trimmed.code]) for direction in DIRECTIONS}
+    predicted = figures(tables)
     noise_model = {direction: float(model.noise_figure_db(passive, direction, stage[trim.NOMINAL], noise, CENTRE))
                    for direction in DIRECTIONS}
+
+    # the model's tables beside the transistors' records, for the datasheet
+    for direction, table in tables.items():
+        write_table(corner.folder / f"model_{LABELS[direction]}.txt", table)
 
     # side by side
     say("trim_code", trimmed.code)

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from snostep import benches, measure  # noqa: E402
+from snostep import benches, measure, modelbench  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
@@ -129,6 +129,49 @@ def compression(run, out):
     figure.savefig(out / "compression.png", dpi=90)
 
 
+def noise_figure(run, out):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        for direction, style in (("fwd", "-"), ("rev", "--")):
+            data = measure.read_columns(run / "noise" / corner / f"noise_{direction}.txt", 2, len(benches.BAND))
+            axis.plot(data[:, 0] / 1e9, measure.noise_figure_db(data[:, 1]), marker=".", linestyle=style,
+                      label=f"{corner} {direction}")
+    axis.axhline(10, color="k", linewidth=0.8)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("noise figure, reference state (dB)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "noise_figure.png", dpi=90)
+
+
+def model_against_transistors(run, out):
+    """Attenuation error of each state at 2.4 GHz from the model bench's own runs: the transistors'
+    64-state records as lines, the model's tables as points."""
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    centre = benches.BAND.index(benches.CENTRE)
+    for corner in CORNERS:
+        folder = run / "model" / corner
+        transistors = state_tables(folder)
+        for axis, direction in zip(axes, benches.DIRECTIONS):
+            measured = np.array([benches.through(transistors[(direction, state)], direction)[centre]
+                                 for state in benches.STATES])
+            predicted = modelbench.read_table(folder / f"model_{modelbench.LABELS[direction]}.txt")[:, centre]
+            ideal = 0.5 * np.arange(len(measured))
+            line, = axis.plot(benches.STATES, measure.relative_attenuation(measured) - ideal, linewidth=0.8,
+                              label=f"{corner} transistors")
+            axis.plot(benches.STATES, measure.relative_attenuation(predicted) - ideal, ".", markersize=3,
+                      color=line.get_color(), label=f"{corner} model")
+    for axis, direction in zip(axes, benches.DIRECTIONS):
+        axis.set_title("RFA to RFB" if direction == 0 else "RFB to RFA")
+        axis.set_xlabel("ATT code")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("attenuation error at 2.4 GHz (dB)")
+    axes[1].legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "model_against_transistors.png", dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/snostep/spec")
@@ -143,6 +186,8 @@ def main():
     return_loss(tables_by_corner, out)
     compression(run, out)
     trimmed_gain(run, out)
+    noise_figure(run, out)
+    model_against_transistors(run, out)
 
 
 if __name__ == "__main__":
