@@ -422,3 +422,14 @@ Level check counting whole vectors
    The drivers testbench first indexed a shell list variable (`expect_$out[state]`) in the
    ngspice control language, so each check compared whole vectors and the error count was
    wrong. Each row is now copied into a vector before it is compared.
+
+Model
+-----
+
+Floating buffer inputs in the model's cell deck
+   Once the control logic moved into its own cell, the model's cell deck still took only the
+   drivers from the top level, so the buffers onto VSW had floating inputs. Their crowbar current
+   pulled VSW down through its filter resistor, the conducting switches lost gate drive, and the
+   model's forward RMS error read 0.281 dB against the transistors' 0.093 dB, with trim code 15
+   against 13 (model at tt). The deck now takes the logic with the drivers, and reads 0.096 dB and
+   code 13.
