@@ -353,12 +353,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(COMMANDS))
     args = parser.parse_args(argv)
-    try:
-        COMMANDS[args.bench](harness.Corner())
-    except (measure.MeasureError, harness.ngspice.SimulationError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return harness.exit_status(lambda: COMMANDS[args.bench](harness.Corner()))
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from snostep import benches, corners, harness, measure, model
+from snostep.netlist import logical_lines
 
 BAR = "sky130_fd_pr__res_generic_po"
 MISMATCH_PARAMETER = f"sw_mm_{BAR}"
@@ -23,21 +24,6 @@ NOISE_SOURCES = [(50, 0), (25, 0), (100, 0), (50, 50), (25, 40), (100, 100), (35
 
 
 # netlist text
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = re.sub(r"\s\$.*", "", raw).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError("a continuation line with nothing to continue")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def tokens(line):
     return re.findall(r"[^\s{=]+=\{[^}]*\}|\{[^}]*\}|\S+", re.sub(r"\s*=\s*", "=", line))
@@ -278,7 +264,7 @@ def passive_deck(netlist, vdd, sweep, name, bars):
     net's loads on a port of their own, gates at the drivers' VSW level or at ground. All cells are
     driven at once from their a ports, then from their b ports. With bars, two more pairs of runs
     for each bar position, with that bar of every pad raised and then lowered by STEP."""
-    lines = [f"vvdd vdd 0 dc {{vdd}}", harness.control_sources(harness.levels(), vdd), *top_lines(netlist.drivers)]
+    lines = ["vvdd vdd 0 dc {vdd}", harness.control_sources(harness.levels(), vdd), *top_lines(netlist.drivers)]
     instances = []
     for cell in netlist.pads + netlist.arms:
         for state in (0, 1):
@@ -332,7 +318,7 @@ def alter(bars, factor):
 def gain_stage_deck(netlist, vdd, sweep, name, codes, bars):
     """The gain stage with its bias between two ports at AIN and AOUT, one run a code; with bars,
     the runs again with each of its bars raised and then lowered by STEP in turn."""
-    lines = [f"vvdd vdd 0 dc {{vdd}}", harness.control_sources(harness.levels(0, 0, codes[0]), vdd),
+    lines = ["vvdd vdd 0 dc {vdd}", harness.control_sources(harness.levels(0, 0, codes[0]), vdd),
              *top_lines(netlist.gain_stage), *sp_ports(netlist.amp_ports)]
     def runs(suffix):
         commands = []
@@ -355,7 +341,7 @@ def noise_deck(netlist, vdd, frequency, name, code):
     inductor or a capacitor, its output loaded by a noiseless 50 ohm. A capacitive source keeps its
     DC path through a noiseless 1 Gohm across the capacitor."""
     ain, aout = netlist.amp_ports
-    lines = [f"vvdd vdd 0 dc {{vdd}}", harness.control_sources(harness.levels(0, 0, code), vdd),
+    lines = ["vvdd vdd 0 dc {vdd}", harness.control_sources(harness.levels(0, 0, code), vdd),
              *top_lines(netlist.gain_stage),
              "vnoise source 0 dc 0 ac 1", "rnoise source series 50 noisy=0", "lnoise series reactance 1e-15",
              f"cnoise reactance {ain} 1", f"rdc reactance {ain} 1e9 noisy=0", f"rload {aout} 0 50 noisy=0"]

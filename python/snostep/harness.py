@@ -1,9 +1,10 @@
 """Decks around the whole macro for the command benches."""
 import os
 import re
+import sys
 from pathlib import Path
 
-from snostep import ngspice
+from snostep import measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 TOP = ROOT / "spice" / "snostep.spice"
@@ -92,3 +93,14 @@ xdut {PORTS.replace('vss', '0')} snostep"""
 
 def run(folder, name, text):
     return ngspice.run(text, folder, name)
+
+
+def exit_status(action):
+    """Run a bench or a hand run and return its exit status: a failed simulation or an unreadable
+    record is reported and exits 1."""
+    try:
+        action()
+    except (measure.MeasureError, ngspice.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

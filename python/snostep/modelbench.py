@@ -103,12 +103,7 @@ def run(corner):
 
 
 def main():
-    try:
-        run(harness.Corner())
-    except (measure.MeasureError, harness.ngspice.SimulationError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return harness.exit_status(lambda: run(harness.Corner()))
 
 
 if __name__ == "__main__":

@@ -174,15 +174,9 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=SEED)
     args = parser.parse_args(argv)
-    try:
-        if args.run == "mismatch":
-            mismatch(args.samples, args.corner, args.seed)
-        else:
-            touchstone(args.corner)
-    except (measure.MeasureError, harness.ngspice.SimulationError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    if args.run == "mismatch":
+        return harness.exit_status(lambda: mismatch(args.samples, args.corner, args.seed))
+    return harness.exit_status(lambda: touchstone(args.corner))
 
 
 if __name__ == "__main__":

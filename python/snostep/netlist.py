@@ -29,15 +29,16 @@ def number(text):
 def logical_lines(text):
     """SPICE lines with their + continuations joined and comments dropped."""
     lines = []
-    for line in text.splitlines():
-        if not line.strip() or line.lstrip().startswith("*"):
+    for raw in text.splitlines():
+        line = re.sub(r"\s\$.*", "", raw).strip()
+        if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
                 raise NetlistError("a continuation line with nothing before it")
             lines[-1] += " " + line[1:].strip()
         else:
-            lines.append(line.strip())
+            lines.append(line)
     return lines
 
 

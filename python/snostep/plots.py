@@ -25,22 +25,46 @@ def state_tables(folder):
     return tables
 
 
+def finish(figure, axis, path, xlabel, ylabel, limits=(), columns=1):
+    """Limit lines, labels, grid and legend of a one-axis figure, which is then written."""
+    for limit in limits:
+        axis.axhline(limit, color="k", linewidth=0.8)
+    if xlabel:
+        axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6, ncol=columns)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def direction_panels():
+    """A figure of one panel a direction over the ATT codes."""
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for axis, direction in zip(axes, benches.DIRECTIONS):
+        axis.set_title("RFA to RFB" if direction == 0 else "RFB to RFA")
+        axis.set_xlabel("ATT code")
+        axis.grid(alpha=0.3)
+    return figure, axes
+
+
+def finish_panels(figure, axes, path, ylabel):
+    axes[0].set_ylabel(ylabel)
+    axes[1].legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def per_state(tables_by_corner, relative, ylabel, path):
     """One panel a direction of a figure of each state at 2.4 GHz, one line a corner."""
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    figure, axes = direction_panels()
     centre = benches.BAND.index(benches.CENTRE)
     for axis, direction in zip(axes, benches.DIRECTIONS):
         for corner, tables in tables_by_corner.items():
             s21 = np.array([benches.through(tables[(direction, state)], direction)[centre]
                             for state in benches.STATES])
             axis.plot(benches.STATES, relative(s21), marker=".", linewidth=0.8, label=corner)
-        axis.set_title("RFA to RFB" if direction == 0 else "RFB to RFA")
-        axis.set_xlabel("ATT code")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel(ylabel)
-    axes[1].legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    finish_panels(figure, axes, path, ylabel)
 
 
 def attenuation_error(tables_by_corner, out):
@@ -76,15 +100,9 @@ def trimmed_gain(run, out):
             axis.plot([position], [gains["gain_rev"]], "s", color="C1")
     axis.plot([], [], "o", color="C0", label="RFA to RFB")
     axis.plot([], [], "s", color="C1", label="RFB to RFA")
-    for limit in (-0.75, 0.75):
-        axis.axhline(limit, color="k", linewidth=0.8)
     axis.set_xticks(range(len(labels)))
     axis.set_xticklabels(labels, fontsize=6)
-    axis.set_ylabel("gain after trim at 2.4 GHz (dB)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "trimmed_gain.png", dpi=90)
+    finish(figure, axis, out / "trimmed_gain.png", None, "gain after trim at 2.4 GHz (dB)", (-0.75, 0.75))
 
 
 def return_loss(tables_by_corner, out):
@@ -97,13 +115,7 @@ def return_loss(tables_by_corner, out):
         line, = axis.plot(np.array(benches.BAND) / 1e9, worst, marker="o", label=f"{corner}, every state")
         axis.plot(np.array(benches.BAND) / 1e9, reference, linestyle="--", color=line.get_color(),
                   label=f"{corner}, reference state")
-    axis.axhline(10, color="k", linewidth=0.8)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("worst return loss, RFA and RFB (dB)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(out / "return_loss.png", dpi=90)
+    finish(figure, axis, out / "return_loss.png", "frequency (GHz)", "worst return loss, RFA and RFB (dB)", (10,))
 
 
 def compression(run, out):
@@ -120,13 +132,7 @@ def compression(run, out):
             if not pin:
                 raise measure.MeasureError(f"no {label} sweep in the p1db log at {corner}")
             axis.plot(pin, pout, marker=".", linestyle="-" if label == "fwd" else "--", label=f"{corner} {label}")
-    axis.axhline(-8, color="k", linewidth=0.8)
-    axis.set_xlabel("available input power (dBm)")
-    axis.set_ylabel("output power (dBm)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out / "compression.png", dpi=90)
+    finish(figure, axis, out / "compression.png", "available input power (dBm)", "output power (dBm)", (-8,), 2)
 
 
 def noise_figure(run, out):
@@ -136,19 +142,13 @@ def noise_figure(run, out):
             data = measure.read_columns(run / "noise" / corner / f"noise_{direction}.txt", 2, len(benches.BAND))
             axis.plot(data[:, 0] / 1e9, measure.noise_figure_db(data[:, 1]), marker=".", linestyle=style,
                       label=f"{corner} {direction}")
-    axis.axhline(10, color="k", linewidth=0.8)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("noise figure, reference state (dB)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out / "noise_figure.png", dpi=90)
+    finish(figure, axis, out / "noise_figure.png", "frequency (GHz)", "noise figure, reference state (dB)", (10,), 2)
 
 
 def model_against_transistors(run, out):
     """Attenuation error of each state at 2.4 GHz from the model bench's own runs: the transistors'
     64-state records as lines, the model's tables as points."""
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    figure, axes = direction_panels()
     centre = benches.BAND.index(benches.CENTRE)
     for corner in CORNERS:
         folder = run / "model" / corner
@@ -162,14 +162,7 @@ def model_against_transistors(run, out):
                               label=f"{corner} transistors")
             axis.plot(benches.STATES, measure.relative_attenuation(predicted) - ideal, ".", markersize=3,
                       color=line.get_color(), label=f"{corner} model")
-    for axis, direction in zip(axes, benches.DIRECTIONS):
-        axis.set_title("RFA to RFB" if direction == 0 else "RFB to RFA")
-        axis.set_xlabel("ATT code")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("attenuation error at 2.4 GHz (dB)")
-    axes[1].legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out / "model_against_transistors.png", dpi=90)
+    finish_panels(figure, axes, out / "model_against_transistors.png", "attenuation error at 2.4 GHz (dB)")
 
 
 def main():
