@@ -16,8 +16,8 @@ vatt3 att3 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 8u 0 8.001u {vdd} 10u {
 vatt4 att4 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0 14u 0 14.001u {vdd})
 vatt5 att5 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 8u 0 8.001u {vdd} 10u {vdd} 10.001u 0 12u 0 12.001u {vdd} 14u {vdd} 14.001u 0 16u 0 16.001u {vdd})
 
-xctrl att0 att1 att2 att3 att4 att5 dir en a0_logic a1_logic a2_logic a3_logic a3b_logic a4_logic a4b_logic a5_logic a5b_logic ai_logic aib_logic bo_logic bob_logic bi_logic bib_logic ao_logic aob_logic vdd 0 ctrl
-xdut a0_logic a1_logic a2_logic a3_logic a3b_logic a4_logic a4b_logic a5_logic a5b_logic ai_logic aib_logic bo_logic bob_logic bi_logic bib_logic ao_logic aob_logic a0 a1 a2 a3 a3b a4 a4b a5 a5b ai aib bo bob bi bib ao aob vsw vdd 0 drivers
+xctrl att0 att1 att2 att3 att4 att5 dir en a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n ai_n aib_n bo_n bob_n bi_n bib_n ao_n aob_n vdd 0 ctrl
+xdut a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n ai_n aib_n bo_n bob_n bi_n bib_n ao_n aob_n a0 a1 a2 a3 a3b a4 a4b a5 a5b ai aib bo bob bi bib ao aob vsw vdd 0 drivers
 
 * switch-cell gate loads
 rg_a0 a0 g_a0 20k

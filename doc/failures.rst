@@ -418,6 +418,14 @@ Cascode gate at a fixed level
 Switch drivers
 --------------
 
+Two inverters a gate line
+   The first drivers after the logic moved into standard cells were two inverters on VSW for each
+   gate line, so that each line kept the polarity of its logic output. The 34 extra devices made
+   every transient of the whole circuit slower: func at tt took 178 s against 153 s with the
+   former transistor gates (two runs side by side), and the whole sign-off run took 2,576 s in a
+   clean clone. The logic now gives the complement of each gate line and each driver is one
+   inverter, and func at tt takes 142 s with the same figure within 0.003 dB.
+
 Level check counting whole vectors
    The drivers testbench first indexed a shell list variable (`expect_$out[state]`) in the
    ngspice control language, so each check compared whole vectors and the error count was

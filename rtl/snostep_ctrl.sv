@@ -2,23 +2,23 @@ module snostep_ctrl (
   input  logic [5:0] att,
   input  logic       dir,
   input  logic       en,
-  output logic       a0,
-  output logic       a1,
-  output logic       a2,
-  output logic       a3,
-  output logic       a3b,
-  output logic       a4,
-  output logic       a4b,
-  output logic       a5,
-  output logic       a5b,
-  output logic       ai,
-  output logic       aib,
-  output logic       bo,
-  output logic       bob,
-  output logic       bi,
-  output logic       bib,
-  output logic       ao,
-  output logic       aob
+  output logic       a0_n,
+  output logic       a1_n,
+  output logic       a2_n,
+  output logic       a3_n,
+  output logic       a3b_n,
+  output logic       a4_n,
+  output logic       a4b_n,
+  output logic       a5_n,
+  output logic       a5b_n,
+  output logic       ai_n,
+  output logic       aib_n,
+  output logic       bo_n,
+  output logic       bob_n,
+  output logic       bi_n,
+  output logic       bib_n,
+  output logic       ao_n,
+  output logic       aob_n
 );
 
   logic [5:0] pad;
@@ -30,27 +30,29 @@ module snostep_ctrl (
   assign forward = en & ~dir;
   assign reverse = en & dir;
 
+  // Every output is the complement of its gate line, because the driver onto vsw inverts it.
+
   // t pads, shunt switches only
-  assign a0 = pad[0];
-  assign a1 = pad[1];
-  assign a2 = pad[2];
+  assign a0_n = ~pad[0];
+  assign a1_n = ~pad[1];
+  assign a2_n = ~pad[2];
 
   // pi pads, shunt legs and bypass
-  assign a3  = pad[3];
-  assign a3b = ~pad[3];
-  assign a4  = pad[4];
-  assign a4b = ~pad[4];
-  assign a5  = pad[5];
-  assign a5b = ~pad[5];
+  assign a3_n  = ~pad[3];
+  assign a3b_n = pad[3];
+  assign a4_n  = ~pad[4];
+  assign a4b_n = pad[4];
+  assign a5_n  = ~pad[5];
+  assign a5b_n = pad[5];
 
   // bridge arms, series and shunt
-  assign ai  = forward;
-  assign aib = ~forward;
-  assign bo  = forward;
-  assign bob = ~forward;
-  assign bi  = reverse;
-  assign bib = ~reverse;
-  assign ao  = reverse;
-  assign aob = ~reverse;
+  assign ai_n  = ~forward;
+  assign aib_n = forward;
+  assign bo_n  = ~forward;
+  assign bob_n = forward;
+  assign bi_n  = ~reverse;
+  assign bib_n = reverse;
+  assign ao_n  = ~reverse;
+  assign aob_n = reverse;
 
 endmodule

@@ -5,8 +5,8 @@ module snostep_ctrl_tb;
   logic [5:0] att;
   logic       dir;
   logic       en;
-  logic a0, a1, a2, a3, a3b, a4, a4b, a5, a5b;
-  logic ai, aib, bo, bob, bi, bib, ao, aob;
+  logic a0_n, a1_n, a2_n, a3_n, a3b_n, a4_n, a4b_n, a5_n, a5b_n;
+  logic ai_n, aib_n, bo_n, bob_n, bi_n, bib_n, ao_n, aob_n;
   logic [16:0] observed;
 
   int checks = 0;
@@ -14,7 +14,8 @@ module snostep_ctrl_tb;
 
   snostep_ctrl dut (.*);
 
-  assign observed = {a0, a1, a2, a3, a3b, a4, a4b, a5, a5b, ai, aib, bo, bob, bi, bib, ao, aob};
+  // gate lines, each the complement of its output
+  assign observed = ~{a0_n, a1_n, a2_n, a3_n, a3b_n, a4_n, a4b_n, a5_n, a5b_n, ai_n, aib_n, bo_n, bob_n, bi_n, bib_n, ao_n, aob_n};
 
   // reference model, in the order of observed
   function automatic logic [16:0] model(logic [5:0] code, logic direction, logic enable);

@@ -15,7 +15,7 @@ T/R module article, Section 2.1.2). The gain is trimmed once in production throu
                  AIN --> amp --> AOUT                      DIR=1: bi, ao closed, RFB to RFA
  RFB -- arm_bi --+                     +-- arm_ao -- MID
 
- ATT, DIR, EN --> drivers (logic on VDD, gate levels on the RC-filtered VSW) --> pads and arms
+ ATT, DIR, EN --> ctrl (standard cells on VDD) --> drivers (buffers on the RC-filtered VSW) --> pads and arms
  cgm_ref (constant gm, start-up, EN power-down) --> trim_dac (TRIM) --> amp bias
 ```
 
@@ -95,7 +95,8 @@ All control pins are static CMOS levels on VDD.
 | cascode shunt-feedback amplifier with a PMOS drain bleed and a supply ripple canceller, bias time constant near 23 ns under drive | spice/amp.spice |
 | constant-gm reference of 0.15 um devices, cascoded, with start-up and EN power-down | spice/cgm_ref.spice |
 | trim DAC, base 16 plus 1, 2, 4 and 8 units, with a temperature shaping and a filtered supply slope | spice/trim_dac.spice |
-| drivers and control gates, VSW filter | spice/drivers.spice |
+| control logic: EN gating and DIR decoding | rtl/snostep_ctrl.sv, synthesised to build/logic/ctrl.spice |
+| drivers: VSW filter and one inverter on VSW for each gate line | spice/drivers.spice |
 | top level | spice/snostep.spice |
 | drawing of the attenuator core (gdstk), from the sizes in spice/ | layout/core.py |
 | extraction of the drawn core with its resistance | layout/extract.py |
@@ -118,6 +119,45 @@ signoff/core.toml signs off on that netlist (its `extracted` key), which it hold
 and to Magic's capacitance.
 
 ![drawn core](doc/plots/core_layout.png)
+
+## Control logic
+
+ATT, DIR and EN are decoded by a small combinational block, rtl/snostep_ctrl.sv. `make logic`
+synthesises it with yosys to sky130_fd_sc_hd cells (flow/synth.tcl) and writes build/logic/ctrl.v
+and build/logic/ctrl.spice, the subcircuit ctrl followed by the transistor netlists of the kit
+cells that it uses (python/snostep/netlist.py maps each cell's pins by name). Both are generated and
+never committed. The whole-circuit benches simulate that subcircuit, and the stock OpenROAD flow
+places and routes the very same netlist (flow/run.py), then proves the routed netlist equal to it
+and it equal to the RTL. The kit's cell netlists carry no junction areas, so the copy gives each
+MOSFET the drain and source areas that the hand-drawn schematics use (0.29 um of diffusion beside
+each gate).
+
+When EN is low every pad attenuates and every arm is open, whatever the other pins are. Each
+output of ctrl is the complement of one gate line of the core, and spice/drivers.spice inverts it
+onto the VSW level with one inverter, beside the VSW filter. The table gives the gate lines, so
+ctrl's output for line x is x_n.
+
+| port | direction | function |
+|---|---|---|
+| att0 to att5 | input | ATT[5:0] |
+| dir | input | DIR, 0: RFA is the input |
+| en | input | EN, 1: enabled |
+| a0, a1, a2 | gate line | shunt switch of the 0.5, 1 and 2 dB T pads, 1 attenuates (ATT[k] or not EN) |
+| a3, a4, a5 | gate line | shunt legs of the 4, 8 and 16 dB pi pads, 1 attenuates (ATT[k] or not EN) |
+| a3b, a4b, a5b | gate line | bypass switches of the same pads, the complement of a3, a4 and a5 |
+| ai, bo | gate line | series switches of arms ai and bo, EN and not DIR |
+| aib, bob | gate line | shunt switches of the same arms, the complement |
+| bi, ao | gate line | series switches of arms bi and ao, EN and DIR |
+| bib, aob | gate line | shunt switches of the same arms, the complement |
+| vdd, vss | supply | VDD and VSS |
+
+A self-checking Icarus testbench (rtl/snostep_ctrl_tb.sv) compares the block with a reference model
+over all 256 inputs, then holds EN low with every other input unknown and fails on any unknown or
+wrong output, and releases EN. The flow (sky130hd, 50 by 50 um, 13 logic cells and 25 port
+buffers) times the block at ss, 1.60 V, -40 C and at ff, 1.95 V, -40 C with a 5 % derate against a
+2 ns budget from every pin to every output, which flow/ctrl.sdc states with its reason. The slow
+Liberty file is the cold one because these cells are slower cold than hot at 1.60 V, and the fast
+one is the fastest that the kit has, 30 mV under the macro's 1.98 V.
 
 ## Production trim
 
