@@ -431,6 +431,24 @@ Level check counting whole vectors
    ngspice control language, so each check compared whole vectors and the error count was
    wrong. Each row is now copied into a vector before it is compared.
 
+Control logic
+-------------
+
+Delay cells as port buffers
+   The stock flow's port buffering chose sky130_fd_sc_hd__clkdlybuf4s15_1 for the ports of the
+   control logic, which took about 1 ns of the 2 ns pin-to-pin budget. flow/config.mk names
+   sky130_fd_sc_hd__buf_2 for the port buffers.
+
+Unknown check on a function result
+   In Icarus 13, $isunknown() applied to the return value of an automatic function came out wrong
+   after a failed check. The testbench reads the outputs through a continuous assignment and checks
+   that net.
+
+Fanout count of the timing session
+   OpenROAD's sta::max_fanout_violation_count crashed (signal 11) when no fanout limit was set.
+   Neither the SDC nor the Liberty sets one, so the flow script leaves that count out of its
+   violations.
+
 Model
 -----
 
