@@ -137,11 +137,11 @@ def compression(run, out):
 
 def noise_figure(run, out):
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
         for direction, style in (("fwd", "-"), ("rev", "--")):
             data = measure.read_columns(run / "noise" / corner / f"noise_{direction}.txt", 2, len(benches.BAND))
             axis.plot(data[:, 0] / 1e9, measure.noise_figure_db(data[:, 1]), marker=".", linestyle=style,
-                      label=f"{corner} {direction}")
+                      color=f"C{index}", label=f"{corner} {direction}")
     finish(figure, axis, out / "noise_figure.png", "frequency (GHz)", "noise figure, reference state (dB)", (10,), 2)
 
 

@@ -23,6 +23,7 @@ T/R module article, Section 2.1.2). The gain is trimmed once in production throu
 
 Every figure below is a schematic figure: the attenuator core is drawn and extracted, but the
 macro's rows still simulate its schematic (see the drawn core under Blocks, and signoff/pending).
+The control logic is simulated as the kit's standard cells in every bench of the whole circuit.
 The figures come from one whole `signoff run signoff/snostep.toml` of this tree in a clean clone,
 at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_cold
 (ff, 1.98 V, -40 C), with the resistor and capacitor corners following the process. "Worst" is the
@@ -31,10 +32,10 @@ worst corner, and a row marked open is listed in signoff/pending with its reason
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
 | RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.13 dB | 0.31 dB (ss_cold) | met |
-| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.21 dB (sample 18) | met |
+| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.22 dB (sample 19) | met |
 | RMS relative phase, 64 states | at most 6 deg | 3.46 deg | 4.02 deg (ff_cold) | met |
 | smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.18 dB | 0.06 dB (ss_hot) | met |
-| the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.12 dB (sample 20) | met |
+| the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.10 dB (sample 16) | met |
 | return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 6.77 dB | 6.18 dB (ss_cold) | open |
 | reference-state return loss (project row) | at least 12 dB | 6.77 dB | 6.18 dB (ss_cold) | open |
 | gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -0.63 to +0.25 dB | -1.39 dB (ff_cold, 85 C, 1.62 V) | open |
@@ -42,7 +43,7 @@ worst corner, and a row marked open is listed in signoff/pending with its reason
 | forward minus reverse gain (project row) | +-0.2 dB | -0.14 to -0.17 dB | -0.18 dB (ff_cold, -40 C, 1.98 V) | met |
 | output P1dB, RFA to RFB | at least -8 dBm | -0.74 dBm | -4.94 dBm (ss_hot) | met |
 | output P1dB, RFB to RFA | at least -8 dBm | -3.12 dBm | -7.76 dBm (ss_hot) | met |
-| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -49.9 dBc | -44.9 dBc (ss_cold) | open |
+| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -49.9 dBc | -44.93 dBc (ss_cold) | open |
 | power, code 15 | at most 36 mW | 34.4 mW | | met |
 | stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.063 | 1.058 (ss_hot) | met |
 | start-up time | at most 10 us | 2.2 us | 3.5 us (ss_cold) | met |
@@ -50,8 +51,11 @@ worst corner, and a row marked open is listed in signoff/pending with its reason
 | whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.25 dB | 0.58 dB (ss_cold) | met |
 | attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 14.1 dBm | 13.7 dBm (ss_hot) | met |
 | noise figure, reference state (stretch) | at most 10 dB | 9.3 dB | 10.8 dB (ss_hot) | missed |
-| model against transistors | at most 0.15 dB | | | open, no model yet |
-| control logic bench, slack and routing | | | | open, no RTL yet |
+| model against transistors, RMS attenuation error | at most 0.15 dB | 0.003 dB | 0.015 dB (ss_hot) | met |
+| model's predicted RMS error (project row) | at most 0.5 dB | 0.13 dB | 0.31 dB (ss_cold) | met |
+| control logic testbench and reset test, failures | 0 | 0 | | met |
+| control logic worst slack, slow and fast, 5 % derate | at least 0 ns | 0.149 ns (hold, fast) | | met |
+| control logic routing and DRC violations | 0 | 0 | | met |
 
 The drawn core (signoff/core.toml) passes Magic's and KLayout's DRC and its extraction matches the
 schematic, but its series resistance from RFA to AIN in the reference state is 30.8 ohm at tt and
@@ -167,6 +171,62 @@ DAC scales the amplifier current by (16 + code)/(16 + 8), and the result is roun
 code. python/snostep/trim.py is the procedure, and reads the base from the trim_dac cell. The trim,
 states and p1db benches run it first at every corner and mismatch sample.
 
+## Model
+
+The model (python/snostep/model.py) cascades the chain matrices of the macro's cells into the 64
+states in both directions. Every pad and arm, in each of its two states, and the gain stage at a
+trim code are two-ports, simulated at the corner from the netlist that the rows sign
+(python/snostep/cells.py). An arm that is open in a direction is not in the path, and enters the
+cascade as its driving-point admittance at each end, with its other end grounded. The model adds
+the resistor mismatch of the pads' and the gain stage's poly bars, the noise of every cell, and the
+production trim.
+
+The model cuts the macro at the nets that spice/core.spice names between its cells (rfa, n16, n05,
+n4, n1, n8, mid, ain, aout and rfb). Everything inside a pad or arm subcircuit belongs to that cell,
+its own wire and poly load estimates included, and each cell is simulated in both of its states
+between two 50 ohm ports of its own, with its gates at the drivers' VSW level or at ground. The
+elements that spice/core.spice and spice/snostep.spice place directly on a named net (the port
+bleed resistors and the wire loads at rfa, rfb, ain, aout and mid) are gathered by net and
+simulated as one shunt admittance at that net. The gain stage is simulated from AIN to AOUT with
+the reference and trim DAC that spice/snostep.spice joins to it. The top level's wire loads at AIN
+and AOUT belong to those nets and not to the stage. When the core's extraction replaces its
+schematic, the wiring from a labelled net into a cell will go with that cell, and the capacitance
+on the labelled node itself with the net.
+
+| part | how the model takes it |
+|---|---|
+| resistor mismatch | sigma 0.12/sqrt(w l) for each res_generic_po bar of the pads and the gain stage (24 bars, w and l in um), the kit's mismatch coefficient read from its models at run time, each bar drawn on its own with a fixed seed. Each bar is raised and lowered by 1 % in runs of its own, and the cell's S-parameters follow to second order. On the largest draw of 1,000 (bars moved by up to 5.7 %) the model was within 0.0014 dB of the transistors in every state (tt) |
+| noise | the gain stage's noise parameters are fitted to .noise at seven source impedances (three more impedances, left out of the fit, were predicted within 0.0001 dB), the passive cells' noise follows from their own S-parameters at the corner temperature, and the correlation matrices are cascaded. The noise figure is referred to a 290 K source |
+| trim | the production trim of python/snostep/trim.py on the model, with the cells at 27 C and 1.8 V and the gain stage at codes 4 and 12 |
+
+The model bench (python/snostep/modelbench.py, bench model in signoff/snostep.toml) makes its own
+trim search and 64-state run of the whole netlist, and prints the model's figures beside the
+transistors'. In the last whole run (schematic), model and transistors read:
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| RMS attenuation error, model / transistors (dB) | 0.129 / 0.131 | 0.314 / 0.305 | 0.180 / 0.195 | 0.234 / 0.231 |
+| agreement, worse direction (dB, at most 0.15) | 0.003 | 0.009 | 0.015 | 0.003 |
+| RMS relative phase (deg) | 3.34 / 3.46 | 1.99 / 2.08 | 2.94 / 3.02 | 3.93 / 4.02 |
+| noise figure, reference state, code 8 (dB) | 9.42 / 9.32 | 8.68 / 8.58 | 10.94 / 10.82 | 7.36 / 7.27 |
+| trim code (exact) | 13 (13.42) / 13 (13.16) | 15 (15.63) / 15 (15.57) | 15 (15.63) / 15 (15.57) | 10 (10.23) / 10 (9.89) |
+
+Most of the remaining difference is the leakage through the open arms that the shunt loads leave
+out. With the open arms kept as whole two-ports in a nodal solution of the same cell data, the
+forward RMS error at tt reads 0.0928 dB against the cascade's 0.0960 and the transistors' 0.0926,
+and at ss_hot 0.1395 against 0.1296 and 0.1415. The model's noise figure is about 0.1 dB high,
+because a conducting switch of the kit makes less noise in .noise than its conductance would at
+the device temperature (a closed arm by 0.058 dB, pi pads in the reference state by 0.03 to
+0.05 dB), and because the model's reference path loses about 0.04 dB more than the transistors'.
+
+Two runs of the model are too long for CI and are make targets at tt, outside sign-off, on the
+schematic:
+
+| command | result |
+|---|---|
+| `make model-mismatch` | 1,000 resistor-mismatch samples, each trimmed on its own and taken at its own code (transistor mismatch is not drawn). RMS error, worse direction: mean 0.146 dB, sigma 0.019 dB, 99 % below 0.211 dB, largest 0.241 dB. Smallest step: mean 0.184 dB, least 0.110 dB, none below 0. Trim code: 12 in 3 samples, 13 in 594 and 14 in 403 (exact mean 13.42, sigma 0.31), so every sample keeps a spare code on each side |
+| `make touchstone` | one Touchstone file for each state and direction, 2.0 to 2.8 GHz in 81 points, into build/touchstone/ (128 files at trim code 13). Port 1 is RFA in both directions, and the reverse transmission of each file leaves out the open arms' leakage |
+
 ## Verification
 
 Sign-off uses the `signoff` command, which this project needs installed and does not contain. Its
@@ -174,13 +234,17 @@ last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 failed is listed in signoff/pending, the list of rows not yet met and parts not yet built, which CI
 prints.
 
-On a fresh machine with ngspice, Magic, netgen, KLayout, the SKY130 PDK under PDK_ROOT, gdstk and
-`signoff` installed:
+On a fresh machine with ngspice, Magic, netgen, KLayout, yosys, Icarus Verilog, OpenROAD with the
+OpenROAD flow scripts under FLOW_HOME, the SKY130 PDK under PDK_ROOT, the Python packages numpy,
+scikit-rf and gdstk, and `signoff` installed:
 
 | command | what it does |
 |---|---|
-| `make` | writes the generated decks and runs the whole circuit at typical (bench func_tt), printing its gains against the available source power |
-| `make check` | runs the tests of the Python code, draws and extracts the core, then `signoff run` on each configuration in signoff/, side by side, and prints each one's output when all have ended |
+| `make` | writes the generated decks, synthesises the control logic and runs the whole circuit at typical (bench func_tt), printing its gains against the available source power |
+| `make check` | runs the tests of the Python code, draws and extracts the core, synthesises the control logic, then `signoff run` on each configuration in signoff/, side by side, and prints each one's output when all have ended |
+| `make logic` | synthesises rtl/snostep_ctrl.sv to sky130_fd_sc_hd cells and writes build/logic/ctrl.v and build/logic/ctrl.spice |
+| `make model-mismatch`, `make touchstone` | the model's runs outside CI (see Model) |
+| `make plots` | draws the datasheet's curves in doc/plots/ from the records of a whole sign-off run in build/signoff/snostep/ |
 | `make layout` | draws the attenuator core (layout/core.py) and extracts it with its resistance (layout/extract.py) into build/layout/ |
 | `make block-NAME CORNER=C` | runs the block bench bench/NAME.sp (switch, pads, amp, bias, drivers) at corner C, in build/bench/NAME-C/ |
 | `make crossed` | runs every block bench at each crossed corner of bench/crossed.toml |
@@ -202,13 +266,25 @@ core's series resistance at the same four corners.
 
 The benches are in bench/ and signoff/snostep.toml. states, trim, p1db, ip1db, stability, noise,
 func_tt and func are command benches (python/snostep/benches.py) that write their own decks around the
-macro, and the others are plain ngspice decks, some with a post script (python/snostep/posts.py).
+macro, model is the model bench (python/snostep/modelbench.py), logic runs the Icarus testbench
+(python/snostep/logicbench.py) and flow runs the OpenROAD flow (flow/run.py). The others are plain
+ngspice decks, some with a post script (python/snostep/posts.py).
 The two-port benches take each state's S-parameters from one operating point (an `sp` analysis),
 and the function and compression benches run the two directions as two ngspice processes side by
 side. The function benches' decks are also written to bench/func_tt.sp and bench/func.sp (`make
 decks`) for a run by hand, with both directions one after the other. A corner's model
 header for the block benches is composed from PDK_ROOT in the same way as the kit's combined library
 (python/snostep/corners.py), so no deck names a path of the kit.
+
+Planted faults are patches in tests/faults/, each applied by signoff to a copy of the project, which
+must then fail the named check:
+
+| fault | patch | caught by |
+|---|---|---|
+| the reference's start-up device disconnected | startup_disconnected.patch | startup_current |
+| the 8 dB pad's series resistor given the 4 dB pad's length | pad8_series.patch | rms_error (0.89 to 1.15 dB over the corners), and model_rms_error (the model predicts 0.89 to 1.13 dB) |
+| DIR decoded with the wrong polarity | dir_polarity.patch | logic_bench (132 failed checks) |
+| a gate resistor of one arm shorted in the drawing | arm_gate_short.patch (signoff/core.toml) | lvs of the core, open (signoff/pending) |
 
 The crossed corners of bench/crossed.toml (ss transistors with low resistors and capacitors, ff
 transistors with high ones, and ff at 85 C and 1.62 V) are not sign-off corners. They are run by

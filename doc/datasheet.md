@@ -4,8 +4,9 @@ snostep is a 6-bit step attenuator (0 to 31.5 dB in 0.5 dB steps) with one bidir
 between two 50 ohm ports, for one element of a 2.4 GHz phased-array radar on SKY130. Pins and blocks
 are described in the README. Every figure on this page is a schematic figure from one whole
 `signoff run signoff/snostep.toml` of this tree in a clean clone (the attenuator core is drawn, but
-the macro's rows still simulate its schematic). The plots are drawn from that run's records by
-python/snostep/plots.py (`make plots`), and are generated files.
+the macro's rows still simulate its schematic, and the control logic is simulated as the kit's
+standard cells). The plots are drawn from that run's records by python/snostep/plots.py
+(`make plots`), and are generated files.
 
 ## Operating conditions
 
@@ -25,17 +26,17 @@ are listed in signoff/pending.
 | parameter | condition | tt | worst | limit | unit |
 |---|---|---|---|---|---|
 | RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.13 | 0.31 (ss_cold) | 0.5 max | dB |
-| RMS attenuation error, mismatch | 30 samples at tt | | 0.21 (sample 18) | 0.5 max | dB |
+| RMS attenuation error, mismatch | 30 samples at tt | | 0.22 (sample 19) | 0.5 max | dB |
 | RMS relative phase | 64 states, 2.4 GHz | 3.46 | 4.02 (ff_cold) | 6 max | deg |
 | smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.18 | 0.06 (ss_hot) | 0 min | dB |
-| smallest attenuation step, mismatch | 30 samples at tt | | 0.12 (sample 20) | 0 min (project row) | dB |
+| smallest attenuation step, mismatch | 30 samples at tt | | 0.10 (sample 16) | 0 min (project row) | dB |
 | return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 6.8 | 6.2 (ss_cold, not met) | 10 min | dB |
 | return loss, reference state | 2.2 to 2.6 GHz | 6.8 | 6.2 (ss_cold, not met) | 12 min (project row) | dB |
 | reference-state gain after trim | over supply and temperature, both directions | -0.63 to +0.42 | -1.39 (ff_cold, 85 C, 1.62 V, not met) | 0 +- 0.75 | dB |
 | forward minus reverse gain | trimmed code | -0.14 to -0.17 | -0.18 (ff_cold, -40 C, 1.98 V) | +-0.2 (project row) | dB |
 | output P1dB, RFA to RFB | reference state, bias settled | -0.7 | -4.9 (ss_hot) | -8 min | dBm |
 | output P1dB, RFB to RFA | reference state, bias settled | -3.1 | -7.8 (ss_hot) | -8 min | dBm |
-| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -49.9 | -44.9 (ss_cold, not met) | -45 max | dBc |
+| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -49.9 | -44.93 (ss_cold, not met) | -45 max | dBc |
 | power | EN high, code 15 | 34.4 | | 36 max | mW |
 | stability factor mu | 10 MHz to 20 GHz, code 15 | 1.063 | 1.058 (ss_hot) | 1.0 min | |
 | start-up time | VDD ramp of 1 us or 100 us, or EN | 2.2 | 3.5 (ss_cold) | 10 max | us |
@@ -44,12 +45,36 @@ are listed in signoff/pending.
 | trim code chosen | trim at 27 C, 1.8 V | 13 | 15 (ss_cold, ss_hot, clamped), 10 (ff_cold) | 0 to 15 | |
 | trim step | at the chosen code, tt | 0.14 | | 0.25 max (project budget) | dB |
 | trim range about code 8 | tt | -2.05 to +1.05 | | | dB |
+| control logic, testbench and reset test | 256 input combinations, EN low with the other inputs unknown | 0 failures | | 0 | |
+| control logic, worst slack | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate, 2 ns pin to pin | 0.149 (hold, fast) | | 0 min | ns |
+| control logic, routing and DRC violations | stock OpenROAD flow, sky130hd | 0 | | 0 | |
+
+## Model against transistors
+
+The model cascades two-ports of each cell, simulated at the same corner from the same netlist
+(README, Model). Each pair is model / transistors, from the model bench of the same run.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | limit | unit |
+|---|---|---|---|---|---|---|
+| RMS attenuation error, worse direction | 0.129 / 0.131 | 0.314 / 0.305 | 0.180 / 0.195 | 0.234 / 0.231 | | dB |
+| agreement in RMS attenuation error | 0.003 | 0.009 | 0.015 | 0.003 | 0.15 max | dB |
+| RMS relative phase, worse direction | 3.34 / 3.46 | 1.99 / 2.08 | 2.94 / 3.02 | 3.93 / 4.02 | | deg |
+| noise figure, reference state, code 8 | 9.42 / 9.32 | 8.68 / 8.58 | 10.94 / 10.82 | 7.36 / 7.27 | | dB |
+| trim code | 13 / 13 | 15 / 15 | 15 / 15 | 10 / 10 | | |
+
+Over 1,000 resistor-mismatch samples of the model at tt (`make model-mismatch`), the RMS error has
+a mean of 0.146 dB and a largest value of 0.241 dB, the smallest step never falls below 0.110 dB,
+and the trim picks code 12, 13 or 14.
 
 ## Curves
 
 Attenuation error against the ideal 0.5 dB per code at 2.4 GHz, at the trimmed code, both directions:
 
 ![attenuation error](plots/attenuation_error.png)
+
+Phase of S21 relative to the reference state at 2.4 GHz, at the trimmed code:
+
+![relative phase](plots/relative_phase.png)
 
 Worst return loss at RFA and RFB over every state and in the reference state:
 
@@ -59,3 +84,17 @@ Output power against available input power in the reference state (solid RFA to 
 RFA):
 
 ![compression](plots/compression.png)
+
+Reference-state gain at the code trimmed at 27 C and 1.8 V, at each supply and temperature corner of
+each process corner, with the limits of 0 +- 0.75 dB:
+
+![trimmed gain](plots/trimmed_gain.png)
+
+Reference-state noise figure at code 8 over the band (solid RFA to RFB, dashed RFB to RFA):
+
+![noise figure](plots/noise_figure.png)
+
+Attenuation error of each state from the model bench's own runs, transistors as lines and the model
+as points:
+
+![model against transistors](plots/model_against_transistors.png)
