@@ -16,10 +16,10 @@ vatt3 att3 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 8u 0 8.001u {vdd} 10u {
 vatt4 att4 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0 14u 0 14.001u {vdd})
 vatt5 att5 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 8u 0 8.001u {vdd} 10u {vdd} 10.001u 0 12u 0 12.001u {vdd} 14u {vdd} 14.001u 0 16u 0 16.001u {vdd})
 
-xctrl att0 att1 att2 att3 att4 att5 dir en a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n ai_n aib_n bo_n bob_n bi_n bib_n ao_n aob_n vdd 0 ctrl
-xdut a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n ai_n aib_n bo_n bob_n bi_n bib_n ao_n aob_n a0 a1 a2 a3 a3b a4 a4b a5 a5b ai aib bo bob bi bib ao aob vsw vdd 0 drivers
+xctrl att0 att1 att2 att3 att4 att5 dir en a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n fwd_n fwdb_n rev_n revb_n vdd 0 ctrl
+xdut a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n fwd_n fwdb_n rev_n revb_n a0 a1 a2 a3 a3b a4 a4b a5 a5b fwd fwdb rev revb vsw vdd 0 drivers
 
-* switch-cell gate loads
+* switch-cell gate loads, two on each arm line
 rg_a0 a0 g_a0 20k
 cg_a0 g_a0 0 0.3p
 rg_a1 a1 g_a1 20k
@@ -38,26 +38,26 @@ rg_a5 a5 g_a5 20k
 cg_a5 g_a5 0 0.3p
 rg_a5b a5b g_a5b 20k
 cg_a5b g_a5b 0 0.3p
-rg_ai ai g_ai 20k
-cg_ai g_ai 0 0.3p
-rg_aib aib g_aib 20k
-cg_aib g_aib 0 0.3p
-rg_bo bo g_bo 20k
-cg_bo g_bo 0 0.3p
-rg_bob bob g_bob 20k
-cg_bob g_bob 0 0.3p
-rg_bi bi g_bi 20k
-cg_bi g_bi 0 0.3p
-rg_bib bib g_bib 20k
-cg_bib g_bib 0 0.3p
-rg_ao ao g_ao 20k
-cg_ao g_ao 0 0.3p
-rg_aob aob g_aob 20k
-cg_aob g_aob 0 0.3p
+rg_fwd fwd g_fwd 20k
+rg_fwd_2 fwd g_fwd_2 20k
+cg_fwd g_fwd 0 0.3p
+cg_fwd_2 g_fwd_2 0 0.3p
+rg_fwdb fwdb g_fwdb 20k
+rg_fwdb_2 fwdb g_fwdb_2 20k
+cg_fwdb g_fwdb 0 0.3p
+cg_fwdb_2 g_fwdb_2 0 0.3p
+rg_rev rev g_rev 20k
+rg_rev_2 rev g_rev_2 20k
+cg_rev g_rev 0 0.3p
+cg_rev_2 g_rev_2 0 0.3p
+rg_revb revb g_revb 20k
+rg_revb_2 revb g_revb_2 20k
+cg_revb g_revb 0 0.3p
+cg_revb_2 g_revb_2 0 0.3p
 
 .control
 set num_threads=1
-save v(vsw) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_a3b) v(g_a4) v(g_a4b) v(g_a5) v(g_a5b) v(g_ai) v(g_aib) v(g_bo) v(g_bob) v(g_bi) v(g_bib) v(g_ao) v(g_aob)
+save v(vsw) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_a3b) v(g_a4) v(g_a4b) v(g_a5) v(g_a5b) v(g_fwd) v(g_fwdb) v(g_rev) v(g_revb)
 tran 1n 38u 0 10n
 
 * vsw level, dip and ripple
@@ -79,16 +79,12 @@ compose expect_a4 values 0 1 0 1 0 1 1 1 1
 compose expect_a4b values 1 0 1 0 1 0 0 0 0
 compose expect_a5 values 0 1 0 0 1 1 1 1 1
 compose expect_a5b values 1 0 1 1 0 0 0 0 0
-compose expect_ai values 1 0 1 0 1 0 0 0 0
-compose expect_aib values 0 1 0 1 0 1 1 1 1
-compose expect_bo values 1 0 1 0 1 0 0 0 0
-compose expect_bob values 0 1 0 1 0 1 1 1 1
-compose expect_bi values 0 1 0 1 0 0 0 0 0
-compose expect_bib values 1 0 1 0 1 1 1 1 1
-compose expect_ao values 0 1 0 1 0 0 0 0 0
-compose expect_aob values 1 0 1 0 1 1 1 1 1
+compose expect_fwd values 1 0 1 0 1 0 0 0 0
+compose expect_fwdb values 0 1 0 1 0 1 1 1 1
+compose expect_rev values 0 1 0 1 0 0 0 0 0
+compose expect_revb values 1 0 1 0 1 1 1 1 1
 let errors = 0
-foreach out a0 a1 a2 a3 a3b a4 a4b a5 a5b ai aib bo bob bi bib ao aob
+foreach out a0 a1 a2 a3 a3b a4 a4b a5 a5b fwd fwdb rev revb
   let row = expect_$out
   let state = 0
   repeat 9

@@ -423,8 +423,11 @@ Two inverters a gate line
    gate line, so that each line kept the polarity of its logic output. The 34 extra devices made
    every transient of the whole circuit slower: func at tt took 178 s against 153 s with the
    former transistor gates (two runs side by side), and the whole sign-off run took 2,576 s in a
-   clean clone. The logic now gives the complement of each gate line and each driver is one
-   inverter, and func at tt takes 142 s with the same figure within 0.003 dB.
+   clean clone. The logic now gives the complement of each gate line, each driver is one
+   inverter, and the two arms that conduct together share their lines, so the logic has 13 cells
+   and the drivers 13 inverters where there were 17 cells and 34 inverters. func at tt takes 137 s
+   and ripple at tt 258 s (ripple took 276 s with the former gates and 336 s with the two-inverter
+   drivers), with the same figures within 0.003 dB.
 
 Level check counting whole vectors
    The drivers testbench first indexed a shell list variable (`expect_$out[state]`) in the

@@ -11,14 +11,10 @@ module snostep_ctrl (
   output logic       a4b_n,
   output logic       a5_n,
   output logic       a5b_n,
-  output logic       ai_n,
-  output logic       aib_n,
-  output logic       bo_n,
-  output logic       bob_n,
-  output logic       bi_n,
-  output logic       bib_n,
-  output logic       ao_n,
-  output logic       aob_n
+  output logic       fwd_n,
+  output logic       fwdb_n,
+  output logic       rev_n,
+  output logic       revb_n
 );
 
   logic [5:0] pad;
@@ -45,14 +41,10 @@ module snostep_ctrl (
   assign a5_n  = ~pad[5];
   assign a5b_n = pad[5];
 
-  // bridge arms, series and shunt
-  assign ai_n  = ~forward;
-  assign aib_n = forward;
-  assign bo_n  = ~forward;
-  assign bob_n = forward;
-  assign bi_n  = ~reverse;
-  assign bib_n = reverse;
-  assign ao_n  = ~reverse;
-  assign aob_n = reverse;
+  // bridge arms, series and shunt: fwd for ai and bo, rev for bi and ao
+  assign fwd_n  = ~forward;
+  assign fwdb_n = forward;
+  assign rev_n  = ~reverse;
+  assign revb_n = reverse;
 
 endmodule

@@ -6,8 +6,8 @@ module snostep_ctrl_tb;
   logic       dir;
   logic       en;
   logic a0_n, a1_n, a2_n, a3_n, a3b_n, a4_n, a4b_n, a5_n, a5b_n;
-  logic ai_n, aib_n, bo_n, bob_n, bi_n, bib_n, ao_n, aob_n;
-  logic [16:0] observed;
+  logic fwd_n, fwdb_n, rev_n, revb_n;
+  logic [12:0] observed;
 
   int checks = 0;
   int failures = 0;
@@ -15,10 +15,10 @@ module snostep_ctrl_tb;
   snostep_ctrl dut (.*);
 
   // gate lines, each the complement of its output
-  assign observed = ~{a0_n, a1_n, a2_n, a3_n, a3b_n, a4_n, a4b_n, a5_n, a5b_n, ai_n, aib_n, bo_n, bob_n, bi_n, bib_n, ao_n, aob_n};
+  assign observed = ~{a0_n, a1_n, a2_n, a3_n, a3b_n, a4_n, a4b_n, a5_n, a5b_n, fwd_n, fwdb_n, rev_n, revb_n};
 
   // reference model, in the order of observed
-  function automatic logic [16:0] model(logic [5:0] code, logic direction, logic enable);
+  function automatic logic [12:0] model(logic [5:0] code, logic direction, logic enable);
     logic [5:0] attenuating;
     logic forward;
     logic reverse;
@@ -33,10 +33,10 @@ module snostep_ctrl_tb;
     end
     return {attenuating[0], attenuating[1], attenuating[2],
             attenuating[3], !attenuating[3], attenuating[4], !attenuating[4], attenuating[5], !attenuating[5],
-            forward, !forward, forward, !forward, reverse, !reverse, reverse, !reverse};
+            forward, !forward, reverse, !reverse};
   endfunction
 
-  task automatic check(input string step, input logic [16:0] expected);
+  task automatic check(input string step, input logic [12:0] expected);
     #1;
     checks++;
     if ($isunknown(observed) || observed !== expected) begin

@@ -1,11 +1,11 @@
 .subckt snostep rfa rfb att0 att1 att2 att3 att4 att5 dir en trim0 trim1 trim2 trim3 vdd vss
 
 * control logic on vdd, gate levels on vsw
-xctrl att0 att1 att2 att3 att4 att5 dir en a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n ai_n aib_n bo_n bob_n bi_n bib_n ao_n aob_n vdd vss ctrl
-xdrivers a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n ai_n aib_n bo_n bob_n bi_n bib_n ao_n aob_n a0 a1 a2 a3 a3b a4 a4b a5 a5b ai aib bo bob bi bib ao aob vsw vdd vss drivers
+xctrl att0 att1 att2 att3 att4 att5 dir en a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n fwd_n fwdb_n rev_n revb_n vdd vss ctrl
+xdrivers a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n fwd_n fwdb_n rev_n revb_n a0 a1 a2 a3 a3b a4 a4b a5 a5b fwd fwdb rev revb vsw vdd vss drivers
 
 * attenuator core and bridge
-xcore rfa rfb ain aout a0 a1 a2 a3 a3b a4 a4b a5 a5b ai aib bo bob bi bib ao aob vsw vss core
+xcore rfa rfb ain aout a0 a1 a2 a3 a3b a4 a4b a5 a5b fwd fwdb fwd fwdb rev revb rev revb vsw vss core
 
 * gain stage
 xamp ain aout ibias vdd vss amp

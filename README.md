@@ -132,14 +132,15 @@ and build/logic/ctrl.spice, the subcircuit ctrl followed by the transistor netli
 cells that it uses (python/snostep/netlist.py maps each cell's pins by name). Both are generated and
 never committed. The whole-circuit benches simulate that subcircuit, and the stock OpenROAD flow
 places and routes the very same netlist (flow/run.py), then proves the routed netlist equal to it
-and it equal to the RTL. The kit's cell netlists carry no junction areas, so the copy gives each
+and it equal to the RTL. The port buffers that the flow adds are not in the simulated netlist. The kit's cell netlists carry no junction areas, so the copy gives each
 MOSFET the drain and source areas that the hand-drawn schematics use (0.29 um of diffusion beside
 each gate).
 
 When EN is low every pad attenuates and every arm is open, whatever the other pins are. Each
 output of ctrl is the complement of one gate line of the core, and spice/drivers.spice inverts it
-onto the VSW level with one inverter, beside the VSW filter. The table gives the gate lines, so
-ctrl's output for line x is x_n.
+onto the VSW level with one inverter, beside the VSW filter. The two arms that conduct together
+share one series and one shunt line. The table gives the gate lines, so ctrl's output for line x
+is x_n.
 
 | port | direction | function |
 |---|---|---|
@@ -149,15 +150,15 @@ ctrl's output for line x is x_n.
 | a0, a1, a2 | gate line | shunt switch of the 0.5, 1 and 2 dB T pads, 1 attenuates (ATT[k] or not EN) |
 | a3, a4, a5 | gate line | shunt legs of the 4, 8 and 16 dB pi pads, 1 attenuates (ATT[k] or not EN) |
 | a3b, a4b, a5b | gate line | bypass switches of the same pads, the complement of a3, a4 and a5 |
-| ai, bo | gate line | series switches of arms ai and bo, EN and not DIR |
-| aib, bob | gate line | shunt switches of the same arms, the complement |
-| bi, ao | gate line | series switches of arms bi and ao, EN and DIR |
-| bib, aob | gate line | shunt switches of the same arms, the complement |
+| fwd | gate line | series switches of arms ai and bo, EN and not DIR |
+| fwdb | gate line | shunt switches of the same arms, the complement of fwd |
+| rev | gate line | series switches of arms bi and ao, EN and DIR |
+| revb | gate line | shunt switches of the same arms, the complement of rev |
 | vdd, vss | supply | VDD and VSS |
 
 A self-checking Icarus testbench (rtl/snostep_ctrl_tb.sv) compares the block with a reference model
 over all 256 inputs, then holds EN low with every other input unknown and fails on any unknown or
-wrong output, and releases EN. The flow (sky130hd, 50 by 50 um, 13 logic cells and 25 port
+wrong output, and releases EN. The flow (sky130hd, 50 by 50 um, 13 logic cells and 21 port
 buffers) times the block at ss, 1.60 V, -40 C and at ff, 1.95 V, -40 C with a 5 % derate against a
 2 ns budget from every pin to every output, which flow/ctrl.sdc states with its reason. The slow
 Liberty file is the cold one because these cells are slower cold than hot at 1.60 V, and the fast
