@@ -121,7 +121,7 @@ def return_loss(tables_by_corner, out):
 def compression(run, out):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     pattern = re.compile(r"^# (fwd|rev) pin (\S+) dBm pout \S+ dBm at mid-hold, (\S+) dBm at its end$")
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
         sweeps = {"fwd": ([], []), "rev": ([], [])}
         for line in (run / "p1db" / corner / "command.log").read_text().splitlines():
             match = pattern.match(line)
@@ -131,7 +131,8 @@ def compression(run, out):
         for label, (pin, pout) in sweeps.items():
             if not pin:
                 raise measure.MeasureError(f"no {label} sweep in the p1db log at {corner}")
-            axis.plot(pin, pout, marker=".", linestyle="-" if label == "fwd" else "--", label=f"{corner} {label}")
+            axis.plot(pin, pout, marker=".", linestyle="-" if label == "fwd" else "--", color=f"C{index}",
+                      label=f"{corner} {label}")
     finish(figure, axis, out / "compression.png", "available input power (dBm)", "output power (dBm)", (-8,), 2)
 
 
