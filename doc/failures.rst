@@ -427,7 +427,8 @@ Two inverters a gate line
    inverter, and the two arms that conduct together share their lines, so the logic has 13 cells
    and the drivers 13 inverters where there were 17 cells and 34 inverters. func at tt takes 137 s
    and ripple at tt 258 s (ripple took 276 s with the former gates and 336 s with the two-inverter
-   drivers), with the same figures within 0.003 dB.
+   drivers), with the same figures within 0.003 dB. In the whole run, mu at code 15 moved from
+   1.058 to 1.054 at ss_hot with the shared lines.
 
 Level check counting whole vectors
    The drivers testbench first indexed a shell list variable (`expect_$out[state]`) in the

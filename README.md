@@ -32,10 +32,10 @@ worst corner, and a row marked open is listed in signoff/pending with its reason
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
 | RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.13 dB | 0.31 dB (ss_cold) | met |
-| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.22 dB (sample 19) | met |
+| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.23 dB (sample 22) | met |
 | RMS relative phase, 64 states | at most 6 deg | 3.46 deg | 4.02 deg (ff_cold) | met |
 | smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.18 dB | 0.06 dB (ss_hot) | met |
-| the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.10 dB (sample 16) | met |
+| the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.07 dB (sample 11) | met |
 | return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 6.77 dB | 6.18 dB (ss_cold) | open |
 | reference-state return loss (project row) | at least 12 dB | 6.77 dB | 6.18 dB (ss_cold) | open |
 | gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -0.63 to +0.25 dB | -1.39 dB (ff_cold, 85 C, 1.62 V) | open |
@@ -43,9 +43,9 @@ worst corner, and a row marked open is listed in signoff/pending with its reason
 | forward minus reverse gain (project row) | +-0.2 dB | -0.14 to -0.17 dB | -0.18 dB (ff_cold, -40 C, 1.98 V) | met |
 | output P1dB, RFA to RFB | at least -8 dBm | -0.74 dBm | -4.94 dBm (ss_hot) | met |
 | output P1dB, RFB to RFA | at least -8 dBm | -3.12 dBm | -7.76 dBm (ss_hot) | met |
-| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -49.9 dBc | -44.93 dBc (ss_cold) | open |
+| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -49.9 dBc | -44.92 dBc (ss_cold) | open |
 | power, code 15 | at most 36 mW | 34.4 mW | | met |
-| stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.063 | 1.058 (ss_hot) | met |
+| stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.060 | 1.054 (ss_hot) | met |
 | start-up time | at most 10 us | 2.2 us | 3.5 us (ss_cold) | met |
 | whole circuit from power-up, every bit, both directions | at most 1 dB | 0.28 dB | | met |
 | whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.25 dB | 0.58 dB (ss_cold) | met |
@@ -54,7 +54,7 @@ worst corner, and a row marked open is listed in signoff/pending with its reason
 | model against transistors, RMS attenuation error | at most 0.15 dB | 0.003 dB | 0.015 dB (ss_hot) | met |
 | model's predicted RMS error (project row) | at most 0.5 dB | 0.13 dB | 0.31 dB (ss_cold) | met |
 | control logic testbench and reset test, failures | 0 | 0 | | met |
-| control logic worst slack, slow and fast, 5 % derate | at least 0 ns | 0.149 ns (hold, fast) | | met |
+| control logic worst slack, slow and fast, 5 % derate | at least 0 ns | 0.154 ns (hold, fast) | | met |
 | control logic routing and DRC violations | 0 | 0 | | met |
 
 The drawn core (signoff/core.toml) passes Magic's and KLayout's DRC and its extraction matches the
@@ -196,7 +196,7 @@ on the labelled node itself with the net.
 
 | part | how the model takes it |
 |---|---|
-| resistor mismatch | sigma 0.12/sqrt(w l) for each res_generic_po bar of the pads and the gain stage (24 bars, w and l in um), the kit's mismatch coefficient read from its models at run time, each bar drawn on its own with a fixed seed. Each bar is raised and lowered by 1 % in runs of its own, and the cell's S-parameters follow to second order. On the largest draw of 1,000 (bars moved by up to 5.7 %) the model was within 0.0014 dB of the transistors in every state (tt) |
+| resistor mismatch | sigma 0.12/sqrt(w l) for each res_generic_po bar of the pads and the gain stage (24 bars, w and l in um), the kit's mismatch coefficient read from its models at run time, each bar drawn on its own with a fixed seed. Each bar is raised and lowered by 1 % in runs of its own, and the cell's S-parameters follow to second order. On the largest draw of 1,000 (bars moved by up to 5.7 %) the model was within 0.0014 dB of the transistors in every state (hand runs of the whole macro at tt with its bars altered) |
 | noise | the gain stage's noise parameters are fitted to .noise at seven source impedances (three more impedances, left out of the fit, were predicted within 0.0001 dB), the passive cells' noise follows from their own S-parameters at the corner temperature, and the correlation matrices are cascaded. The noise figure is referred to a 290 K source |
 | trim | the production trim of python/snostep/trim.py on the model, with the cells at 27 C and 1.8 V and the gain stage at codes 4 and 12 |
 
@@ -206,16 +206,17 @@ transistors'. In the last whole run (schematic), model and transistors read:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| RMS attenuation error, model / transistors (dB) | 0.129 / 0.131 | 0.314 / 0.305 | 0.180 / 0.195 | 0.234 / 0.231 |
-| agreement, worse direction (dB, at most 0.15) | 0.003 | 0.009 | 0.015 | 0.003 |
-| RMS relative phase (deg) | 3.34 / 3.46 | 1.99 / 2.08 | 2.94 / 3.02 | 3.93 / 4.02 |
+| RMS attenuation error, model / transistors (dB) | 0.129 / 0.131 | 0.314 / 0.306 | 0.180 / 0.194 | 0.234 / 0.232 |
+| agreement, worse direction (dB, at most 0.15) | 0.003 | 0.009 | 0.015 | 0.002 |
+| RMS relative phase (deg) | 3.34 / 3.45 | 1.99 / 2.08 | 2.94 / 3.02 | 3.93 / 4.02 |
 | noise figure, reference state, code 8 (dB) | 9.42 / 9.32 | 8.68 / 8.58 | 10.94 / 10.82 | 7.36 / 7.27 |
-| trim code (exact) | 13 (13.42) / 13 (13.16) | 15 (15.63) / 15 (15.57) | 15 (15.63) / 15 (15.57) | 10 (10.23) / 10 (9.89) |
+| trim code (exact) | 13 (13.42) / 13 (13.17) | 15 (15.65) / 15 (15.57) | 15 (15.65) / 15 (15.57) | 10 (10.20) / 10 (9.90) |
 
 Most of the remaining difference is the leakage through the open arms that the shunt loads leave
-out. With the open arms kept as whole two-ports in a nodal solution of the same cell data, the
-forward RMS error at tt reads 0.0928 dB against the cascade's 0.0960 and the transistors' 0.0926,
-and at ss_hot 0.1395 against 0.1296 and 0.1415. The model's noise figure is about 0.1 dB high,
+out. With the open arms kept as whole two-ports in a nodal solution of the same cell data (a hand
+calculation on the model bench's records, made before the control logic moved into standard
+cells), the forward RMS error at tt reads 0.0928 dB against the cascade's 0.0960 and the
+transistors' 0.0926, and at ss_hot 0.1395 against 0.1296 and 0.1415. The model's noise figure is about 0.1 dB high,
 because a conducting switch of the kit makes less noise in .noise than its conductance would at
 the device temperature (a closed arm by 0.058 dB, pi pads in the reference state by 0.03 to
 0.05 dB), and because the model's reference path loses about 0.04 dB more than the transistors'.
@@ -251,12 +252,14 @@ scikit-rf and gdstk, and `signoff` installed:
 | `make crossed` | runs every block bench at each crossed corner of bench/crossed.toml |
 | `make gmid` | writes the gm/ID tables of nfet_01v8 and pfet_01v8 to build/gmid/ |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`. Five whole CI runs of
-the same benches in a clean clone on 8 cores with an empty HOME took 1818, 1400, 1877, 1673 and
-1846 s (23 to 31 minutes) with identical figures, so the 30 minute aim is not held reliably
-(signoff/pending, ci_time). The longest jobs were the settled compression staircases (12 to 21
-minutes a corner with the machine loaded, the longest at ss_hot, where held levels are added below
-the first guess; 12 to 18 minutes in the last run). A 2-core machine has not been timed.
+CI runs `.ci/run`, which stops at once if iverilog, yosys or openroad is missing, installs the
+Python packages and calls `make check`. The last whole CI run of this tree in a clean clone on 8
+cores with an empty HOME took 1,919 s, and the tree before the model, the control logic and the
+flow took 1,899 s on the same machine just before it, so the 30 minute aim is still not held
+(signoff/pending, ci_time). In that run the model bench took 61 to 154 s a corner and the flow
+137 s on two cores, both beside the long transients, and the four planted faults took 124 s. The
+longest jobs were the settled compression staircases (16 to 21 minutes a corner, the longest at
+ss_hot, where held levels are added below the first guess). A 2-core machine has not been timed.
 
 Two configurations are signed off. signoff/snostep.toml (kind models) holds every row of the
 specification on the macro's transistor netlist at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
