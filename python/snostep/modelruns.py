@@ -130,13 +130,10 @@ def mismatch(count, corner_name, seed):
 
 def nominal_figures(passive, stage, trim_passive, probes, base):
     trimmed = trim.run(lambda code: modelbench.reference_gains(trim_passive, probes[code]), base)
-    centre = benches.BAND.index(benches.CENTRE)
-    errors, steps = [], []
-    for direction in benches.DIRECTIONS:
-        table = model.through_table(passive, direction, stage[trimmed.code])
-        errors.append(measure.rms_error_db(table[:, centre]))
-        steps.append(measure.min_step_db(table[:, benches.MONOTONIC]))
-    return trimmed.code, float(max(errors)), float(min(steps))
+    predicted = modelbench.figures({direction: model.through_table(passive, direction, stage[trimmed.code])
+                                    for direction in benches.DIRECTIONS})
+    return (trimmed.code, max(figure["error"] for figure in predicted.values()),
+            min(figure["step"] for figure in predicted.values()))
 
 
 def touchstone(corner_name):
