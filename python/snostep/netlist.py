@@ -174,10 +174,12 @@ def convert(design, kit, subcircuit, top=None):
     for name, cell in module.get("cells", {}).items():
         if cell["type"] not in kit:
             raise NetlistError(f"{name}: {cell['type']} is not a cell of the kit netlist")
-        lines.append(instance(name, cell, kit[cell["type"]][0], names))
-        if lines[-1].split()[0] in instances:
-            raise NetlistError(f"{name}: two cells are named {lines[-1].split()[0]} in SPICE")
-        instances.add(lines[-1].split()[0])
+        line = instance(name, cell, kit[cell["type"]][0], names)
+        label = line.split()[0]
+        if label in instances:
+            raise NetlistError(f"{name}: two cells are named {label} in SPICE")
+        instances.add(label)
+        lines.append(line)
     lines += [f".ends {subcircuit}", ""]
     for name in needed(kit, {cell["type"] for cell in module.get("cells", {}).values()}):
         ports, body = kit[name]
