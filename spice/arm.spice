@@ -10,9 +10,4 @@ rstrap_b node_b b sky130_fd_pr__res_generic_m1 w=2 l=6.4
 xshunt centre ground off vsw vss sw w={shunt_w} nf={shunt_nf}
 rreturn ground vss sky130_fd_pr__res_generic_m1 w=2 l=7.9
 
-* wire load estimates
-cwire_a a vss 4f
-cwire_b b vss 4f
-cwire_centre centre vss 3f
-
 .ends arm

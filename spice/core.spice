@@ -28,11 +28,4 @@ xarm_ao aout mid ao aob vsw vss arm switch_w=250 switch_nf=50 shunt_w=40 shunt_n
 xbleed_a rfa vss vss sky130_fd_pr__res_high_po w=1.41 l=7.6
 xbleed_b rfb vss vss sky130_fd_pr__res_high_po w=1.41 l=7.6
 
-* wire load estimates, 50 um of 2 um line at each port and at mid
-cwire_rfa rfa vss 7.5f
-cwire_rfb rfb vss 7.5f
-cwire_ain ain vss 7.5f
-cwire_aout aout vss 7.5f
-cwire_mid mid vss 7.5f
-
 .ends core

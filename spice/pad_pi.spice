@@ -1,9 +1,6 @@
 .subckt pad_pi a b att attb vsw vss series_w=8 series_l=10 series_r=4.406 shunt_w=5 shunt_l=10 shunt_r=7.238 cap_w=10 cap_l=10 bypass_w=400 bypass_nf=80 leg_w=60 leg_nf=12
 
 * poly bars carry both contact heads in r, 2*152 ohm over the licons of three rows
-* estimated poly load, 0.106 fF/um2 and 0.05 fF/um over the body and two 1.18 um heads
-.param series_load = {0.106e-15*series_w*(series_l+2.36) + 0.1e-15*(series_w+series_l+2.36)}
-.param shunt_load = {0.106e-15*shunt_w*(shunt_l+2.36) + 0.1e-15*(shunt_w+shunt_l+2.36)}
 
 * series resistor, straps 0.2 ohm at each end with li1 and mcon
 rstrap_a a node_a sky130_fd_pr__res_generic_m1 w=2 l=3.2
@@ -24,11 +21,5 @@ xshunt_b b leg_b sky130_fd_pr__res_generic_po w={shunt_w} l={shunt_l} r={shunt_r
 xphase_b b leg_b sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l}
 xleg_b leg_b ground_b att vsw vss sw w={leg_w} nf={leg_nf}
 rreturn_b ground_b vss sky130_fd_pr__res_generic_m1 w=2 l=7.9
-
-* wire and poly load estimates
-cwire_a a vss {4e-15 + series_load/2 + shunt_load/2}
-cwire_b b vss {4e-15 + series_load/2 + shunt_load/2}
-cwire_leg_a leg_a vss {1e-15 + shunt_load/2}
-cwire_leg_b leg_b vss {1e-15 + shunt_load/2}
 
 .ends pad_pi

@@ -1,9 +1,6 @@
 .subckt pad_t a b att vsw vss series_w=40 series_l=0.5 series_r=0.866 shunt_w=4 shunt_l=16 shunt_r=9.212 cap_w=8 cap_l=8 switch_w=30 switch_nf=6
 
 * poly bars carry both contact heads in r, 2*152 ohm over the licons of three rows
-* estimated poly load, 0.106 fF/um2 and 0.05 fF/um over the body and two 1.18 um heads
-.param series_load = {0.106e-15*series_w*(series_l+2.36) + 0.1e-15*(series_w+series_l+2.36)}
-.param shunt_load = {0.106e-15*shunt_w*(shunt_l+2.36) + 0.1e-15*(shunt_w+shunt_l+2.36)}
 
 * series bars, straps 0.2 ohm each with li1 and mcon
 * near the contact floor, well below the matched-tee value, because they stay in the reference path
@@ -18,11 +15,5 @@ xshunt centre leg sky130_fd_pr__res_generic_po w={shunt_w} l={shunt_l} r={shunt_
 xphase centre leg sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l}
 xswitch leg ground att vsw vss sw w={switch_w} nf={switch_nf}
 rreturn ground vss sky130_fd_pr__res_generic_m1 w=2 l=7.9
-
-* wire and poly load estimates
-cwire_a a vss {3e-15 + series_load/2}
-cwire_b b vss {3e-15 + series_load/2}
-cwire_centre centre vss {3e-15 + series_load + shunt_load/2}
-cwire_leg leg vss {1e-15 + shunt_load/2}
 
 .ends pad_t

@@ -14,19 +14,11 @@ xm d gate s well sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
 + ad={floor((nf+1)/2)*finger*diffusion} as={floor((nf+2)/2)*finger*diffusion}
 + pd={2*floor((nf+1)/2)*(finger+diffusion)} ps={2*floor((nf+2)/2)*(finger+diffusion)}
 
-* finger metal drain to source, from magic's capacitance extraction of lone cells of 15 to 500 um at 5 um fingers
-* the li1 strips beside each gate give most of it; wire load, left out of the lvs netlist
-cwire_finger d s {0.111e-15*w + 0.13e-15}
-
 * bias resistors, about 19 kohm each so the gate, p-well and tub float at rf
 * do not raise them much: near 90 kohm the pw2dn model, whose series resistance is picoohms,
 * makes the matrix ill-conditioned and the operating point puts a false 0.5 v on the p-well
 xrgate g gate vss sky130_fd_pr__res_high_po w=0.69 l={gate_res_l}
 xrbody well vss vss sky130_fd_pr__res_high_po w=0.69 l={body_res_l}
 xrwell tub vsw vss sky130_fd_pr__res_high_po w=0.69 l={well_res_l}
-
-* tub diodes: p-well ring 1.5 um round the active, deep n-well 1.2 um beyond it
-xdwell well tub sky130_fd_pr__model__parasitic__diode_pw2dn area={well_x*well_y} perim={2*(well_x+well_y)}
-xdtub vss tub sky130_fd_pr__model__parasitic__diode_ps2dn area={tub_x*tub_y} perim={2*(tub_x+tub_y)}
 
 .ends sw
