@@ -196,26 +196,33 @@ CYCLES = 5
 EDGE = 1e-9
 STEP = 10e-12  # 20 ps read 0.08 dB more compression than 10, 5 and 2 ps, which agree within 0.01 dB
 TAU = 25e-9  # slowest bias time constant of the gain stage under drive, 22.9 ns measured at ss, -40 C
+# the first held level starts from the small-signal bias and holds five time constants, and each later one starts
+# from the settled bias of the level 2 dB below, so three are enough there; both windows end a level's hold,
+# one time constant apart, so that their difference shows what is left of the settling
+FIRST_HOLD = 5 * TAU
+LATER_HOLD = 3 * TAU
 SCAN_HOLD = 4e-9
 EXTENSIONS = 2
 OFFSETS_COMPRESSION = (0, 2, 4)
 OFFSETS_EXPANSION = (-4, -2, 0)
 
 
-def staircase(corner, name, pins, direction, powers_dbm, hold):
-    """One transient at 2.4 GHz whose available input power steps through powers_dbm, each level
-    held for `hold` and reached with a 1 ns edge, so that the bias state carries over from one level
+def staircase(corner, name, pins, direction, powers_dbm, holds):
+    """One transient at 2.4 GHz whose available input power steps through powers_dbm, level k
+    held for holds(k) and reached with a 1 ns edge, so that the bias state carries over from one level
     to the next. The first level is small enough to leave the operating point as it is, so it is
-    held only for its windows. Returns the output power in dBm of each level in two windows, at the
-    middle and at the end of its hold."""
+    held only for its windows. Returns the output power in dBm of each level in two windows, one
+    ending a time constant before the end of its hold (at mid-hold where the hold is shorter than
+    two) and one at its end."""
     port, other = ("a", "b") if direction == 0 else ("b", "a")
     period = 1 / CENTRE
     points, windows, time = [], [], 0.0
     for index, power in enumerate(powers_dbm):
         amplitude = math.sqrt(8 * measure.Z0 * 1e-3 * 10 ** (power / 10))
-        length = hold if index else 2 * (CYCLES * period + 1e-9)
+        length = holds(index) if index else 2 * (CYCLES * period + 1e-9)
+        early = length - TAU if length >= 2 * TAU else length / 2
         points += [(time + (EDGE if index else 0.0), amplitude), (time + length, amplitude)]
-        windows.append((time + length / 2 - CYCLES * period, time + length - 0.5e-9 - CYCLES * period))
+        windows.append((time + early - 0.5e-9 - CYCLES * period, time + length - 0.5e-9 - CYCLES * period))
         time += length
     table = ", ".join(f"{t:.6g}, {a:.6g}" for t, a in points)
     body = harness.two_port_body(corner.vdd, pins).replace(
@@ -229,6 +236,10 @@ def staircase(corner, name, pins, direction, powers_dbm, hold):
             for pair in windows]
 
 
+def settled_holds(index):
+    return FIRST_HOLD if index == 1 else LATER_HOLD
+
+
 def settled_compression(corner, label, pins, direction, scan, offsets):
     """A fast scan of short holds finds where the gain has moved by 1 dB before the bias has
     settled. Settled staircases then hold levels about that point for five of the slowest bias
@@ -238,10 +249,10 @@ def settled_compression(corner, label, pins, direction, scan, offsets):
     2 dB apart below or above until two neighbouring held levels bracket the 1 dB change, so that
     the point is never drawn from the small-signal level. Returns the scan's input 1 dB point, and
     the levels with their output power in the middle and at the end of each long hold."""
-    early = staircase(corner, f"{label}_scan", pins, direction, scan, SCAN_HOLD)
+    early = staircase(corner, f"{label}_scan", pins, direction, scan, lambda index: SCAN_HOLD)
     guess, _ = measure.gain_change_point(scan, [end for _, end in early])
     first = [round(guess + offset, 2) for offset in offsets]
-    reference, *outputs = staircase(corner, f"{label}_settled", pins, direction, [scan[0]] + first, 5 * TAU)
+    reference, *outputs = staircase(corner, f"{label}_settled", pins, direction, [scan[0]] + first, settled_holds)
     held = dict(zip(first, outputs))
 
     def bracketed():
@@ -255,7 +266,7 @@ def settled_compression(corner, label, pins, direction, scan, offsets):
         levels = sorted(held)
         more = [round(levels[0] - 4, 2), round(levels[0] - 2, 2)] if below else [round(levels[-1] + 2, 2), round(levels[-1] + 4, 2)]
         print(f"# {label}: the held levels do not bracket a 1 dB change, so {more[0]:g} and {more[1]:g} dBm are added")
-        _, *outputs = staircase(corner, f"{label}_settled{extension}", pins, direction, [scan[0]] + more, 5 * TAU)
+        _, *outputs = staircase(corner, f"{label}_settled{extension}", pins, direction, [scan[0]] + more, settled_holds)
         held.update(zip(more, outputs))
     if not bracketed()[0]:
         raise measure.MeasureError(f"{label}: no two held levels bracket a 1 dB change of gain")
@@ -266,7 +277,8 @@ def settled_compression(corner, label, pins, direction, scan, offsets):
 def p1db(corner):
     code = trim_search(corner)
     scan = [-25, -15, -12, -10, -8, -6, -4, -2, 0, 2, 4, 6]
-    print(f"# each level of the settled staircase is held for {5 * TAU * 1e9:.0f} ns, five of the slowest bias time constants")
+    print(f"# the first level of each settled staircase is held for {FIRST_HOLD * 1e9:.0f} ns and each later one for "
+          f"{LATER_HOLD * 1e9:.0f} ns, against {TAU * 1e9:.0f} ns for the slowest bias time constant")
     labels = {direction: "fwd" if direction == 0 else "rev" for direction in DIRECTIONS}
     # one ngspice a direction, side by side, because each record is long
     with concurrent.futures.ThreadPoolExecutor(len(DIRECTIONS)) as pool:
@@ -277,10 +289,10 @@ def p1db(corner):
         guess, levels, outputs = runs[direction].result()
         print(f"# {label}: 1 dB change at {guess:.2f} dBm in before the bias settles")
         for power, (middle, end) in zip(levels, outputs):
-            print(f"# {label} pin {power:g} dBm pout {middle:.3f} dBm at mid-hold, {end:.3f} dBm at its end")
+            print(f"# {label} pin {power:g} dBm pout {middle:.3f} dBm a time constant before its end, {end:.3f} dBm at its end")
         _, op_middle = measure.p1db(levels, [middle for middle, _ in outputs])
         ip, op = measure.p1db(levels, [end for _, end in outputs])
-        say(f"op1db_{label}_mid_hold_dbm", op_middle)
+        say(f"op1db_{label}_early_dbm", op_middle)
         say(f"ip1db_{label}_dbm", ip)
         say(f"op1db_{label}_dbm", op)
 
@@ -291,12 +303,12 @@ def ip1db(corner):
                                                  OFFSETS_EXPANSION)
     print(f"# 1 dB change at {guess:.2f} dBm in before the bias settles")
     for power, (middle, end) in zip(levels, outputs):
-        print(f"# pin {power:g} dBm pout {middle:.3f} dBm at mid-hold, {end:.3f} dBm at its end")
+        print(f"# pin {power:g} dBm pout {middle:.3f} dBm a time constant before its end, {end:.3f} dBm at its end")
     # the 31.5 dB state can expand rather than compress, as the off bypass switches open up
     point_middle, _ = measure.gain_change_point(levels, [middle for middle, _ in outputs])
     point, sign = measure.gain_change_point(levels, [end for _, end in outputs])
     print(f"# gain {'expands' if sign > 0 else 'compresses'} by 1 dB at {point:.2f} dBm in")
-    say("att_ip1db_mid_hold_dbm", point_middle)
+    say("att_ip1db_early_dbm", point_middle)
     say("att_ip1db_dbm", point)
 
 

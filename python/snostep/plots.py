@@ -120,7 +120,7 @@ def return_loss(tables_by_corner, out):
 
 def compression(run, out):
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    pattern = re.compile(r"^# (fwd|rev) pin (\S+) dBm pout \S+ dBm at mid-hold, (\S+) dBm at its end$")
+    pattern = re.compile(r"^# (fwd|rev) pin (\S+) dBm pout \S+ dBm a time constant before its end, (\S+) dBm at its end$")
     for index, corner in enumerate(CORNERS):
         sweeps = {"fwd": ([], []), "rev": ([], [])}
         for line in (run / "p1db" / corner / "command.log").read_text().splitlines():
