@@ -14,9 +14,9 @@ def early_gain(pin):
 
 
 def fake_staircase(calls, early, settled):
-    def staircase(corner, name, pins, direction, powers_dbm, hold):
-        calls.append((name, list(powers_dbm), hold))
-        gain = early if hold == benches.SCAN_HOLD else settled
+    def staircase(corner, name, pins, direction, powers_dbm, holds):
+        calls.append((name, list(powers_dbm), [holds(index) for index in range(1, len(powers_dbm))]))
+        gain = early if holds(1) == benches.SCAN_HOLD else settled
         return [(gain(power), gain(power)) for power in powers_dbm]
     return staircase
 
@@ -28,7 +28,9 @@ def test_settled_levels_are_added_below_an_early_guess(monkeypatch):
                                                          (0, 2, 4))
     assert guess == pytest.approx(19.0)
     assert [name for name, _, _ in calls] == ["test_scan", "test_settled", "test_settled1", "test_settled2"]
-    assert all(hold == pytest.approx(5 * benches.TAU) for _, _, hold in calls[1:])
+    for _, _, holds in calls[1:]:
+        assert holds[0] == pytest.approx(5 * benches.TAU)
+        assert all(hold == pytest.approx(3 * benches.TAU) for hold in holds[1:])
     point, sign = measure.gain_change_point(levels, [end for _, end in outputs])
     assert sign == 1 and point == pytest.approx(14.0)
 
