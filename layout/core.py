@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import itertools
 import json
 import math
 import re
@@ -27,6 +28,8 @@ BELOW = {MCON: LI, VIA1: MET1, VIA2: MET2, VIA3: MET3}
 ABOVE = {MCON: MET1, VIA1: MET2, VIA2: MET3, VIA3: MET4}
 METALS = [LI, MET1, MET2, MET3, MET4]
 UP = {LI: MCON, MET1: VIA1, MET2: VIA2, MET3: VIA3}
+
+DEVICES = {DIFF, POLY_RES, CAPM}
 
 GRID = 0.005
 SEGMENT_GAP = 0.5
@@ -133,7 +136,11 @@ def snap(value):
 
 
 class Frame:
-    """Places local coordinates: shifted by (x, y) and mirrored where sx or sy is -1."""
+    """Places local coordinates: shifted by (x, y) and mirrored where sx or sy is -1.
+    Device shapes drawn into the core grow the box of the instance named by Frame.owner."""
+
+    owner = None
+    boxes = {}
 
     def __init__(self, cell, x=0.0, y=0.0, sx=1, sy=1, swap=False):
         self.cell, self.x, self.y, self.sx, self.sy, self.swap = cell, snap(x), snap(y), sx, sy, swap
@@ -152,6 +159,9 @@ class Frame:
         box = (snap(min(ax, bx)), snap(min(ay, by)), snap(max(ax, bx)), snap(max(ay, by)))
         if box[2] > box[0] and box[3] > box[1]:
             self.cell.add(gdstk.rectangle(box[:2], box[2:], layer=layer[0], datatype=layer[1]))
+            if layer in DEVICES and Frame.owner and self.cell.name == "core":
+                old = Frame.boxes.get(Frame.owner, box)
+                Frame.boxes[Frame.owner] = (min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3]))
         return box
 
     def label(self, layer, text, x, y):
@@ -447,7 +457,7 @@ class Core:
                                        "grow": 1.03, "well_at": ring, "tub_at": tub_ring})
         bias = [(0.685, "vss", sizes.scope["body_res_l"]), (3.085, "vsw", sizes.scope["well_res_l"]),
                 (cell.exits["gate"], gate, sizes.scope["gate_res_l"])]
-        self.columns[frame.sy].append((origin, top, bias))
+        self.columns[frame.sy].append((origin, top, bias, Frame.owner))
         return cell
 
     def strap(self, frame, x0, y0, x1, y1, length, plain=False, grow=(0.0, 0.0)):
@@ -526,6 +536,7 @@ class Core:
     # tiles
 
     def pad_t(self, x0, name, rail, tub):
+        Frame.owner = name
         _, nodes, pad, circuits = self.instances[name]
         series_a, series_b = pad["xseries_a"], pad["xseries_b"]
         rows_a = contact_rows(f"{name}.xseries_a", series_a["w"], series_a.get("r"))[1]
@@ -558,6 +569,7 @@ class Core:
         return x0 + end + strap_b + 1.0, {-1: tubs}, plates
 
     def pad_pi(self, x0, name, rail, tub):
+        Frame.owner = name
         _, nodes, pad, circuits = self.instances[name]
         series, shunt = pad["xseries"], pad["xshunt_a"]
         rows = contact_rows(f"{name}.xseries", series["w"], series.get("r"))[1]
@@ -608,6 +620,7 @@ class Core:
         return x0 + width, {1: top_tubs, -1: [min(tubs), max(tubs)]}, [min(plates), max(plates)]
 
     def arm(self, frame, name, rail, tub, on, off):
+        Frame.owner = name
         _, nodes, arm, circuits = self.instances[name]
         series_a, series_b = switch_sizes(circuits, arm["xseries_a"]), switch_sizes(circuits, arm["xseries_b"])
         shunt = switch_sizes(circuits, arm["xshunt"])
@@ -659,7 +672,7 @@ class Core:
             edges[-1] += found
         lead(top, end - 0.5, -self.LANE - self.RF, 2 * axis - end + 0.5, -self.LANE + self.RF)
         lead(top, right - 4.0, -self.LANE - self.RF, right, self.RF)
-        self.ports = {"ain": (MET1, axis, 0.0), "aout": (MET1, axis, -self.LANE), "rfb": (MET1, right - 2.0, -self.LANE / 2)}
+        self.ports.update(ain=(MET1, axis, 0.0), aout=(MET1, axis, -self.LANE), rfb=(MET1, right - 2.0, -self.LANE / 2))
         self.axis = axis
         return right, {side: [min(found), max(found)] for side, found in edges.items()}, [x0, x0]
 
@@ -696,10 +709,12 @@ class Core:
         rail = max(depth + 2.0, self.LANE + self.RF + 1.0)
         tub = rail + 2.0 + 10.5
         self.plate_edge = -1e9
+        self.ports = {}
         x = 0.0
         for name in order:
             tile = self.pad_pi if "xseries" in self.instances[name][2].elements else self.pad_t
             x = self.place(tile, x, name, rail, tub)
+            self.ports[self.instances[name][1][1]] = (MET1, x - 0.5, 0.0)
         right = self.place(self.bridge, x, rail, tub)
         self.finish(right, rail)
 
@@ -709,6 +724,7 @@ class Core:
         # port bleeds: rfa at the left end, rfb beyond the bridge
         lead(top, -7.0, -self.RF, 0.5, self.RF)
         for name, x, y in (("xbleed_a", -6.0, 0.0), ("xbleed_b", right + 5.0, -self.LANE)):
+            Frame.owner = name
             values = self.instances[name][2]
             low = y - self.RF - 1.5 - (values["l"] + 4.16)
             high = high_po(top, x, low, values["w"], values["l"])
@@ -737,10 +753,11 @@ class Core:
     def stacks(self, vss_x, vsw_x, left):
         for side, columns in self.columns.items():
             frame = Frame(self.cell, sy=side)
-            base = max(side * origin.at(0, top)[1] for origin, top, _ in columns) + 2.0
+            base = max(side * origin.at(0, top)[1] for origin, top, _, _ in columns) + 2.0
             highest = base
             risers = []
-            for origin, top, bias in columns:
+            for origin, top, bias, owner in columns:
+                Frame.owner = owner
                 for local_x, net, length in bias:
                     x = origin.at(local_x, 0)[0]
                     exit_top = side * origin.at(0, top)[1]
@@ -779,6 +796,10 @@ def main():
     core.draw()
     args.out.parent.mkdir(parents=True, exist_ok=True)
     core.library.write_gds(args.out)
+    core.parts["cells"] = {name: [round(value, 2) for value in box] for name, box in sorted(Frame.boxes.items())}
+    for (a, first), (b, second) in itertools.combinations(core.parts["cells"].items(), 2):
+        if first[0] <= second[2] and second[0] <= first[2] and first[1] <= second[3] and second[1] <= first[3]:
+            sys.exit(f"core.py: the devices of {a} and {b} overlap, so the extraction's devices cannot be told apart by place")
     args.out.with_suffix(".json").write_text(json.dumps(core.parts, indent=1))
     box = core.cell.bounding_box()
     print(f"wrote {args.out}: {box[1][0] - box[0][0]:.1f} x {box[1][1] - box[0][1]:.1f} um")

@@ -274,6 +274,15 @@ def reduced(text, capacitance, res_ext, junctions=(), fingers=FINGERS):
     return "\n".join(body + devices_out + out + [".ends"]) + "\n"
 
 
+def cells(line, boxes):
+    """The cells of core.json whose box holds the drawn place that a device line's nodes carry, in units of 0.005 um."""
+    found = set()
+    for x, y in re.findall(r"\.x(m?\d+)y(m?\d+)t\d", line):
+        x, y = (int(value.replace("m", "-")) * 0.005 for value in (x, y))
+        found |= {name for name, (x0, y0, x1, y1) in boxes.items() if x0 - 0.01 <= x <= x1 + 0.01 and y0 - 0.01 <= y <= y1 + 0.01}
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description="extract the drawn core with its wire, via and contact resistance")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "layout" / "core.gds")
@@ -304,12 +313,16 @@ def main():
         for name in merged:
             group[name] = merged
     name = {label: next((one for one in sorted(members) if one in used), label) for label, members in group.items()}
-    ports = re.search(r"(?m)^\.subckt core\s+(.*)$", (args.spice / "core.spice").read_text())[1].split()
-    missing = [port for port in ports if name.get(port, port) not in used]
+    # ports and the nets between cells, which the model cuts at, keep their names
+    schematic = (args.spice / "core.spice").read_text()
+    ports = re.search(r"(?m)^\.subckt core\s+(.*)$", schematic)[1].split()
+    between = sorted({node for line in re.findall(r"(?m)^x\S+\s+(.*)$", schematic)
+                      for node in [word for word in line.split() if "=" not in word][:-1]} - set(ports))
+    missing = [net for net in ports + between if name.get(net, net) not in used]
     if missing:
-        sys.exit(f"extract.py: no net carries the ports {' '.join(missing)}")
+        sys.exit(f"extract.py: no net carries the names {' '.join(missing)}")
     text = re.sub(r"(?m)^\.subckt core\s*$", ".subckt core " + " ".join(ports), text, count=1)
-    for port in ports:
+    for port in ports + between:
         if name.get(port, port) != port:
             text = re.sub(rf"(?<=\s){re.escape(name[port])}(?=[.\s])", port, text)
             for label in group[port]:
@@ -321,6 +334,9 @@ def main():
     if diodes:
         lines += [re.sub(r"\b(well|tub)(\d+)\b", lambda match: name.get(match[0], match[0]), line) for line in tub_diodes(parts)]
     text = re.sub(r"(?m)^\.ends.*$", "\n".join(lines) + "\n.ends core", text, count=1)
+    unplaced = [line.split()[0] for line in text.splitlines() if line.startswith("X") and len(cells(line, parts["cells"])) > 1]
+    if unplaced:
+        sys.exit(f"extract.py: {' '.join(unplaced)} fall in more than one cell box of core.json")
     args.out.write_text("* core, extracted by Magic with resistance; straps and tub diodes added by layout/extract.py\n" + text)
     print(f"wrote {args.out}")
 
