@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 import skrf
@@ -52,20 +54,23 @@ def test_shunt_50_ohm_across_a_matched_line():
 
 # macro assembled from ideal cells
 
-def ideal_cells(bi_loss_db=0.0):
+def ideal_cells(bi_loss_db=0.0, inductors=()):
     """Matched pads of 0.5 dB per code in the chain order of the core, thru arms with an open arm of
-    high isolation, and an optional loss in arm_bi, which only the reverse direction crosses."""
-    order = [("xpad16", 5, "rfa", "n16"), ("xpad05", 0, "n16", "n05"), ("xpad4", 3, "n05", "n4"),
+    high isolation, and an optional loss in arm_bi, which only the reverse direction crosses. With
+    inductors, the two-ports from RFA to core_a and from RFB to core_b."""
+    core_a, core_b = ("core_a", "core_b") if inductors else ("rfa", "rfb")
+    order = [("xpad16", 5, core_a, "n16"), ("xpad05", 0, "n16", "n05"), ("xpad4", 3, "n05", "n4"),
              ("xpad1", 1, "n4", "n1"), ("xpad8", 4, "n1", "n8"), ("xpad2", 2, "n8", "mid")]
     pads = [model.Pad(name, bit, (a, b), np.array([thru(), matched_pi(0.5 * 2 ** bit)])) for name, bit, a, b in order]
     points = len(FREQUENCY)
     isolation = model.s_from_abcd(model.shunt(np.full(points, 1e-7j)) @ series(np.full(points, 1e9))
                                   @ model.shunt(np.full(points, 3e-7j)))
     arms = []
-    for name, ends in ("xarm_ai", ("mid", "ain")), ("xarm_bo", ("aout", "rfb")), ("xarm_bi", ("rfb", "ain")), ("xarm_ao", ("aout", "mid")):
+    for name, ends in ("xarm_ai", ("mid", "ain")), ("xarm_bo", ("aout", core_b)), ("xarm_bi", (core_b, "ain")), ("xarm_ao", ("aout", "mid")):
         closed = matched_pi(bi_loss_db) if name == "xarm_bi" and bi_loss_db else thru()
         arms.append(model.Arm(name, ends, np.array([isolation, closed])))
-    return model.Cells(FREQUENCY, 27.0, pads, arms)
+    ports = [model.Port(f"xport_{end}", (f"rf{end}", f"core_{end}"), s) for end, s in zip("ab", inductors)]
+    return model.Cells(FREQUENCY, 27.0, pads, arms, inductors=ports)
 
 
 def ideal_amp(gain=2.0):
@@ -92,6 +97,24 @@ def test_each_direction_crosses_its_own_arms():
     s = model.macro_s(cells_, 1, ideal_amp(), [0])
     assert measure.db(s[0, 1, 0, 1]) == pytest.approx(3.0206, abs=1e-3)
     assert abs(s[0, 1, 1, 0]) < 1e-3
+
+
+def test_port_inductors_sit_between_the_pins_and_the_core():
+    # a 10 ohm series resistor with 10 mS across its core end, and a matched 1 dB pad
+    points = len(FREQUENCY)
+    uneven = model.s_from_abcd(series(np.full(points, 10.0)) @ model.shunt(np.full(points, 0.01 + 0j)))
+    cells_ = ideal_cells(inductors=(uneven, matched_pi(1.0)))
+    steps = model.route(cells_, 0)
+    assert [step[0] for step in steps[:3]] == ["net", "port", "net"] and steps[2][1] == "core_a"
+    assert [step[0] for step in steps[-3:]] == ["net", "port", "net"] and steps[-1][1] == "rfb"
+    loss = measure.db(uneven[1, 1, 0]) - 1.0
+    for direction in (0, 1):
+        gain = model.through_table(cells_, direction, ideal_amp(), [0])[0, 1]
+        assert measure.db(gain) == pytest.approx(6.0206 + loss, abs=1e-4)
+        # behind RFA the macro is matched in both directions, so RFA sees the inductor's own a side
+        s = model.macro_s(cells_, direction, ideal_amp(), [0])[0]
+        assert np.allclose(s[:, 0, 0], uneven[:, 0, 0], atol=1e-4)
+        assert not np.allclose(s[:, 0, 0], uneven[:, 1, 1], atol=1e-2)
 
 
 def test_open_arm_loads_its_two_nets():
@@ -233,20 +256,35 @@ def test_damaged_two_port_record_fails(tmp_path, damage):
 
 # the cut of the netlist
 
-def project_netlist():
+PORT_TEXT = ".subckt port a b vss\nxspiral a b ct vss sky130_fd_pr__ind_03_90\n.ends port\n"
+
+
+def top_text(inductors):
+    """The project's top level with or without the port inductors from each pin to the core."""
+    text = re.sub(r"(?m)^xport_\w+ .*\n", "", harness.TOP.read_text()).replace("xcore core_a core_b ", "xcore rfa rfb ")
+    if inductors:
+        lines = "xport_a rfa core_a vss port\nxport_b rfb core_b vss port\n"
+        text = text.replace("xcore rfa rfb ", "xcore core_a core_b ").replace(".ends snostep", lines + ".ends snostep")
+    return text
+
+
+def project_netlist(inductors=True):
     spice = harness.ROOT / "spice"
     text = "\n".join((spice / f"{cell}.spice").read_text() for cell in ("sw", "pad_t", "pad_pi", "arm", "core", "amp"))
-    return cells.cut(text, harness.TOP.read_text())
+    return cells.cut(text + PORT_TEXT, top_text(inductors))
 
 
-def test_cut_follows_the_core():
-    netlist = project_netlist()
-    assert [pad.ends for pad in netlist.pads] == [("rfa", "n16"), ("n16", "n05"), ("n05", "n4"), ("n4", "n1"),
+@pytest.mark.parametrize("inductors", [False, True])
+def test_cut_follows_the_core(inductors):
+    netlist = project_netlist(inductors)
+    core_a, core_b = ("core_a", "core_b") if inductors else ("rfa", "rfb")
+    assert [pad.ends for pad in netlist.pads] == [(core_a, "n16"), ("n16", "n05"), ("n05", "n4"), ("n4", "n1"),
                                                   ("n1", "n8"), ("n8", "mid")]
     assert [pad.bit for pad in netlist.pads] == [5, 0, 3, 1, 4, 2]
-    assert {arm.ends for arm in netlist.arms} == {("mid", "ain"), ("aout", "rfb"), ("rfb", "ain"), ("aout", "mid")}
-    assert set(netlist.loads) == {"rfa", "rfb", "ain", "aout", "mid"}
-    assert len(netlist.loads["rfa"]) == 3 and len(netlist.loads["ain"]) == 2
+    assert {arm.ends for arm in netlist.arms} == {("mid", "ain"), ("aout", core_b), (core_b, "ain"), ("aout", "mid")}
+    assert set(netlist.loads) == {"rfa", "rfb", "ain", "aout", core_a, core_b}
+    assert [part.name for part in netlist.loads[core_a]][0] == "xbleed_a"
+    assert [cell.ends for cell in netlist.inductors] == ([("rfa", "core_a"), ("rfb", "core_b")] if inductors else [])
     pad8 = netlist.pads[4]
     assert [(bar.name, bar.width, bar.length) for bar in pad8.bars][0] == ("xseries", 10.0, 10.75)
     assert sum(len(pad.bars) for pad in netlist.pads) == 18
@@ -261,6 +299,7 @@ def test_cells_are_driven_into_their_states():
     assert lines["xpad16_0"][3:5] == ["0", "vsw"] and lines["xpad16_1"][3:5] == ["vsw", "0"]
     assert lines["xpad05_0"][3] == "0" and lines["xpad05_1"][3] == "vsw"
     assert lines["xarm_ai_0"][3:5] == ["0", "vsw"] and lines["xarm_ai_1"][3:5] == ["vsw", "0"]
+    assert lines["xport_a_0"] == ["xport_a_0", "xport_a_0_a", "xport_a_0_b", "0", "port"] and "xport_a_1" not in lines
 
 
 def test_model_table_record_keeps_each_state(tmp_path):

@@ -1,6 +1,7 @@
 """The model's cells, cut from the netlist that the rows simulate at the named nets of the core, and
 the decks that simulate them."""
 import ast
+import json
 import math
 import operator
 import re
@@ -10,13 +11,19 @@ from pathlib import Path
 import numpy as np
 
 from snostep import benches, corners, harness, measure, model
-from snostep.netlist import logical_lines
+from snostep.netlist import logical_lines, number
 
 BAR = "sky130_fd_pr__res_generic_po"
 MISMATCH_PARAMETER = f"sw_mm_{BAR}"
 MISMATCH_FILE = Path("continuous") / "models_global.spice"
 PADS = ("pad_pi", "pad_t")
 ARMS = ("arm",)
+PORT = "port"
+SCHEMATIC = [harness.ROOT / "spice" / f"{cell}.spice" for cell in ("core", "pad_t", "pad_pi", "arm")]
+LAYOUT = harness.ROOT / "build" / "layout" / "core.json"
+# um per step of Magic's grid, in which the extraction names each device terminal's drawn place
+MAGIC_UNIT = 0.005
+PLACE = re.compile(r"\.x(m?\d+)y(m?\d+)t\d+$")
 # control ports of a cell, and whether each is high in the cell's active state (attenuating or conducting)
 CONTROLS = {"att": True, "attb": False, "on": True, "off": False}
 STEP = 0.01
@@ -154,9 +161,215 @@ def bars_of(subckt, params, owner):
 
 
 @dataclass
+class Core:
+    """The core's pads and arms and the loads on its signal nets, in the core's own net names. Cells
+    cut out of an extraction are subcircuits of their own, in definitions, and coupling holds the
+    capacitance between cells that the cut puts to ground on each side."""
+    pads: list
+    arms: list
+    loads: list
+    definitions: str = ""
+    coupling: float = 0.0
+
+
+def core_cells(library, schematic=None, boxes=None):
+    """The core's cells from its schematic, or cut out of its extraction at the nets between cells.
+    An extraction is cut by the schematic core (spice/ by default) and the drawn cells' boxes (from
+    the layout's core.json by default)."""
+    if not drawn(library):
+        return schematic_cells(library["core"], library)
+    if schematic is None:
+        schematic = subcircuits("\n".join(path.read_text() for path in SCHEMATIC))
+    if boxes is None:
+        if not LAYOUT.is_file():
+            raise ValueError(f"the core is an extraction, and {LAYOUT} that places its cells is missing")
+        boxes = json.loads(LAYOUT.read_text()).get("cells")
+        if not boxes:
+            raise ValueError(f"{LAYOUT} gives no cells")
+    return extracted_cells(library["core"], schematic, boxes)
+
+
+def drawn(library):
+    """Whether the library's core is an extraction rather than the schematic's pads and arms."""
+    if "core" not in library:
+        raise ValueError("the netlist holds no core subcircuit")
+    return not any(element(line).model in PADS + ARMS for line in library["core"].body)
+
+
+def schematic_cells(core, library):
+    pads, arms, loads = [], [], []
+    for line in core.body:
+        part = element(line)
+        if part.model in PADS + ARMS:
+            subckt = library[part.model]
+            cell = Cell(part.name, part.model, subckt.ports, dict(zip(subckt.ports, part.nodes)), part.params,
+                        bars_of(subckt, part.params, part.name))
+            (pads if part.model in PADS else arms).append(cell)
+        else:
+            loads.append(part)
+    return Core(pads, arms, loads)
+
+
+def place(node):
+    """The drawn place in um that an extracted node carries in its name, or None."""
+    match = PLACE.search(node)
+    if not match:
+        return None
+    return tuple(int(text.replace("m", "-")) * MAGIC_UNIT for text in match.groups())
+
+
+def box_of(node, spot, boxes, margin=0.01):
+    inside = [name for name, (x0, y0, x1, y1) in boxes.items()
+              if min(x0, x1) - margin <= spot[0] <= max(x0, x1) + margin
+              and min(y0, y1) - margin <= spot[1] <= max(y0, y1) + margin]
+    if len(inside) != 1:
+        raise ValueError(f"{node} is drawn at ({spot[0]:g}, {spot[1]:g}) um, inside {len(inside)} cells")
+    return inside[0]
+
+
+def owners(parts, shared, boxes):
+    """The cell of each extracted node: a device terminal's from its drawn place, and a node without a
+    place (a strap end, a well, a floating strip) from the cell of what it joins, through resistors and
+    devices first, then through the most capacitance. Nets between cells have no owner."""
+    home = {}
+    for part in parts:
+        for node in part.nodes:
+            spot = place(node)
+            if spot is not None:
+                home[node] = box_of(node, spot, boxes)
+    unplaced = {node for part in parts for node in part.nodes} - set(home) - set(shared) - {"0"}
+
+    conductive = [part for part in parts if part.name[0] != "c"]
+    changed = True
+    while changed:
+        changed = False
+        for part in conductive:
+            found = {home[node] for node in part.nodes if node in home}
+            unknown = [node for node in part.nodes if node in unplaced and node not in home]
+            if unknown and len(found) > 1:
+                raise ValueError(f"{part.name} joins {', '.join(unknown)} to the cells {', '.join(sorted(found))}")
+            if unknown and found:
+                home.update((node, next(iter(found))) for node in unknown)
+                changed = True
+
+    capacitors = [part for part in parts if part.name[0] == "c"]
+    changed = True
+    while changed:
+        changed = False
+        weights = {}
+        for part in capacitors:
+            for node, other in (part.nodes, part.nodes[::-1]):
+                if node in unplaced and node not in home and other in home:
+                    weights.setdefault(node, {}).setdefault(home[other], 0.0)
+                    weights[node][home[other]] += number(part.model)
+        for node, cells in weights.items():
+            home[node] = max(cells, key=lambda name: (cells[name], name))
+            changed = True
+    return home
+
+
+def halved(part):
+    """A resistor of half the value: a number, or a kit resistor of half the length."""
+    try:
+        return Element(part.name, part.nodes, f"{number(part.model) / 2:.6g}", {})
+    except ValueError:
+        if "l" not in part.params:
+            raise ValueError(f"{part.name}: a resistor that the cut cannot halve") from None
+        return Element(part.name, part.nodes, part.model, {**part.params, "l": f"{value(part.params['l'], {}) / 2:.6g}"})
+
+
+def extracted_cells(core, schematic, boxes):
+    """The extracted core cut into the cells of the schematic core. Each element goes to the cell
+    that holds its nodes. A resistor of a net between cells that joins two cells is halved, and each
+    half runs from its end to the net's label node, which both cells hold as a port. A capacitor
+    that joins two cells, or a cell and a net that the cell has no port for, becomes one capacitor to
+    vss on each side. The elements on the core's nets alone become loads."""
+    plan = [element(line) for line in schematic["core"].body]
+    missing = sorted(part.name for part in plan if part.name not in boxes)
+    if missing:
+        raise ValueError(f"the layout gives no box for {', '.join(missing)}")
+    boxes = {part.name: boxes[part.name] for part in plan}
+    ports = {}
+    for part in plan:
+        kind = schematic.get(part.model)
+        ports[part.name] = dict(zip(part.nodes, kind.ports)) if kind else {node: node for node in part.nodes}
+    shared = set(core.ports) | {node for part in plan for node in part.nodes}
+    signal = {node for part in plan if part.model in PADS + ARMS for node in part.nodes[:2]}
+
+    parts = [element(line) for line in core.body]
+    home = owners(parts, shared, boxes)
+    bodies = {part.name: [] for part in plan}
+    loose, coupling = [], 0.0
+
+    def to_ground(part):
+        live = 0
+        for side, node in enumerate(part.nodes):
+            piece = Element(f"{part.name}_{side}", [node, "vss"], part.model, {})
+            if node in home:
+                bodies[home[node]].append(piece)
+            elif node in signal:
+                loose.append(piece)
+            live += node in home or node in signal
+        return number(part.model) if live > 1 else 0.0
+
+    for part in parts:
+        cells = {home[node] for node in part.nodes if node in home}
+        bare = {node for node in part.nodes if node in shared}
+        if len(cells) == 1 and bare <= set(ports[next(iter(cells))]):
+            bodies[cells.pop()].append(part)
+        elif not cells:
+            loose.append(part)
+        elif part.name[0] == "c":
+            coupling += to_ground(part)
+        elif part.name[0] == "r" and len(cells) == 2 and len({node.split(".")[0] for node in part.nodes}) == 1:
+            net = part.nodes[0].split(".")[0]
+            if net not in shared or any(net not in ports[cell] for cell in cells):
+                raise ValueError(f"{part.name} joins {' and '.join(sorted(cells))} on {net}, which is no net between them")
+            half = halved(part)
+            for side, node in enumerate(part.nodes):
+                bodies[home[node]].append(Element(f"{part.name}_{side}", [node, net], half.model, half.params))
+        else:
+            raise ValueError(f"{part.name} joins {', '.join(sorted(cells))} on no net between cells")
+
+    pads, arms, loads, definitions = [], [], [], []
+    for part in plan:
+        body = bodies[part.name]
+        if not body and part.model in PADS + ARMS:
+            raise ValueError(f"no extracted element lies in the box of {part.name}")
+        if not body:
+            continue
+        rename = ports[part.name]
+        lines = [piece.line(nodes=[rename.get(node, node) for node in piece.nodes]) for piece in body]
+        name = f"cut_{part.name}"
+        definitions.append("\n".join([f".subckt {name} {' '.join(dict.fromkeys(rename.values()))}", *lines, f".ends {name}"]))
+        if part.model in PADS + ARMS:
+            kind = schematic[part.model]
+            bars = [Bar(part.name, piece.name, value(piece.params["w"], {}), value(piece.params["l"], {}))
+                    for piece in body if piece.model == BAR]
+            cell = Cell(part.name, name, kind.ports, dict(zip(kind.ports, part.nodes)), {}, bars)
+            (pads if part.model in PADS else arms).append(cell)
+        else:
+            loads.append(Element(part.name, list(dict.fromkeys(part.nodes)), name, {}))
+
+    # the core's own nets: a capacitor between two signal nets goes to ground on each side
+    for part in loose:
+        touched = set(part.nodes) & signal
+        if len(touched) == 1:
+            loads.append(part)
+        elif len(touched) > 1 and part.name[0] == "c":
+            coupling += number(part.model)
+            loads += [Element(f"{part.name}_{side}", [node, "vss"], part.model, {})
+                      for side, node in enumerate(part.nodes) if node in signal]
+        elif touched:
+            raise ValueError(f"{part.name} joins the signal nets {', '.join(sorted(touched))} outside every cell")
+    return Core(pads, arms, loads, "\n".join(definitions) + "\n", coupling)
+
+
+@dataclass
 class Netlist:
-    """The core's pads and arms and the loads on the nets between them, with the gain stage, its
-    bias and the drivers as the top level joins them."""
+    """The core's pads and arms and the loads on the nets between them, with the port inductors,
+    the gain stage, its bias and the drivers as the top level joins them. definitions holds the
+    subcircuits of cells cut out of an extraction."""
     pads: list
     arms: list
     loads: dict
@@ -166,40 +379,49 @@ class Netlist:
     gain_bars: list
     amp_ports: tuple = ("ain", "aout")
     ports: tuple = ("rfa", "rfb")
+    inductors: list = field(default_factory=list)
+    definitions: str = ""
 
 
-def cut(netlist_text, top_text):
+def cut(netlist_text, top_text, schematic=None, boxes=None):
     library = subcircuits(netlist_text)
     top = subcircuits(top_text)
     if "core" not in library or "snostep" not in top:
         raise ValueError("the netlist holds no core or the top level no snostep subcircuit")
-    core_element = next((element(line) for line in top["snostep"].body if element(line).model == "core"), None)
+    parts = [element(line) for line in top["snostep"].body]
+    core_element = next((part for part in parts if part.model == "core"), None)
     if core_element is None:
         raise ValueError("the top level holds no core instance")
     outside = dict(zip(library["core"].ports, core_element.nodes))
 
     # pads, arms and the loads on the nets between them
-    pads, arms, loads = [], [], {}
-    for line in library["core"].body:
-        part = element(line)
-        nets = [outside.get(node, node) for node in part.nodes]
-        if part.model in PADS + ARMS:
-            subckt = library[part.model]
-            cell = Cell(part.name, part.model, subckt.ports, dict(zip(subckt.ports, nets)), part.params,
-                        bars_of(subckt, part.params, part.name))
-            (pads if part.model in PADS else arms).append(cell)
-            continue
-        add_load(loads, part, nets)
-    if not pads or len(arms) != 4:
-        raise ValueError(f"the core holds {len(pads)} pads and {len(arms)} arms, where the model cuts pads and four arms")
+    core = core_cells(library, schematic, boxes)
+    if not core.pads or len(core.arms) != 4:
+        raise ValueError(f"the core holds {len(core.pads)} pads and {len(core.arms)} arms, where the model cuts pads and four arms")
+    pads, arms = ([Cell(cell.name, cell.kind, cell.ports, {port: outside.get(net, net) for port, net in cell.nets.items()},
+                        cell.params, cell.bars) for cell in cells] for cells in (core.pads, core.arms))
+    loads = {}
+    for part in core.loads:
+        add_load(loads, part, [outside.get(node, node) for node in part.nodes])
+
+    # port inductors from each pin to the core
+    inductors = []
+    for part in parts:
+        if part.model == PORT:
+            if PORT not in library:
+                raise ValueError("the top level holds port inductors, and the netlist no port subcircuit")
+            ports = library[PORT].ports
+            inductors.append(Cell(part.name, PORT, ports, dict(zip(ports, part.nodes)), part.params, []))
+    inductors.sort(key=lambda cell: cell.ends)
+    if inductors and [cell.ends for cell in inductors] != [("rfa", outside["rfa"]), ("rfb", outside["rfb"])]:
+        raise ValueError("the port inductors do not run from rfa and rfb to the core")
 
     # top level: control logic and drivers, gain stage with its bias, and loads on the named nets
     # the drivers' inputs must be driven, because a floating buffer input pulls vsw down
-    named = {net for cell in pads + arms for net in cell.ends}
+    named = {net for cell in pads + arms + inductors for net in cell.ends}
     drivers, gain_stage = [], []
-    for line in top["snostep"].body:
-        part = element(line)
-        if part.model == "core":
+    for part in parts:
+        if part.model in ("core", PORT):
             continue
         if part.model in ("ctrl", "drivers"):
             drivers.append(part)
@@ -211,11 +433,12 @@ def cut(netlist_text, top_text):
     if amp is None or [part.model for part in drivers].count("drivers") != 1:
         raise ValueError("the top level has no gain stage between ain and aout, or not one drivers instance")
     gain_bars = bars_of(library[amp.model], amp.params, amp.name)
-    return Netlist(chain(pads), arms, loads, outside["vsw"], drivers, gain_stage, gain_bars)
+    return Netlist(chain(pads, outside["rfa"]), arms, loads, outside["vsw"], drivers, gain_stage, gain_bars,
+                   inductors=inductors, definitions=core.definitions)
 
 
 def add_load(loads, part, nets):
-    others = set(nets) - {"vss"}
+    others = set(nets) - {"vss", "0"}
     if len(others) != 1:
         raise ValueError(f"{part.name} is not a load from one net to vss")
     net = others.pop()
@@ -223,7 +446,7 @@ def add_load(loads, part, nets):
 
 
 def chain(pads, start="rfa"):
-    """The pads in order from RFA to MID."""
+    """The pads in order from the core's RFA to MID."""
     order, net, left = [], start, list(pads)
     while left:
         following = [pad for pad in left if pad.ends[0] == net]
@@ -260,14 +483,16 @@ def sp_ports(nodes):
 
 
 def passive_deck(netlist, vdd, sweep, name, bars):
-    """Every pad and arm in both of its states, each between two 50 ohm ports of its own, and each
-    net's loads on a port of their own, gates at the drivers' VSW level or at ground. All cells are
-    driven at once from their a ports, then from their b ports. With bars, two more pairs of runs
-    for each bar position, with that bar of every pad raised and then lowered by STEP."""
-    lines = ["vvdd vdd 0 dc {vdd}", harness.control_sources(harness.levels(), vdd), *top_lines(netlist.drivers)]
+    """Every pad and arm in both of its states and each port inductor, each between two 50 ohm
+    ports of its own, and each net's loads on a port of their own, gates at the drivers' VSW level
+    or at ground. All cells are driven at once from their a ports, then from their b ports. With
+    bars, two more pairs of runs for each bar position, with that bar of every pad raised and then
+    lowered by STEP."""
+    lines = [netlist.definitions, "vvdd vdd 0 dc {vdd}", harness.control_sources(harness.levels(), vdd),
+             *top_lines(netlist.drivers)]
     instances = []
-    for cell in netlist.pads + netlist.arms:
-        for state in (0, 1):
+    for cell in netlist.pads + netlist.arms + netlist.inductors:
+        for state in (0, 1) if cell.kind != PORT else (0,):
             instance = f"{cell.name}_{state}"
             wiring = {"a": f"{instance}_a", "b": f"{instance}_b", "vsw": netlist.vsw, "vss": "0"}
             for port in cell.ports:
@@ -426,9 +651,11 @@ def passive(corner, netlist, name, frequency, temp=None, vdd=None, bars=False):
 
     pads = [model.Pad(cell.name, cell.bit, cell.ends, states(cell)) for cell in netlist.pads]
     arms = [model.Arm(cell.name, cell.ends, states(cell)) for cell in netlist.arms]
+    inductors = [model.Port(cell.name, cell.ends, read_driven(corner.folder / f"{name}_{cell.name}_0", frequency))
+                 for cell in netlist.inductors]
     loads = {net: model.admittance(read_one_port(corner.folder / f"{name}_load_{net}.txt", frequency))
              for net in netlist.loads}
-    cells = model.Cells(frequency, temp, pads, arms, loads, netlist.ports, netlist.amp_ports)
+    cells = model.Cells(frequency, temp, pads, arms, loads, netlist.ports, netlist.amp_ports, inductors)
     altered = {}
     if bars:
         for cell in netlist.pads:

@@ -150,6 +150,14 @@ class Arm:
 
 
 @dataclass
+class Port:
+    """A port inductor from its pin (a) to the core (b)."""
+    name: str
+    ends: tuple
+    s: np.ndarray
+
+
+@dataclass
 class Cells:
     frequency: np.ndarray
     temp: float
@@ -158,10 +166,18 @@ class Cells:
     loads: dict = field(default_factory=dict)
     ports: tuple = ("rfa", "rfb")
     amp_ports: tuple = ("ain", "aout")
+    inductors: list = field(default_factory=list)
 
     @property
     def mid(self):
         return self.pads[-1].ends[1]
+
+    def behind(self, pin):
+        """The port inductor at a pin and the core's net behind it, or no inductor and the pin."""
+        for inductor in self.inductors:
+            if inductor.ends[0] == pin:
+                return inductor, inductor.ends[1]
+        return None, pin
 
     def arm(self, one, other):
         """The arm between two nets, and whether the signal crosses it from b to a."""
@@ -175,22 +191,34 @@ class Cells:
 
 def route(cells, direction):
     """The macro from its input port to its output port in the direction that DIR selects, as
-    ("net", name), ("pad", pad, reversed), ("arm", arm, reversed) and ("amp",) steps. The pads
-    are in the chain between RFA and MID, and DIR=0 sends RFA through MID, AIN, AOUT to RFB."""
+    ("net", name), ("pad", pad, reversed), ("arm", arm, reversed), ("port", inductor, reversed)
+    and ("amp",) steps. The pads are in the chain between the core's RFA and MID, and DIR=0 sends
+    RFA through MID, AIN, AOUT to RFB, each pin through its port inductor where there is one."""
     rfa, rfb = cells.ports
     ain, aout = cells.amp_ports
     mid = cells.mid
-    chain = [("net", rfa)]
+    port_a, core_a = cells.behind(rfa)
+    port_b, core_b = cells.behind(rfb)
+    chain = [("net", core_a)]
     for pad in cells.pads:
         chain += [("pad", pad, False), ("net", pad.ends[1])]
-    inward, outward = (mid, ain), (aout, rfb)
+    inward, outward = (mid, ain), (aout, core_b)
     if direction:
         chain = [(step[0], step[1], True) if step[0] == "pad" else step for step in reversed(chain)]
-        inward, outward = (rfb, ain), (aout, mid)
+        inward, outward = (core_b, ain), (aout, mid)
     into, into_reversed = cells.arm(*inward)
     out, out_reversed = cells.arm(*outward)
     bridge = [("arm", into, into_reversed), ("net", ain), ("amp",), ("net", aout), ("arm", out, out_reversed)]
-    return chain + bridge + [("net", rfb)] if not direction else [("net", rfb)] + bridge + chain
+    pin_a = [("net", rfa), ("port", port_a, False)] if port_a else []
+    pin_b = [("port", port_b, True), ("net", rfb)] if port_b else []
+    if not direction:
+        return pin_a + chain + bridge + [("net", core_b)] + pin_b
+    return turned(pin_b) + [("net", core_b)] + bridge + chain + turned(pin_a)
+
+
+def turned(steps):
+    """Steps walked the other way."""
+    return [(step[0], step[1], not step[2]) if step[0] == "port" else step for step in reversed(steps)]
 
 
 def conducting(cells, direction):
@@ -229,6 +257,8 @@ def macro_abcd(cells, direction, amp, states=STATES):
         elif step[0] == "arm":
             s = step[1].s[..., 1, :, :, :]
             matrices.append(abcd_from_s(flipped(s) if step[2] else s))
+        elif step[0] == "port":
+            matrices.append(abcd_from_s(flipped(step[1].s) if step[2] else step[1].s))
         else:
             matrices.append(abcd_from_s(np.expand_dims(amp, -4)))
     return cascade(matrices)
@@ -259,7 +289,12 @@ def noise_figure_db(cells, direction, amp, amp_noise, index, state=0):
         if step[0] == "amp":
             parts.append((abcd_from_s(amp[..., index, :, :]), amp_noise))
             continue
-        s = pad_states(step[1], [state])[..., 0, index, :, :] if step[0] == "pad" else step[1].s[..., 1, index, :, :]
+        if step[0] == "pad":
+            s = pad_states(step[1], [state])[..., 0, index, :, :]
+        elif step[0] == "arm":
+            s = step[1].s[..., 1, index, :, :]
+        else:
+            s = step[1].s[..., index, :, :]
         s = flipped(s) if step[2] else s
         parts.append((abcd_from_s(s), passive_noise(s, temp)))
     _, correlation = noise_cascade(parts)

@@ -1,5 +1,6 @@
 """Long runs of the model outside sign-off: resistor mismatch samples and Touchstone files of every state."""
 import argparse
+import dataclasses
 import os
 import sys
 import tomllib
@@ -17,22 +18,26 @@ TOUCHSTONE_BAND = np.linspace(2.0e9, 2.8e9, 81)
 
 
 class HandCorner(harness.Corner):
-    """A named corner of the project with the spice/ files as the netlist, run in its own folder."""
+    """A named corner of the project, run in its own folder, with the netlist that the rows sign: the
+    library cells' schematics, or a cell's extraction where the configuration gives one, and the
+    model files that the configuration includes."""
 
     def __init__(self, name, folder):
         entry = corners.corners().get(name)
         if entry is None:
             raise SystemExit(f"unknown corner {name}")
+        configuration = tomllib.loads(CONFIGURATION.read_text())
+        includes = [corners.ROOT / os.path.expandvars(path) for path in configuration.get("spice", {}).get("include", [])]
         self.name = name
-        self.header = corners.header(name)
+        self.header = corners.header(name) + "".join(f".include {path}\n" for path in includes)
         self.folder = folder
         self.vdd = float(entry["vdd"])
         self.temp = float(entry["temp"])
         folder.mkdir(parents=True, exist_ok=True)
-        configuration = tomllib.loads(CONFIGURATION.read_text())
         library = configuration["library"]
-        files = [library["schematic"].format(cell=cell) for cell in library["cells"]]
-        files += [cell["netlist"] for cell in configuration.get("cell", [])]
+        given = {cell["name"]: cell for cell in configuration.get("cell", [])}
+        files = [given.get(cell, {}).get("extracted") or library["schematic"].format(cell=cell) for cell in library["cells"]]
+        files += [cell["netlist"] for cell in given.values() if "netlist" in cell]
         self.netlist = folder / "cells.spice"
         self.netlist.write_text("\n".join((corners.ROOT / path).read_text() for path in files))
         (folder / ".spiceinit").write_text("\n".join(START_UP) + "\n")
@@ -50,7 +55,7 @@ def sampled_cells(passive, altered, deviations, bars):
         columns = [k for k, bar in enumerate(bars) if bar.owner == pad.name]
         sensitivities = [(*altered[pad.name, position], cells.STEP) for position in range(len(columns))]
         pads.append(model.Pad(pad.name, pad.bit, pad.ends, model.perturbed(pad.s, sensitivities, deviations[:, columns])))
-    return model.Cells(passive.frequency, passive.temp, pads, passive.arms, passive.loads, passive.ports, passive.amp_ports)
+    return dataclasses.replace(passive, pads=pads)
 
 
 def sampled_stage(stage, altered, deviations, bars, owner, code):
