@@ -1,9 +1,29 @@
 pad chain and bridge: reference series resistance, bit steps and phases, arm loss and isolation
-.include ../spice/sw.spice
 .include ../spice/pad_t.spice
 .include ../spice/pad_pi.spice
 .include ../spice/arm.spice
 .include ../spice/core.spice
+
+* the switch cell of spice/sw.spice with the tub junctions that its leaf schematic leaves to the extraction
+* keep the bias resistors near 19 kohm: near 90 kohm the pw2dn model, whose series resistance is picoohms,
+* makes the matrix ill-conditioned and the operating point puts a false 0.5 v on the p-well
+.subckt sw d s g vsw vss w=100 nf=20 gate_res_l=40 body_res_l=40 well_res_l=40
+.param finger = {w/nf}
+.param diffusion = 0.29
+xm d gate s well sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
++ ad={floor((nf+1)/2)*finger*diffusion} as={floor((nf+2)/2)*finger*diffusion}
++ pd={2*floor((nf+1)/2)*(finger+diffusion)} ps={2*floor((nf+2)/2)*(finger+diffusion)}
+xrgate g gate vss sky130_fd_pr__res_high_po w=0.69 l={gate_res_l}
+xrbody well vss vss sky130_fd_pr__res_high_po w=0.69 l={body_res_l}
+xrwell tub vsw vss sky130_fd_pr__res_high_po w=0.69 l={well_res_l}
+
+* p-well inside the n-well ring and deep n-well 1.03 um beyond it, as layout/core.py draws them
+.param well_x = {finger+3.28}
+.param well_y = {nf*0.44+3.67}
+.param grow = 1.03
+xdwell well tub sky130_fd_pr__model__parasitic__diode_pw2dn area={well_x*well_y} perim={2*(well_x+well_y)}
+xdtub vss tub sky130_fd_pr__model__parasitic__diode_ps2dn area={(well_x+2*grow)*(well_y+2*grow)} perim={2*(well_x+well_y+4*grow)}
+.ends sw
 
 vsw vsw 0 dc {vdd}
 vhigh high 0 dc {vdd}
@@ -46,7 +66,7 @@ rarm_off_load arm_off_b 0 50
 xarm_off arm_off_a arm_off_b 0 high vsw 0 arm
 
 * off capacitance of one arm switch
-xcoff coff_d coff_s 0 vsw 0 sw w=500 nf=100
+xcoff coff_d coff_s 0 vsw 0 sw w=250 nf=50
 vcoff_d coff_d 0 dc 0 ac 1
 vcoff_s coff_s 0 dc 0
 

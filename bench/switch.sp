@@ -1,8 +1,28 @@
 switch cell: on resistance, off capacitance, series loss and isolation, shunt compression
-.include ../spice/sw.spice
+
+* the switch cell of spice/sw.spice with the tub junctions that its leaf schematic leaves to the extraction
+* keep the bias resistors near 19 kohm: near 90 kohm the pw2dn model, whose series resistance is picoohms,
+* makes the matrix ill-conditioned and the operating point puts a false 0.5 v on the p-well
+.subckt sw d s g vsw vss w=100 nf=20 gate_res_l=40 body_res_l=40 well_res_l=40
+.param finger = {w/nf}
+.param diffusion = 0.29
+xm d gate s well sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
++ ad={floor((nf+1)/2)*finger*diffusion} as={floor((nf+2)/2)*finger*diffusion}
++ pd={2*floor((nf+1)/2)*(finger+diffusion)} ps={2*floor((nf+2)/2)*(finger+diffusion)}
+xrgate g gate vss sky130_fd_pr__res_high_po w=0.69 l={gate_res_l}
+xrbody well vss vss sky130_fd_pr__res_high_po w=0.69 l={body_res_l}
+xrwell tub vsw vss sky130_fd_pr__res_high_po w=0.69 l={well_res_l}
+
+* p-well inside the n-well ring and deep n-well 1.03 um beyond it, as layout/core.py draws them
+.param well_x = {finger+3.28}
+.param well_y = {nf*0.44+3.67}
+.param grow = 1.03
+xdwell well tub sky130_fd_pr__model__parasitic__diode_pw2dn area={well_x*well_y} perim={2*(well_x+well_y)}
+xdtub vss tub sky130_fd_pr__model__parasitic__diode_ps2dn area={(well_x+2*grow)*(well_y+2*grow)} perim={2*(well_x+well_y+4*grow)}
+.ends sw
 
 * arm and bypass widths, and the leg width of the 16 dB pad
-.param series_w=500 series_nf=100 bypass_w=300 bypass_nf=60 shunt_w=100 shunt_nf=20
+.param series_w=250 series_nf=50 bypass_w=300 bypass_nf=60 shunt_w=100 shunt_nf=20
 
 vsw vsw 0 dc {vdd}
 vgon gon 0 dc {vdd}
@@ -49,18 +69,16 @@ rltied line_tied 0 50
 .subckt sw_tied d s g vsw vss w=100 nf=20
 .param finger = {w/nf}
 .param diffusion = 0.29
-.param active_l = {nf*(0.15+diffusion)+diffusion}
-.param well_x = {active_l+3.0}
-.param well_y = {finger+3.0}
-.param tub_x = {well_x+2.4}
-.param tub_y = {well_y+2.4}
+.param well_x = {finger+3.28}
+.param well_y = {nf*0.44+3.67}
+.param grow = 1.03
 xm d gate s vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
 + ad={floor((nf+1)/2)*finger*diffusion} as={floor((nf+2)/2)*finger*diffusion}
 + pd={2*floor((nf+1)/2)*(finger+diffusion)} ps={2*floor((nf+2)/2)*(finger+diffusion)}
 xrgate g gate vss sky130_fd_pr__res_high_po w=0.69 l=40
 xrwell tub vsw vss sky130_fd_pr__res_high_po w=0.69 l=40
 xdwell vss tub sky130_fd_pr__model__parasitic__diode_pw2dn area={well_x*well_y} perim={2*(well_x+well_y)}
-xdtub vss tub sky130_fd_pr__model__parasitic__diode_ps2dn area={tub_x*tub_y} perim={2*(tub_x+tub_y)}
+xdtub vss tub sky130_fd_pr__model__parasitic__diode_ps2dn area={(well_x+2*grow)*(well_y+2*grow)} perim={2*(well_x+well_y+4*grow)}
 .ends sw_tied
 
 .control

@@ -19,15 +19,19 @@ NSDM, PSDM = (93, 44), (94, 20)
 LI, MCON = (67, 20), (67, 44)
 MET1, MET1_RES, VIA1 = (68, 20), (68, 13), (68, 44)
 MET2, VIA2, MET3, VIA3, MET4, CAPM = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+VIA4, MET5 = (71, 44), (72, 20)
 LABEL = {MET1: (68, 5), MET2: (69, 5)}
 
 # contact rule of the pad resistors: licon 0.17 at 0.34 pitch, 0.08 poly round, 152 ohm each
 LICON_OHMS = 152.0
-CUTS = {MCON: (0.17, 0.19), VIA1: (0.15, 0.17), VIA2: (0.2, 0.2), VIA3: (0.2, 0.2)}
-BELOW = {MCON: LI, VIA1: MET1, VIA2: MET2, VIA3: MET3}
-ABOVE = {MCON: MET1, VIA1: MET2, VIA2: MET3, VIA3: MET4}
-METALS = [LI, MET1, MET2, MET3, MET4]
-UP = {LI: MCON, MET1: VIA1, MET2: VIA2, MET3: VIA3}
+# Rows of a head are 0.2 um apart, not 0.17: Magic then keeps each row as its own contact and extracts the poly
+# between them as a ladder, where a merged array is one contact at its centre (1.03 ohm against 0.61 ohm for a
+# head of three rows on a 40 um bar).
+ROW_PITCH = 0.37
+CUTS = {MCON: (0.17, 0.19), VIA1: (0.15, 0.17), VIA2: (0.2, 0.2), VIA3: (0.2, 0.2), VIA4: (0.8, 0.8)}
+METALS = [LI, MET1, MET2, MET3, MET4, MET5]
+UP = {LI: MCON, MET1: VIA1, MET2: VIA2, MET3: VIA3, MET4: VIA4}
+ENCLOSURE = {MCON: 0.1, VIA1: 0.1, VIA2: 0.1, VIA3: 0.1, VIA4: 0.32}
 
 DEVICES = {DIFF, POLY_RES, CAPM}
 
@@ -196,7 +200,8 @@ class Frame:
         for metal in METALS[start:end + 1]:
             self.rect(metal, x0, y0, x1, y1)
         for metal in METALS[start:end]:
-            self.cuts(UP[metal], x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+            margin = ENCLOSURE[UP[metal]]
+            self.cuts(UP[metal], x0 + margin, y0 + margin, x1 - margin, y1 - margin)
 
 
 def ring(frame, layer, x0, y0, x1, y1, width):
@@ -364,12 +369,12 @@ def poly_bar(frame, x0, y0, width, length, rows):
     gives the x extents of both heads' contact rows, the length and the y extent of the contacts."""
     count = segments(width)
     unit = width / count
-    head = rows * 0.34 - 0.17 + 2 * 0.08
+    head = (rows - 1) * ROW_PITCH + 0.17 + 2 * 0.08
     first = y0 - (width + (count - 1) * SEGMENT_GAP) / 2
     dummy = min(unit, 1.0)
     frame.rect(POLY, x0, first - SEGMENT_GAP - dummy, x0 + 2 * head + length, first - SEGMENT_GAP)
     frame.rect(POLY, x0, 2 * y0 - first + SEGMENT_GAP, x0 + 2 * head + length, 2 * y0 - first + SEGMENT_GAP + dummy)
-    heads = [(x0 + 0.08, x0 + 0.08 + (rows - 1) * 0.34 + 0.17), (x0 + head + length + 0.08, x0 + head + length + 0.08 + (rows - 1) * 0.34 + 0.17)]
+    heads = [(x0 + 0.08, x0 + 0.08 + (rows - 1) * ROW_PITCH + 0.17), (x0 + head + length + 0.08, x0 + head + length + 0.08 + (rows - 1) * ROW_PITCH + 0.17)]
     for i in range(count):
         low = first + i * (unit + SEGMENT_GAP)
         frame.rect(POLY, x0, low, x0 + 2 * head + length, low + unit)
@@ -378,8 +383,8 @@ def poly_bar(frame, x0, y0, width, length, rows):
         for start, _ in heads:
             for r in range(rows):
                 for k in range(per_row(unit)):
-                    frame.rect(LICON, start + r * 0.34, bottom + k * 0.34, start + r * 0.34 + 0.17, bottom + k * 0.34 + 0.17)
-            frame.rect(NPC, start - 0.1, bottom - 0.1, start + (rows - 1) * 0.34 + 0.27, bottom + (per_row(unit) - 1) * 0.34 + 0.27)
+                    frame.rect(LICON, start + r * ROW_PITCH, bottom + k * 0.34, start + r * ROW_PITCH + 0.17, bottom + k * 0.34 + 0.17)
+            frame.rect(NPC, start - 0.1, bottom - 0.1, start + (rows - 1) * ROW_PITCH + 0.27, bottom + (per_row(unit) - 1) * 0.34 + 0.27)
     return heads, 2 * head + length, (first + unit / 2 - (per_row(unit) - 1) * 0.34 / 2 - 0.085, y0 + (y0 - first) - unit / 2 + (per_row(unit) - 1) * 0.34 / 2 + 0.085)
 
 
@@ -405,8 +410,17 @@ def mim(frame, x, y, width, length):
     return upper, lower
 
 
+def line(frame, x0, y0, x1, y1, top=MET5):
+    """The RF line: met1 up to top over the box, joined by via stacks; met5 only where it is 1.6 um wide both ways."""
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    if top == MET5 and min(x1 - x0, y1 - y0) < 1.6:
+        top = MET4
+    frame.via(MET1, top, x0, y0, x1, y1)
+    return frame.rect(MET1, x0, y0, x1, y1)
+
+
 def lead(frame, x0, y0, x1, y1):
-    """An RF wire on met1 and met2 in parallel."""
+    """A short wire on met1 and met2 in parallel, where a rail crosses above."""
     frame.rect(MET1, x0, y0, x1, y1)
     frame.rect(MET2, x0, y0, x1, y1)
     frame.cuts(VIA1, min(x0, x1) + 0.1, min(y0, y1) + 0.1, max(x0, x1) - 0.1, max(y0, y1) - 0.1, groups=3)
@@ -425,10 +439,11 @@ def substrate_tap(frame, x0, y0, x1, y1):
 
 
 class Core:
-    RF = 2.0
-    TOP_RAIL, TOP_TUB = 3.0, 14.6
-    PI_TUB = 6.0
-    LANE = 6.0
+    RF = 5.0
+    TOP_RAIL = RF + 1.0
+    TOP_TUB = TOP_RAIL + 11.6
+    PI_TUB = RF + 4.0
+    LANE = 2 * RF + 2.0
     WIDEN = 2.0
 
     def __init__(self):
@@ -488,9 +503,13 @@ class Core:
 
     # shunt leg: resistor and mim from the RF line down to a leg bar, then the switch
 
+    def pi_leg_top(self, series):
+        """Depth of a pi leg's top below the line, so that its mim keeps 1.34 um from the line's met3 (capm.11)."""
+        return max(series["w"] / 2, self.RF) + 0.5
+
     def leg_depth(self, resistor, capacitor, top, name):
         per_row, rows = contact_rows(name, resistor["w"], resistor.get("r"))
-        length = 2 * (rows * 0.34 + 0.15) + resistor["l"]
+        length = 2 * ((rows - 1) * ROW_PITCH + 0.49) + resistor["l"]
         return max(top + 0.6 + length + 1.03, top + 1.0 + max(capacitor["l"], 1.4) + 0.2) + 2.0
 
     def leg(self, frame, resistor, capacitor, switch, ret, top, reach, rail, tub, gate, name, neck=None):
@@ -543,7 +562,7 @@ class Core:
         rows_b = contact_rows(f"{name}.xseries_b", series_b["w"], series_b.get("r"))[1]
         width = series_a["w"]
         frame = Frame(self.cell, x0)
-        lead(frame, 0, -self.RF, 1.0, self.RF)
+        line(frame, 0, -self.RF, 1.0, self.RF)
         strap_a = pad["rstrap_a"]["l"] + 0.6
         self.strap(frame, 1.0, -1.0, 1.0 + strap_a, 1.0, pad["rstrap_a"]["l"])
 
@@ -554,11 +573,11 @@ class Core:
         heads_b, length_b, _ = poly_bar(frame, second, 0, width, series_b["l"], rows_b)
         for x0_head, x1_head, outward in ((*heads_a[0], 2.5), (heads_a[1][0], heads_b[0][1], 0), (*heads_b[1], -2.5)):
             box = head_contact(frame, x0_head, x1_head, *span, outward)
-            lead(Frame(self.cell), *box)
+            line(Frame(self.cell), *box, top=MET4)
         end = heads_b[1][1] + 2.53
         strap_b = pad["rstrap_b"]["l"] + 0.6
         self.strap(frame, end, -1.0, end + strap_b, 1.0, pad["rstrap_b"]["l"])
-        lead(frame, end + strap_b, -self.RF, end + strap_b + 1.0, self.RF)
+        line(frame, end + strap_b, -self.RF, end + strap_b + 1.0, self.RF)
 
         # shunt leg from the centre
         centre = (heads_a[1][0] + heads_b[0][1]) / 2
@@ -580,7 +599,7 @@ class Core:
 
         # widths: the chain, the two mirrored legs and the bypass return
         strap_a, strap_b = pad["rstrap_a"]["l"] + 0.6, pad["rstrap_b"]["l"] + 0.6
-        head = rows * 0.34 - 0.01
+        head = (rows - 1) * ROW_PITCH + 0.33
         chain = lead_a + strap_a + 0.95 + 2 * head + series["l"] + 0.95 + strap_b + 4.0
         legs = 2 * (attach + max(1.5 + finger + 3.32 + 2.8, shunt["w"] / 2 + 4.6 + pad["xphase_a"]["w"] + 2.3 + 0.7))
         bypass_finger = bypass.scope["w"] / bypass.scope["nf"]
@@ -588,7 +607,7 @@ class Core:
         width = max(chain, legs, around)
 
         frame = Frame(self.cell, x0)
-        lead(frame, 0, -self.RF, lead_a, self.RF)
+        line(frame, 0, -self.RF, lead_a, self.RF)
         self.strap(frame, lead_a, -1.0, lead_a + strap_a, 1.0, pad["rstrap_a"]["l"])
         start = lead_a + strap_a + 0.95
         heads, length, span = poly_bar(frame, start, 0, series["w"], series["l"], rows)
@@ -596,7 +615,7 @@ class Core:
         head_contact(frame, *heads[1], *span, -1.0)
         end = heads[1][1] + 1.03
         self.strap(frame, end, -1.0, end + strap_b, 1.0, pad["rstrap_b"]["l"])
-        lead(frame, end + strap_b, -self.RF, width, self.RF)
+        line(frame, end + strap_b, -self.RF, width, self.RF)
 
         # bypass switch above, its return strap over the chain to b
         top = Frame(self.cell, x0 + 3.0)
@@ -613,7 +632,7 @@ class Core:
         for side, x, suffix in ((1, attach, "a"), (-1, width - attach, "b")):
             found, plate = self.leg(Frame(self.cell, x0 + x, sx=side), pad[f"xshunt_{suffix}"], pad[f"xphase_{suffix}"],
                                     switch_sizes(circuits, pad[f"xleg_{suffix}"]), pad[f"rreturn_{suffix}"],
-                                    max(series["w"] / 2, self.RF) + 0.1, 0, rail, tub, nodes[2], f"{name}.xshunt_{suffix}",
+                                    self.pi_leg_top(series), 0, rail, tub, nodes[2], f"{name}.xshunt_{suffix}",
                                     neck=min(attach, lead_a - attach) - 0.5)
             tubs += found
             plates += plate
@@ -627,7 +646,7 @@ class Core:
         bus_end = tub + 2.82 - 4.0
         first = 2.8
         cell_a = self.switch(frame.moved(first, 0), series_a, tub, on, feed=(True, True), widen=self.WIDEN)
-        lead(frame, 0, -self.RF, first - 0.4, self.RF)
+        line(frame, 0, -self.RF, first - 0.4, self.RF)
         lead(frame, first - 4.4, -self.RF, first - 0.4, bus_end + 0.3)
 
         # node a to the centre, then on met2 and met3 over the shunt's source to the second switch
@@ -650,14 +669,14 @@ class Core:
         source = (third + cell_b.source_x[0] + 0.1, third + cell_b.source_x[1] - 0.1)
         self.strap(frame, source[0], 0, source[1], bus_end + 0.3, arm["rstrap_b"]["l"])
         end = third + cell_b.source_x[1] + 0.4
-        lead(frame, third + cell_b.source_x[0] - 0.4, -self.RF, end, self.RF)
+        line(frame, third + cell_b.source_x[0] - 0.4, -self.RF, end, self.RF)
         edges = sorted(frame.at(x, 0)[0] for x in (first + cell_a.well_outer[0], third + cell_b.well_outer[2]))
         return end, edges
 
     def bridge(self, x0, rail, tub):
         top = Frame(self.cell)
         self.bridge_start = x0
-        lead(top, x0, -self.LANE - self.RF, x0 + 4.0, self.RF)
+        line(top, x0, -self.LANE - self.RF, x0 + 4.0, self.RF)
         edges = {1: [], -1: []}
         end, found = self.arm(Frame(self.cell, x0 + 2.0), "xarm_ai", self.TOP_RAIL, self.TOP_TUB, "ai", "aib")
         end += x0 + 2.0
@@ -666,12 +685,12 @@ class Core:
         right = 2 * axis - x0
         found = self.arm(Frame(self.cell, right - 2.0, sx=-1), "xarm_bi", self.TOP_RAIL, self.TOP_TUB, "bi", "bib")[1]
         edges[1] += found
-        lead(top, end - 0.5, -self.RF, 2 * axis - end + 0.5, self.RF)
+        line(top, end - 0.5, -self.RF, 2 * axis - end + 0.5, self.RF)
         for name, origin, side, on, off in (("xarm_ao", end, -1, "ao", "aob"), ("xarm_bo", 2 * axis - end, 1, "bo", "bob")):
-            found = self.arm(Frame(self.cell, origin, -self.LANE, sx=side, sy=-1), name, rail - self.LANE, tub - self.LANE, on, off)[1]
+            found = self.arm(Frame(self.cell, origin, -self.LANE, sx=side, sy=-1), name, self.TOP_RAIL, self.TOP_TUB, on, off)[1]
             edges[-1] += found
-        lead(top, end - 0.5, -self.LANE - self.RF, 2 * axis - end + 0.5, -self.LANE + self.RF)
-        lead(top, right - 4.0, -self.LANE - self.RF, right, self.RF)
+        line(top, end - 0.5, -self.LANE - self.RF, 2 * axis - end + 0.5, -self.LANE + self.RF)
+        line(top, right - 4.0, -self.LANE - self.RF, right, self.RF)
         self.ports.update(ain=(MET1, axis, 0.0), aout=(MET1, axis, -self.LANE), rfb=(MET1, right - 2.0, -self.LANE / 2))
         self.axis = axis
         return right, {side: [min(found), max(found)] for side, found in edges.items()}, [x0, x0]
@@ -690,7 +709,7 @@ class Core:
                     + [self.plate_edge + 1.4 - plates[0]])
         shift = math.ceil(shift / 0.1) * 0.1
         if shift:
-            lead(Frame(self.cell), x, -self.RF, x + shift + 0.5, self.RF)
+            line(Frame(self.cell), x, -self.RF, x + shift + 0.5, self.RF)
         end, tubs, plates = tile(x + shift, *args)
         for side, edges in tubs.items():
             self.tub_edges[side] = max(self.tub_edges[side], edges[1])
@@ -703,7 +722,7 @@ class Core:
         for name in order:
             _, _, pad, _ = self.instances[name]
             if "xseries" in pad.elements:
-                depth = max(depth, self.leg_depth(pad["xshunt_a"], pad["xphase_a"], max(pad["xseries"]["w"] / 2, self.RF) + 0.1, f"{name}.xshunt_a"))
+                depth = max(depth, self.leg_depth(pad["xshunt_a"], pad["xphase_a"], self.pi_leg_top(pad["xseries"]), f"{name}.xshunt_a"))
             else:
                 depth = max(depth, self.leg_depth(pad["xshunt"], pad["xphase"], bar_half(pad["xseries_a"]["w"]), f"{name}.xshunt"))
         rail = max(depth + 2.0, self.LANE + self.RF + 1.0)
@@ -722,7 +741,7 @@ class Core:
         top = Frame(self.cell)
 
         # port bleeds: rfa at the left end, rfb beyond the bridge
-        lead(top, -7.0, -self.RF, 0.5, self.RF)
+        line(top, -7.0, -self.RF, 0.5, self.RF)
         for name, x, y in (("xbleed_a", -6.0, 0.0), ("xbleed_b", right + 5.0, -self.LANE)):
             Frame.owner = name
             values = self.instances[name][2]
@@ -736,12 +755,19 @@ class Core:
 
         # rails, substrate ties, stacks and the vss and vsw trunks
         left, vss_x, vsw_x = -12.0, right + 12.0, right + 16.0
-        top.rect(MET3, left, -(rail + 2.0), vss_x + 2.0, -rail)
+        top.rect(MET3, left, -(rail + 2.0), self.bridge_start - 1.0, -rail)
+        top.rect(MET3, right + 2.0, -(rail + 2.0), vss_x + 2.0, -rail)
         top.rect(MET3, self.bridge_start, self.TOP_RAIL, vss_x + 2.0, self.TOP_RAIL + 2.0)
+        top.rect(MET3, self.bridge_start, -self.LANE - self.TOP_RAIL - 2.0, vss_x + 2.0, -self.LANE - self.TOP_RAIL)
         substrate_tap(top, left, -(rail + 2.0), left + 3.0, -rail)
         substrate_tap(top, vss_x, -(rail + 2.0), vss_x + 2.0, -rail)
         self.stacks(vss_x, vsw_x, left)
         low, high = -self.bus_span[-1][1], self.bus_span[1][1]
+
+        # the legs' rail stops short of the bottom arms and reaches vss through the bottom bus at its left end
+        bus = self.bus_span[-1][0]
+        top.rect(MET3, left, -(bus + BUS_WIDTH), left + 2.0, -rail)
+        top.via(MET2, MET3, left, -(bus + BUS_WIDTH), left + 2.0, -bus)
         top.rect(MET3, vss_x, low, vss_x + 2.0, high)
         top.rect(MET4, vsw_x, low, vsw_x + 2.0, high)
 

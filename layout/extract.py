@@ -17,6 +17,33 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Magic 8.3 crashes in extresist on any layout that holds a metal resistor (68/13), so the straps are cut out of
 # met1 here, the rest is extracted with its resistance, and each strap goes back in as the kit's res_generic_m1.
+# Magic's resistances that can be left out, each as the tech file's lines. The kit's nfet model carries its own
+# source and drain resistance (rsh*nrd, 12.9 ohm a side of a 5 um finger against Magic's 13.2 ohm a strip of
+# licons, which serves two sides), so the diffusion contacts are always left out, lest they count twice.
+PARTS = {
+    "diffusion": [r"contact\s+ndc,nsc", r"resist\s+\(\*ndiff,nsd\)/active"],
+    "poly": [r"resist\s+\(allpolynonres\)/active"],
+    "licon": [r"contact\s+pc,xpc"],
+    "li": [r"resist\s+\(allli\)/locali"],
+    "mcon": [r"contact\s+mcon"],
+    "vias": [r"contact\s+m2c", r"contact\s+m3c", r"contact\s+via3", r"contact\s+via4"],
+    "metal": [r"resist\s+\(allm[1-5]\)/metal[1-5]"],
+}
+
+
+def technology(folder, left_out):
+    """A copy of the kit's Magic setup whose tech file gives the named parts a milliohm."""
+    magic = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic"
+    tech = (magic / "sky130A.tech").read_text()
+    for part in left_out:
+        for pattern in PARTS[part]:
+            tech = re.sub(rf"(?m)^(\s*{pattern}\s+)\d+", r"\g<1>1", tech)
+    (folder / "sky130A.tech").write_text(tech)
+    rc = (magic / "sky130A.magicrc").read_text().replace("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech", str(folder / "sky130A.tech"))
+    (folder / "sky130A.magicrc").write_text(rc)
+    return folder / "sky130A.magicrc"
+
+
 MAGIC = """crashbackups stop
 drc off
 gds read cut.gds
@@ -55,17 +82,27 @@ def cut_copy(gds, parts, path):
     library.write_gds(path)
 
 
-def tub_diodes(parts):
-    """The tub junctions that the switch schematic models, sized from the drawn p-well and deep n-well."""
-    lines = []
+# The tub junctions at their reverse bias in the circuit, deep n-well at VSW = 1.8 V and p-well and substrate at
+# 0 V: the kit's diode_pw2dn and diode_ps2dn at tt, F per um2 and F per um. Magic gives 0.12 fF/um2 for both at
+# zero bias and no sidewall, which is 0.42 and 0.74 times these on a 250 um arm switch. What is left: the kit's
+# figures move by -25 to +26 % from ff_cold to ss_hot and by 2 % over VSW 1.62 to 1.98 V, and the tub's sidewall
+# is taken at the deep n-well's edge, not at the n-well ring's outer edge, 0.4 um beyond it.
+WELL_JUNCTION = (0.2375e-15, 0.2653e-15)
+TUB_JUNCTION = (0.0376e-15, 0.6079e-15)
+
+
+def tub_junctions(parts):
+    """Capacitance of each tub's p-well to deep n-well and deep n-well to substrate junctions, from the drawn boxes."""
+    found = {}
     for n, tub in enumerate(parts["tubs"]):
         x0, y0, x1, y1 = tub["well"]
         grow = tub["grow"]
-        well = ((x1 - x0) * (y1 - y0), 2 * (x1 - x0 + y1 - y0))
-        deep = ((x1 - x0 + 2 * grow) * (y1 - y0 + 2 * grow), 2 * (x1 - x0 + y1 - y0 + 4 * grow))
-        lines.append(f"Xdwell{n} well{n} tub{n} sky130_fd_pr__model__parasitic__diode_pw2dn area={well[0]:.4g} perim={well[1]:.4g}")
-        lines.append(f"Xdtub{n} vss tub{n} sky130_fd_pr__model__parasitic__diode_ps2dn area={deep[0]:.4g} perim={deep[1]:.4g}")
-    return lines
+        width, height = x1 - x0, y1 - y0
+        well = WELL_JUNCTION[0] * width * height + WELL_JUNCTION[1] * 2 * (width + height)
+        deep = TUB_JUNCTION[0] * (width + 2 * grow) * (height + 2 * grow) + TUB_JUNCTION[1] * 2 * (width + height + 4 * grow)
+        found[f"tub{n}", f"well{n}"] = well
+        found[tuple(sorted((f"tub{n}", "vss")))] = deep
+    return found
 
 
 # the fingers of a switch, up to 100, merged into one device of m fingers: ngspice spends about 30 s reading 1,149
@@ -133,11 +170,30 @@ def merged_fingers(devices, size):
     return joins, lines
 
 
-def reduced(text, capacitance, res_ext, junctions=(), fingers=FINGERS):
+def merged_bars(devices):
+    """The parallel segments of each poly bar as one device of their summed width, each net's terminals joined:
+    left apart, every net with many terminals keeps a complete mesh after elimination.
+    devices: (place, words) of the res_generic_po lines, in order of place."""
+    bars = collections.defaultdict(list)
+    for place, words in devices:
+        values = dict(word.split("=") for word in words if "=" in word)
+        nets = tuple(node.split(".")[0] for node in terminals(words))
+        bars[nets, model(words), values["l"]].append((words, values))
+    joins, lines = [], []
+    for (nets, name, length), segments in bars.items():
+        for role in range(len(nets)):
+            joins.append([terminals(words)[role] for words, _ in segments])
+        first = segments[0][0]
+        width = sum(float(values["w"]) for _, values in segments)
+        lines.append(first[:first.index(name) + 1] + [f"w={width:.6g}", f"l={length}"])
+    return joins, lines
+
+
+def reduced(text, capacitance, res_ext, junctions=None, fingers=FINGERS):
     """The resistor network seen from the device terminals only, with each net's capacitance spread on its nodes.
     Wire RC at these ohms and femtofarads is far above 2.4 GHz, and the full network is too large for the state sweeps.
     The capacitance comes from the extraction without resistance, because extresist counts coupling twice.
-    Capacitors between the net pairs in junctions are dropped, because a diode stands for them.
+    junctions gives the capacitance between net pairs that stands for Magic's between them.
     Every node inside a net is eliminated, so the result does not hang on the order of Magic's node numbers,
     which changes from run to run; the kept nodes are named from the drawn place of their device."""
     resistors, capacitors, others, devices, shares = [], collections.Counter(), [], [], []
@@ -158,8 +214,10 @@ def reduced(text, capacitance, res_ext, junctions=(), fingers=FINGERS):
         words = line.split("**")[0].split()
         if line.startswith("C") and len(words) == 4:
             a, b = sorted(word.split(".")[0].rstrip("#") for word in words[1:3])
-            if a != b and (a, b) not in junctions:
+            if a != b:
                 capacitors[a, b] += farads(words[3])
+    for pair, value in (junctions or {}).items():
+        capacitors[pair] = value
 
     # each device's place: the drawn device whose terminals hold all of the spice line's nodes
     drawn = placed(res_ext)
@@ -180,7 +238,11 @@ def reduced(text, capacitance, res_ext, junctions=(), fingers=FINGERS):
     # kept nodes: device terminals and the labelled nodes of named nets; a run of fingers shares its terminals
     fets = [(place, words) for place, words in placed_words if "nfet" in model(words)]
     joins, fet_lines = merged_fingers(fets, fingers) if fingers > 1 else ([], [words for _, words in fets])
-    lines = [words for _, words in placed_words if "nfet" not in model(words)] + fet_lines
+    bars = [(place, words) for place, words in placed_words if model(words).endswith("res_generic_po")]
+    bar_joins, bar_lines = merged_bars(bars)
+    joins += bar_joins
+    lines = [words for _, words in placed_words if "nfet" not in model(words) and not model(words).endswith("res_generic_po")]
+    lines += bar_lines + fet_lines
     parent = {}
 
     def root(node):
@@ -288,21 +350,20 @@ def main():
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "layout" / "core.gds")
     parser.add_argument("--spice", type=Path, default=ROOT / "spice", help="folder of the switch schematic")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "layout" / "core_rc.spice")
+    parser.add_argument("--without", nargs="*", default=[], choices=sorted(set(PARTS) - {"diffusion"}),
+                        help="give these parts of Magic's resistance a milliohm, to split the series resistance")
     args = parser.parse_args()
     parts = json.loads(args.gds.with_suffix(".json").read_text())
-    rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     with tempfile.TemporaryDirectory() as folder:
+        rc = technology(Path(folder), ["diffusion", *args.without])
         cut_copy(str(args.gds), parts, Path(folder) / "cut.gds")
         (Path(folder) / "extract.tcl").write_text(MAGIC)
         run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], cwd=folder,
                              capture_output=True, text=True)
         if "EXTRACTED" not in run.stdout or not (Path(folder) / "core.spice").exists():
             sys.exit(f"extract.py: magic did not finish\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        # Magic gives the tub's well and substrate junctions as plain capacitance, which the tub diodes replace
-        diodes = "diode_pw2dn" in (args.spice / "sw.spice").read_text()
-        junctions = {pair for n in range(len(parts["tubs"])) for pair in (tuple(sorted((f"tub{n}", "vss"))), (f"tub{n}", f"well{n}"))} if diodes else set()
         text = reduced((Path(folder) / "core.spice").read_text(), (Path(folder) / "capacitance.spice").read_text(),
-                       (Path(folder) / "core.res.ext").read_text(), junctions)
+                       (Path(folder) / "core.res.ext").read_text(), tub_junctions(parts))
         aliases = re.findall(r'^equiv "([^"]+)" "([^"]+)"', (Path(folder) / "core.ext").read_text(), re.M)
 
     # every label of a net goes to the name that Magic gave the net
@@ -328,16 +389,14 @@ def main():
             for label in group[port]:
                 name[label] = port
 
-    # straps as the kit's metal resistors, and the tub diodes where the switch schematic has them
+    # straps as the kit's metal resistors
     lines = [f"Rstrap{n} {name.get(f'strap{n}a', f'strap{n}a')} {name.get(f'strap{n}b', f'strap{n}b')} sky130_fd_pr__res_generic_m1"
              f" w={strap['width']:g} l={strap['length']:g}" for n, strap in enumerate(parts["straps"])]
-    if diodes:
-        lines += [re.sub(r"\b(well|tub)(\d+)\b", lambda match: name.get(match[0], match[0]), line) for line in tub_diodes(parts)]
     text = re.sub(r"(?m)^\.ends.*$", "\n".join(lines) + "\n.ends core", text, count=1)
     unplaced = [line.split()[0] for line in text.splitlines() if line.startswith("X") and len(cells(line, parts["cells"])) > 1]
     if unplaced:
         sys.exit(f"extract.py: {' '.join(unplaced)} fall in more than one cell box of core.json")
-    args.out.write_text("* core, extracted by Magic with resistance; straps and tub diodes added by layout/extract.py\n" + text)
+    args.out.write_text("* core, extracted by Magic with resistance; straps added by layout/extract.py\n" + text)
     print(f"wrote {args.out}")
 
 

@@ -3,11 +3,6 @@
 * drawn geometry, um
 .param finger = {w/nf}
 .param diffusion = 0.29
-.param active_l = {nf*(0.15+diffusion)+diffusion}
-.param well_x = {active_l+3.0}
-.param well_y = {finger+3.0}
-.param tub_x = {well_x+2.4}
-.param tub_y = {well_y+2.4}
 
 * switch device: triode at vds 0, sized from ron*coff, not from gm/id
 xm d gate s well sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
@@ -15,8 +10,6 @@ xm d gate s well sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
 + pd={2*floor((nf+1)/2)*(finger+diffusion)} ps={2*floor((nf+2)/2)*(finger+diffusion)}
 
 * bias resistors, about 19 kohm each so the gate, p-well and tub float at rf
-* do not raise them much: near 90 kohm the pw2dn model, whose series resistance is picoohms,
-* makes the matrix ill-conditioned and the operating point puts a false 0.5 v on the p-well
 xrgate g gate vss sky130_fd_pr__res_high_po w=0.69 l={gate_res_l}
 xrbody well vss vss sky130_fd_pr__res_high_po w=0.69 l={body_res_l}
 xrwell tub vsw vss sky130_fd_pr__res_high_po w=0.69 l={well_res_l}

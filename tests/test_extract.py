@@ -7,14 +7,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "extract" / "two_fingers.txt"
+BAR = ROOT / "tests" / "cases" / "extract" / "three_segments.txt"
 spec = importlib.util.spec_from_file_location("extract", ROOT / "layout" / "extract.py")
 extract = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(extract)
 
 
-def case(rename=None):
+def case(rename=None, path=CASE):
     """The case's three texts: the resistance pass's spice, the capacitance pass's spice and the device lines."""
-    sections = dict(re.findall(r"(?ms)^== (\S+)\n(.*?)(?=^== |\Z)", CASE.read_text()))
+    sections = dict(re.findall(r"(?ms)^== (\S+)\n(.*?)(?=^== |\Z)", path.read_text()))
     texts = [sections[name] for name in ("core.spice", "capacitance.spice", "core.res.ext")]
     if rename:
         texts = [re.sub(r"\b(\w+\.[tn]\d+)\b", lambda match: rename.get(match[1], match[1]), text) for text in texts]
@@ -67,3 +68,36 @@ def test_capacitance_keeps_its_total():
     out = extract.reduced(*case(), fingers=2)
     total = sum(extract.farads(line.split()[3]) for line in out.splitlines() if line.startswith("Cw"))
     assert abs(total - (4 + 3 + 0.6 + 0.5) * 1e-15) < 1e-20
+
+
+def test_segments_of_a_bar_merge_into_one_device_of_their_width():
+    out = extract.reduced(*case(path=BAR)).splitlines()
+    bars = [line for line in out if "res_generic_po" in line]
+    assert len(bars) == 1
+    words = dict(word.split("=") for word in bars[0].split() if "=" in word)
+    assert abs(float(words["w"]) - 13.2) < 1e-9 and words["l"] == "0.5"
+
+
+def test_merged_heads_leave_one_resistor_a_net():
+    out = extract.reduced(*case(path=BAR)).splitlines()
+    resistors = [line.split() for line in out if line.startswith("Rw")]
+    assert len(resistors) == 2
+    # a's tree with its three terminals joined: 0.3 + 1 / (1 + 1 + 0.5)
+    assert abs(resistance(out, "a", "a.x100y0t0") - 0.7) < 1e-6
+    assert abs(resistance(out, "b", "b.x100y0t1") - 0.5) < 1e-6
+
+
+def test_junctions_stand_for_magic_capacitance():
+    plain = extract.reduced(*case(), fingers=2)
+    given = extract.reduced(*case(), junctions={("s", "vss"): 9e-15}, fingers=2)
+    total = [sum(extract.farads(line.split()[3]) for line in out.splitlines() if line.startswith("Cw")) for out in (plain, given)]
+    assert abs(total[1] - total[0] - 6e-15) < 1e-20
+
+
+def test_tub_junctions_grow_with_the_drawn_tub():
+    small = extract.tub_junctions({"tubs": [{"well": [0, 0, 10, 20], "grow": 1.03}]})
+    large = extract.tub_junctions({"tubs": [{"well": [0, 0, 10, 40], "grow": 1.03}]})
+    assert set(small) == {("tub0", "well0"), ("tub0", "vss")}
+    well = extract.WELL_JUNCTION[0] * 200 + extract.WELL_JUNCTION[1] * 60
+    assert abs(small["tub0", "well0"] - well) < 1e-20
+    assert all(large[pair] > small[pair] for pair in small)
