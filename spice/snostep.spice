@@ -4,8 +4,12 @@
 xctrl att0 att1 att2 att3 att4 att5 dir en a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n fwd_n fwdb_n rev_n revb_n vdd vss ctrl
 xdrivers a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n fwd_n fwdb_n rev_n revb_n a0 a1 a2 a3 a3b a4 a4b a5 a5b fwd fwdb rev revb vsw vdd vss drivers
 
+* port match, outside the drawn core
+xport_a rfa core_a vss port
+xport_b rfb core_b vss port
+
 * attenuator core and bridge
-xcore rfa rfb ain aout a0 a1 a2 a3 a3b a4 a4b a5 a5b fwd fwdb fwd fwdb rev revb rev revb vsw vss core
+xcore core_a core_b ain aout a0 a1 a2 a3 a3b a4 a4b a5 a5b fwd fwdb fwd fwdb rev revb rev revb vsw vss core
 
 * gain stage
 xamp ain aout ibias vdd vss amp
