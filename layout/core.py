@@ -492,14 +492,14 @@ class Core:
             a, b = sorted((x0, x1))
             low, high = y0 - grow[0], y1 + grow[1]
             for box in ((a, low, middle - length / 2 - 0.3, high), (middle + length / 2 + 0.3, low, b, high)):
-                frame.rect(MET1, *box) if plain else lead(frame, *box)
+                frame.rect(MET1, *box) if plain else line(frame, *box, top=MET4)
         else:
             middle, mid_x = (y0 + y1) / 2, (x0 + x1) / 2
             frame.rect(MET1, mid_x - 1.0, middle - length / 2 - 0.3, mid_x + 1.0, middle + length / 2 + 0.3)
             frame.rect(MET1_RES, mid_x - 1.0, middle - length / 2, mid_x + 1.0, middle + length / 2)
             a, b = sorted((y0, y1))
             for box in ((x0, a, x1, middle - length / 2 - 0.3), (x0, middle + length / 2 + 0.3, x1, b)):
-                frame.rect(MET1, *box) if plain else lead(frame, *box)
+                frame.rect(MET1, *box) if plain else line(frame, *box, top=MET4)
 
     # shunt leg: resistor and mim from the RF line down to a leg bar, then the switch
 
@@ -622,7 +622,7 @@ class Core:
         above = max(self.PI_TUB, series["w"] / 2 + 3.5, bar_half(series["w"]) + 1.5)
         cell = self.switch(top, bypass, above, nodes[3], feed=(True, True), widen=self.WIDEN)
         bus_end = above + 2.82 - 4.0
-        lead(frame, 0.4, 0, 2.6, bus_end + 0.3)
+        line(frame, 0.4, 0, 2.6, bus_end + 0.3)
         self.strap(frame, 3.0 + cell.source_x[0], bus_end - 1.7, width - 0.5, bus_end + 0.3, pad["rbypass"]["l"], grow=(0.0, 2.0))
         lead(frame, width - 2.5, 0, width - 0.5, bus_end - 1.0)
         top_tubs = [x0 + 3.0 + cell.well_outer[0], x0 + 3.0 + cell.well_outer[2]]
@@ -647,7 +647,11 @@ class Core:
         first = 2.8
         cell_a = self.switch(frame.moved(first, 0), series_a, tub, on, feed=(True, True), widen=self.WIDEN)
         line(frame, 0, -self.RF, first - 0.4, self.RF)
-        lead(frame, first - 4.4, -self.RF, first - 0.4, bus_end + 0.3)
+        # the feed to the first switch leaves met3 out where it crosses the rail
+        line(frame, first - 4.4, -self.RF, first - 0.4, rail - 0.4)
+        line(frame, first - 4.4, rail + 2.4, first - 0.4, bus_end + 0.3)
+        for metal in (MET1, MET2, MET4, MET5):
+            frame.rect(metal, first - 4.4, rail - 0.4, first - 0.4, rail + 2.4)
 
         # node a to the centre, then on met2 and met3 over the shunt's source to the second switch
         second = first + cell_a.finger + 12.5
