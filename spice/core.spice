@@ -1,28 +1,30 @@
 .subckt core rfa rfb ain aout a0 a1 a2 a3 a3b a4 a4b a5 a5b ai aib bo bob bi bib ao aob vsw vss
 
-* pad chain, bar lengths and phase caps fitted over the 64 states of the extracted core in both directions, not pad by pad
+* pad chain, bar lengths and phase caps fitted over the 64 states of the extracted core, both directions and four corners
 * switches work in triode at vds 0 and are sized by ron and coff, not by gm/id
 * values below are at tt with the contact heads that the schematic counts; the extraction reads about 0.5 ohm more a head
 * pi series bars and legs are 3 to 12 um wide so that their mismatch, 12 %/sqrt(w*l), stays near 1 to 2 %
-* 16 db: series 176.3 ohm, legs 70.2 ohm, phase caps 544 fF
-xpad16 rfa n16 a5 a5b vsw vss pad_pi series_w=8 series_l=28.53 series_r=4.406 shunt_w=8 shunt_l=10.92 shunt_r=4.406 cap_w=16.3 cap_l=16.3 bypass_w=300 bypass_nf=60 leg_w=100 leg_nf=20
-* 0.5 db: series 1.47 ohm each, leg 442.9 ohm, phase cap 86 fF
-xpad05 n16 n05 a0 vsw vss pad_t series_w=40 series_l=0.5 series_r=0.8661 shunt_w=3 shunt_l=26.78 shunt_r=12.67 cap_w=6.365 cap_l=6.365 switch_w=15 switch_nf=3
-* 4 db: series 30.1 ohm, legs 221.5 ohm, phase caps 43 fF
-xpad4 n05 n4 a3 a3b vsw vss pad_pi series_w=12 series_l=6.765 series_r=2.895 shunt_w=3 shunt_l=13 shunt_r=12.67 cap_w=4.451 cap_l=4.451 bypass_w=400 bypass_nf=80 leg_w=30 leg_nf=6
-* 1 db: series 1.47 ohm each, leg 207.2 ohm, phase cap 187 fF
-xpad1 n4 n1 a1 vsw vss pad_t series_w=40 series_l=0.5 series_r=0.8661 shunt_w=4 shunt_l=16.43 shunt_r=9.212 cap_w=9.486 cap_l=9.486 switch_w=30 switch_nf=6
-* 8 db: series 59.7 ohm, legs 88.3 ohm, phase caps 166 fF
-xpad8 n1 n8 a4 a4b vsw vss pad_pi series_w=10 series_l=11.66 series_r=3.494 shunt_w=5 shunt_l=8.408 shunt_r=7.238 cap_w=8.93 cap_l=8.93 bypass_w=400 bypass_nf=80 leg_w=60 leg_nf=12
-* 2 db: series 1.47 ohm each, leg 91.0 ohm, phase cap 485 fF
-xpad2 n8 mid a2 vsw vss pad_t series_w=40 series_l=0.5 series_r=0.8661 shunt_w=6 shunt_l=10.58 shunt_r=5.961 cap_w=15.38 cap_l=15.38 switch_w=60 switch_nf=12
+* 16 db: series 148.3 ohm, legs 57.6 ohm, phase caps 529 fF
+xpad16 rfa n16 a5 a5b vsw vss pad_pi series_w=8 series_l=23.88 series_r=4.406 shunt_w=8 shunt_l=8.823 shunt_r=4.406 cap_w=16.07 cap_l=16.07 bypass_w=300 bypass_nf=60 leg_w=100 leg_nf=20
+* 0.5 db: series 1.47 ohm each, leg 414.0 ohm, phase cap 91 fF
+xpad05 n16 n05 a0 vsw vss pad_t series_w=40 series_l=0.5 series_r=0.8661 shunt_w=3 shunt_l=24.98 shunt_r=12.67 cap_w=6.576 cap_l=6.576 switch_w=15 switch_nf=3
+* 4 db: series 27.3 ohm, legs 192.8 ohm, phase caps 71 fF
+xpad4 n05 n4 a3 a3b vsw vss pad_pi series_w=12 series_l=6.07 series_r=2.895 shunt_w=3 shunt_l=11.21 shunt_r=12.67 cap_w=5.755 cap_l=5.755 bypass_w=400 bypass_nf=80 leg_w=30 leg_nf=6
+* 1 db: series 1.47 ohm each, leg 200.3 ohm, phase cap 182 fF
+xpad1 n4 n1 a1 vsw vss pad_t series_w=40 series_l=0.5 series_r=0.8661 shunt_w=4 shunt_l=15.86 shunt_r=9.212 cap_w=9.362 cap_l=9.362 switch_w=30 switch_nf=6
+* 8 db: series 61.0 ohm, legs 94.1 ohm, phase caps 143 fF
+xpad8 n1 n8 a4 a4b vsw vss pad_pi series_w=10 series_l=11.94 series_r=3.494 shunt_w=5 shunt_l=9.011 shunt_r=7.238 cap_w=8.281 cap_l=8.281 bypass_w=400 bypass_nf=80 leg_w=60 leg_nf=12
+* 2 db: series 1.47 ohm each, leg 87.7 ohm, phase cap 427 fF
+xpad2 n8 mid a2 vsw vss pad_t series_w=40 series_l=0.5 series_r=0.8661 shunt_w=6 shunt_l=10.18 shunt_r=5.961 cap_w=14.42 cap_l=14.42 switch_w=60 switch_nf=12
 
-* bridge, 250 um series pairs, 40 um shunts for isolation
+* bridge, 40 um shunts for isolation
 * wider pairs lose more in the system, because each open arm loads mid or ain with its off capacitance
+* the pairs from aout are 200 um, because at ff_cold aout's admittance pulls rfb's match low,
+* and a narrower pair there adds series resistance and takes off capacitance
 xarm_ai mid ain ai aib vsw vss arm switch_w=250 switch_nf=50 shunt_w=40 shunt_nf=8
-xarm_bo aout rfb bo bob vsw vss arm switch_w=250 switch_nf=50 shunt_w=40 shunt_nf=8
+xarm_bo aout rfb bo bob vsw vss arm switch_w=200 switch_nf=40 shunt_w=40 shunt_nf=8
 xarm_bi rfb ain bi bib vsw vss arm switch_w=250 switch_nf=50 shunt_w=40 shunt_nf=8
-xarm_ao aout mid ao aob vsw vss arm switch_w=250 switch_nf=50 shunt_w=40 shunt_nf=8
+xarm_ao aout mid ao aob vsw vss arm switch_w=200 switch_nf=40 shunt_w=40 shunt_nf=8
 
 * port bleed, about 2 kohm each, holds the ports at 0 v and loads them below 100 mhz
 xbleed_a rfa vss vss sky130_fd_pr__res_high_po w=1.41 l=7.6
