@@ -345,6 +345,12 @@ def cells(line, boxes):
     return found
 
 
+def open_strap_ends(text, straps):
+    """Strap ends that touch no other element: a gap in the drawing, which would extract as an open pad."""
+    touched = {word.split(".")[0] for line in text.splitlines() if line[:1] in "RX" for word in line.split()[1:3]}
+    return [end for line in straps for end in line.split()[1:3] if end.startswith("strap") and end not in touched]
+
+
 def main():
     parser = argparse.ArgumentParser(description="extract the drawn core with its wire, via and contact resistance")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "layout" / "core.gds")
@@ -392,6 +398,9 @@ def main():
     # straps as the kit's metal resistors
     lines = [f"Rstrap{n} {name.get(f'strap{n}a', f'strap{n}a')} {name.get(f'strap{n}b', f'strap{n}b')} sky130_fd_pr__res_generic_m1"
              f" w={strap['width']:g} l={strap['length']:g}" for n, strap in enumerate(parts["straps"])]
+    open_ends = open_strap_ends(text, lines)
+    if open_ends:
+        sys.exit(f"extract.py: the strap ends {' '.join(open_ends)} touch no other element")
     text = re.sub(r"(?m)^\.ends.*$", "\n".join(lines) + "\n.ends core", text, count=1)
     unplaced = [line.split()[0] for line in text.splitlines() if line.startswith("X") and len(cells(line, parts["cells"])) > 1]
     if unplaced:

@@ -101,3 +101,10 @@ def test_tub_junctions_grow_with_the_drawn_tub():
     well = extract.WELL_JUNCTION[0] * 200 + extract.WELL_JUNCTION[1] * 60
     assert abs(small["tub0", "well0"] - well) < 1e-20
     assert all(large[pair] > small[pair] for pair in small)
+
+
+def test_a_strap_end_that_touches_nothing_is_reported():
+    text = "X1 strap0b.x1y2t0 n8.x3y4t1 sky130_fd_pr__res_generic_po w=40 l=0.5\nRw1 strap0b strap0b.x1y2t0 0.9\n"
+    straps = ["Rstrap0 n4 strap0b sky130_fd_pr__res_generic_m1 w=2 l=3.2",
+              "Rstrap1 strap1a mid sky130_fd_pr__res_generic_m1 w=2 l=3.2"]
+    assert extract.open_strap_ends(text, straps) == ["strap1a"]

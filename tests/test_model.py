@@ -286,7 +286,9 @@ def test_cut_follows_the_core(inductors):
     assert [part.name for part in netlist.loads[core_a]][0] == "xbleed_a"
     assert [cell.ends for cell in netlist.inductors] == ([("rfa", "core_a"), ("rfb", "core_b")] if inductors else [])
     pad8 = netlist.pads[4]
-    assert [(bar.name, bar.width, bar.length) for bar in pad8.bars][0] == ("xseries", 10.0, 10.75)
+    line = next(line for line in (harness.ROOT / "spice" / "core.spice").read_text().splitlines() if line.startswith("xpad8 "))
+    sizes = dict(word.split("=") for word in line.split() if "=" in word)
+    assert [(bar.name, bar.width, bar.length) for bar in pad8.bars][0] == ("xseries", float(sizes["series_w"]), float(sizes["series_l"]))
     assert sum(len(pad.bars) for pad in netlist.pads) == 18
     assert [bar.name for bar in netlist.gain_bars][0] == "xload"
 

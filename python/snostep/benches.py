@@ -324,7 +324,7 @@ def noise_figures(corner, code=trim.NOMINAL):
         pins = harness.levels(0, direction, code)
         control = [f"noise v(rf{other}) vs{port} lin {len(BAND)} {BAND[0]:g} {BAND[-1]:g}",
                    "setplot noise1", f"wrdata noise_{label}.txt inoise_spectrum"]
-        body = harness.two_port_body(corner.vdd, pins, noiseless=True).replace(
+        body = harness.SPARSE + "\n" + harness.two_port_body(corner.vdd, pins, noiseless=True).replace(
             f"vs{port} s{port} 0 dc 0 ac 0", f"vs{port} s{port} 0 dc 0 ac 1")
         text = harness.deck(f"noise {label}", corner.models(), corner.netlist, body, "\n".join(control))
         harness.run(corner.folder, f"noise_{label}", text)

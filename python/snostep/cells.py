@@ -566,7 +566,7 @@ def noise_deck(netlist, vdd, frequency, name, code):
     inductor or a capacitor, its output loaded by a noiseless 50 ohm. A capacitive source keeps its
     DC path through a noiseless 1 Gohm across the capacitor."""
     ain, aout = netlist.amp_ports
-    lines = ["vvdd vdd 0 dc {vdd}", harness.control_sources(harness.levels(0, 0, code), vdd),
+    lines = [harness.SPARSE, "vvdd vdd 0 dc {vdd}", harness.control_sources(harness.levels(0, 0, code), vdd),
              *top_lines(netlist.gain_stage),
              "vnoise source 0 dc 0 ac 1", "rnoise source series 50 noisy=0", "lnoise series reactance 1e-15",
              f"cnoise reactance {ain} 1", f"rdc reactance {ain} 1e9 noisy=0", f"rload {aout} 0 50 noisy=0"]

@@ -63,6 +63,10 @@ def alter_lines(pins, vdd):
     return [f"alter v{pin} dc={vdd if pins[pin] else 0:g}" for pin in CONTROL_PINS]
 
 
+# the configuration runs ngspice on KLU, which breaks .noise, so a noise deck goes back to the sparse solver
+SPARSE = ".option sparse"
+
+
 def deck(title, models, netlist, body, control):
     return f"""{title}
 {models}
