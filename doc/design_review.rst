@@ -544,3 +544,154 @@ ff_hot_reshigh and ss_hot_reslow with up to 24.6 mA at ff_hot_lowvdd.
      - None yet. The phase capacitors follow the capacitor corner, and the finger capacitance and
        the switches' off capacitance do not (M11).
      - states at ss_hot_reslow, ss_cold_reslow and ff_hot_lowvdd.
+
+Review of the port match and the core's budgets
+-----------------------------------------------
+
+F1, G1 to G4 and P2 came from a review of the first drawn core, the model and the control logic,
+simulated on copies of that tree. Q1 to Q10 came from a reviewer who had only the specification
+and the plan with its new port match block, before the block was built; the reviewer's figures
+are lumped two-port calculations and lone kit devices, and say where they were only reasoned. The
+fixes are figures of the extracted core at tt unless a corner or the schematic is named:
+"budgets" is the budgets bench of signoff/core.toml, and the other bench names are those of
+signoff/snostep.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 33 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by, with the figure
+   * - F1
+     - The core alone in the reference state reads 32.9 - j26.9 ohm at RFA (8.73 dB return loss)
+       with ideal 50 ohm ports, from about 1.4 pF of shunt capacitance along the path, so no
+       change to the gain stage reaches 10 dB.
+     - high
+     - A kit spiral (sky130_fd_pr__ind_03_90, 1.525 nH) in series at RFA and at RFB, outside the
+       drawn core (spice/port.spice), 250 um input arms, 200 um output arms, 40 um T bars, and
+       the pads refitted on the extraction over all 64 states in both directions at the four
+       corners, with a return-loss floor on every state.
+     - budgets: return loss at RFA of the core alone 8.26 dB without and 13.98 dB with the
+       inductor. states: return_loss and return_loss_reference at every corner.
+   * - G1
+     - The first drawing extracted 30.8 ohm from RFA to AIN against 17.1 on the schematic: metal
+       4.4 ohm on a 4 um met1 and met2 line, head poly 3.9, diffusion contacts 3.8, li1 1.6, vias
+       0.9, and 79 um leads on the bottom arms against 14 um on the top ones.
+     - high
+     - The RF line is 10 um wide on met1 to met5 with via stacks at every element. The diffusion
+       contacts are left to the nfet model, which already carries 12.9 ohm a side of a 5 um finger
+       against Magic's 13.2 ohm a strip. The bottom arms mirror the top ones about the AOUT line.
+       The head contact rows are 0.2 um apart, so that Magic extracts them as a ladder. The line
+       still carries met1 and met2, and the switch buses are fed from their foot, not along their
+       length. The row stays open (signoff/pending).
+     - series in signoff/core.toml: the first drawing at today's sizes read 42.9 ohm at tt, the
+       new one 33.3 ohm (schematic 24.3). Split at tt by giving one of Magic's resistances a
+       milliohm (layout/extract.py --without): poly contacts 7.6 ohm (5.2 of it the designed
+       heads), head poly 4.7, metal 3.4, li1 0.6, mcon 0.5, vias 0.5.
+   * - G2
+     - signoff's lvs of the core failed only because the leaf schematics held estimated wire
+       capacitors and tub diodes, which Magic cannot extract from a plain deep n-well.
+     - high
+     - The leaf schematics hold the drawn devices only. The tub junctions enter the extraction as
+       Magic's capacitance, set to the kit diodes' value at their reverse bias: 0.2375 fF/um2 and
+       0.2653 fF/um for the p-well to deep n-well junction and 0.0376 fF/um2 and 0.6079 fF/um to
+       the substrate, where Magic gives 0.12 fF/um2 and no sidewall. What remains is -25 % at
+       ff_cold to +26 % at ss_hot, and 2 % over VSW. The block benches of the switch and the pads
+       add the tub diodes themselves.
+     - signoff run signoff/core.toml: lvs passes, and the fault arm_gate_short is caught by lvs.
+   * - G3
+     - The reduced extraction kept complete meshes in the T pads' head nets (2,808 of 3,030
+       resistors).
+     - medium
+     - Each bar's parallel segments are merged into one device before the inner nodes are
+       eliminated.
+     - 173 resistors in the reduced netlist (989 without the merge on the new drawing).
+       tests/test_extract.py.
+   * - G4
+     - A capacitance-only extraction drops the heads and wiring (14.3 ohm and S21 -3.12 dB
+       against 30.8 ohm and -4.73 dB), so it would meet the series row by leaving out what
+       matters.
+     - low
+     - The core keeps parasitics = "rc" in both configurations.
+     - signoff/core.toml and signoff/snostep.toml.
+   * - P2
+     - A 250 um arm loses 0.48 dB at tt and 0.72 dB at ss, 85 C, 1.62 V in 50 ohm, above the old
+       0.4 dB arm budget.
+     - high
+     - The plan budgets 0.65 dB at tt. On the extraction one conducting arm loses 0.76 dB at
+       250 um, so the budget is missed, and the drift of the switches' loss is not cancelled yet
+       (it belongs to the bias and VSW).
+     - budgets: extracted_arm_ai_loss_db 0.76 dB; bench/switch.sp: Ron 3.05 ohm per 250 um
+       switch.
+   * - Q1
+     - The gain stage's port admittance windows break the reference-state return loss at a fast
+       corner, where AOUT's conductance rises.
+     - high
+     - Confirmed in effect at ff_cold: RFB read 11.28 dB with 250 um output arms, AOUT being
+       25.3 + j12.8 mS at code 15, its susceptance above the +10 mS window. The output arms were
+       narrowed to 200 um (11.75 dB). The windows themselves belong to the gain stage.
+     - states at ff_cold and ss_cold: return_loss_reference (signoff/pending).
+   * - Q2
+     - The shunt capacitance split (1.05 pF) does not add up with the kit's switches: a closed
+       arm carries 139 to 322 fF, and 10 um lines 0.14 to 0.21 fF/um.
+     - high
+     - None yet. On the extraction the path holds about 1.37 pF: pads 873 fF, closed arm 123 fF,
+       open arms 274 fF, nets between cells 112 fF; without the tub junctions the pads would
+       hold about 133 fF less.
+     - budgets: row path_shunt of signoff/core.toml (signoff/pending).
+   * - Q3
+     - A 12 dB reference state does not give 10 dB in every state: state 7, with all three T pads
+       attenuating, is worst, because the T series bars sit far below their matched values.
+     - high
+     - Confirmed: state 7 is the worst state at every corner in both directions. The pads were
+       fitted with a return-loss floor on all 64 states.
+     - states: return_loss at every corner.
+   * - Q4
+     - The gain budget adds 50 ohm S21 figures across mismatched interfaces, about 1 dB short of
+       the transducer gain, so the nominal code sits about 1 dB low.
+     - medium
+     - None here. On the extraction the trim clamps at code 15 at every corner (code 24 wanted
+       at tt), so the gain rows stay open until the gain stage is sized for the extracted path.
+     - trim: trim_exact 24.2 at tt; gain_fwd and gain_rev (signoff/pending).
+   * - Q5
+     - The 5.0 dB passive loss does not close from the plan's own figures.
+     - medium
+     - None beyond the redraw: 5.08 dB on the extraction with both inductors (schematic
+       3.44 dB).
+     - budgets: row passive_loss of signoff/core.toml (signoff/pending).
+   * - Q6
+     - The kit's spiral model has no corner or temperature terms, and the install has no layout
+       cell for it.
+     - medium
+     - The spiral stays the kit's model, and port.spice says that its loss and inductance are
+       typical everywhere. A hand run at ff_cold on the final sizes scaled its two legs and L:
+       10.58 dB in every state nominal, 10.19 dB with 0.6 ohm legs, 10.24 dB with L + 10 %, and
+       9.88 dB with both, below the 10 dB row. The spirals are not drawn.
+     - signoff/pending (port_match).
+   * - Q7
+     - No ESD protection is named at the pins; 200 fF on the pin side of the spiral takes the
+       reference return loss from 12.2 to 10.9 dB.
+     - medium
+     - None. The macro's RF pins are taken to join other blocks of the transceiver on the die, so
+       any clamp sits at the chip's pads. A clamp's capacitance at the pins has no budget yet.
+     - signoff/pending (port_match).
+   * - Q8
+     - Two spirals need area and a floorplan, and couple to each other past the attenuator
+       (about -58 dB at 300 um apart, reasoned).
+     - medium
+     - None. The spirals are not drawn, and no field solver is on this machine.
+     - signoff/pending (port_match).
+   * - Q9
+     - A series inductor could resonate with the path capacitance or the stage's feedback.
+     - low
+     - The reviewer found no peak. mu is taken at the pins with the spirals in place from 10 MHz
+       to 20 GHz, beyond their self-resonance of about 15.5 GHz.
+     - stability: mu_min 1.057 at tt.
+   * - Q10
+     - Each spiral's 2 ohm adds about 0.18 dB of noise figure at 27 C.
+     - low
+     - The noise bench simulates the spirals' model (typical resistance).
+     - noise: nf_db 10.4 dB at tt (stretch row 10 dB).

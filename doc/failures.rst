@@ -202,6 +202,55 @@ Return loss against series resistance
    Lower T series resistance lowered the return loss further, because the legs then set more of
    each step: 0.6 ohm elements gave 6.84 dB at tt and 0.99 ohm elements 6.99 dB.
 
+Series resistance of the redrawn core
+   The core was drawn again with a 10 um RF line on met1 to met5, via stacks at every element, the
+   diffusion contacts left to the nfet model and the bottom arms mirrored about the AOUT line. At
+   today's sizes (250 um arms) the first drawing extracted 42.9 ohm at tt and the new one 33.3 ohm,
+   against 24.3 ohm on the schematic and the 26 ohm row (signoff run signoff/core.toml: 27.1 ohm at
+   ff_cold to 40.3 ohm at ss_hot). Three sizings were fitted on their own extraction: 40 um T bars
+   (33.2 ohm at tt, 40.1 at ss_hot, kept), 80 um T bars (27.2 ohm, but each T pad gained 58 fF and
+   the reference return loss at tt fell to 10.3 dB), and 80 um bars with 400 and 500 um bypasses and
+   a 350 um input arm (24.2 ohm at tt, 29.4 at ss_hot, 5.03 dB passive loss, but 9.6 dB reference
+   return loss after refitting the pads). The switches set a floor (6.8 ohm an arm, 2.0 to 2.9 ohm a
+   bypass) and the heads add about 1.8 ohm a T pad over the schematic, while every ohm bought with
+   width costs shunt capacitance that the port inductor cannot absorb. The row stays open.
+
+Bottom arms shorted to the rail
+   The first placement of the mirrored bottom arms ran the legs' met3 rail across their buses, so
+   every bottom-arm net read 567 ohm to vss. The next one left the RFB bleed resistor floating.
+   lvs of signoff/core.toml found both, and the legs' rail now stops short of the bridge.
+
+Stacked bypass feed
+   Carrying the pi pads' right bypass feed on the whole met1 to met5 stack broke the met5 and the
+   wide-met3 spacing rules beside the line, so that feed keeps met1 to met2.
+
+Gap between two pads
+   One phase capacitor size (8.928 um against 8.93 um) left the end of the 2 dB pad's first strap
+   touching nothing, because of a rounding gap between the 8 dB pad and the next lead, and the
+   series figure read 2,028 ohm. layout/extract.py now stops on a strap end that touches no other
+   element.
+
+Pads fitted at one corner
+   Pads fitted on the extraction at tt alone gave 0.496 dB RMS error at ss_cold and a reference
+   return loss of 11.80 dB there, because the resistor corner moves the pi steps by 13 to 15 %. A
+   fit over the four corners on the first drawing predicted 0.18 dB at tt but read 0.488 dB with a
+   -0.30 dB step on the redrawn core, where a longer shunt leg changed more than its bar. The kept
+   sizes were fitted on the redrawn core's own extraction at all four corners.
+
+Reference return loss at the cold corners
+   With the port inductors the reference state reads 12.6 dB at tt, but 11.75 dB at ff_cold and
+   11.87 dB at ss_cold against the 12 dB budget (states, extracted core). 250 um output arms gave
+   11.28 and 11.80 dB, 200 um ones 11.75 and 11.87 dB, and the 80 um bar variant 9.5 dB. Causes,
+   from each cell's pi equivalent: AOUT's conductance and capacitive susceptance at a fast corner,
+   about 1.37 pF along the path (without the tub junctions the core alone reads 14.8 dB at tt),
+   and a spiral about 10 % larger than this capacitance wants.
+
+Couplings moved to ground
+   Putting every coupling capacitor under 2 fF onto vss at both ends cut the extraction's
+   capacitors from 1,597 to 529 and a 30 ns transient of the whole circuit from 12.6 to 7.7 s, but
+   moved the trim from code 23.3 to 26.4 (states at tt), because the floating wells and tubs follow
+   the RF line and a coupling to them is not a load. The couplings stay as extracted.
+
 Gain stage and trim DAC
 -----------------------
 
@@ -359,6 +408,23 @@ Compression point drawn from the small-signal level
    the 1 dB change. The same state at tt reads 13.98 dBm (ip1db bench, schematic). In reverse at ss,
    85 C the first held level of the output P1dB had already compressed by 1.01 dB, and the two
    levels added below it put the point between held levels 2 dB apart (p1db at ss_hot).
+
+Compression runs too long for CI
+   With each held level at five time constants, p1db took 1,037 to 1,232 s a corner in the last
+   whole run on the schematic, and the extraction slows every transient by about 1.9 times (ripple
+   at tt 191 s on the schematic, 362 s on the extraction). Each level after the first now starts
+   from the settled bias of the level 2 dB below and is held for three time constants, and both
+   windows end the hold one time constant apart. At tt on the schematic the output P1dB moved by
+   -0.006 dB forward and -0.005 dB reverse, the two windows differed by at most 0.009 dB at any
+   level, and the run took 129 s against 197 s.
+
+Every operating point by gmin stepping
+   Each operating point of the whole circuit failed its direct Newton attempt and ended in dynamic
+   gmin stepping, so each of a states run's 128 S-parameter points paid for both. The configuration
+   now skips the direct attempt (noopiter) and runs on KLU: eight states gave the same S-parameters
+   to 1e-11 in 0.84 s against 2.3 s, and every bench at tt printed the same figures, except the
+   model's own predictions, which moved by at most 0.004 dB. KLU breaks .noise, so the noise decks
+   set the sparse solver again.
 
 Time step of the compression runs
    At ss, -40 C, reverse, -4 dBm in, a 20 ps step read 0.08 dB more compression than 10, 5 and 2 ps,
