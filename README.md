@@ -6,14 +6,16 @@ contains a 6-bit step attenuator (0 to 31.5 dB in 0.5 dB steps) and one gain sta
 reciprocal. The gain stage is unidirectional, so a bridge of four switch arms turns it round when
 DIR changes. Every switch is an nfet_01v8 in a deep n-well with its gate, p-well and deep n-well
 each fed through a res_high_po (the double-well body-floating switch of the X-band bi-directional
-T/R module article, Section 2.1.2). The gain is trimmed once in production through TRIM[3:0].
+T/R module article, Section 2.1.2). A spiral inductor of the kit in series at each RF pin, outside the
+drawn core, absorbs the core's shunt capacitance into a low-pass match, so that the gain stage
+stays inductorless. The gain is trimmed once in production through TRIM[3:0].
 
 ```
- RFA -- P16 -- P0.5 -- P4 -- P1 -- P8 -- P2 -- MID        (attenuator core, passive)
+ RFA -- L -- rfa' -- P16 -- P0.5 -- P4 -- P1 -- P8 -- P2 -- MID    (attenuator core, passive)
 
- MID -- arm_ai --+                     +-- arm_bo -- RFB   DIR=0: ai, bo closed, RFA to RFB
-                 AIN --> amp --> AOUT                      DIR=1: bi, ao closed, RFB to RFA
- RFB -- arm_bi --+                     +-- arm_ao -- MID
+ MID -- arm_ai --+                     +-- arm_bo -- rfb' -- L -- RFB   DIR=0: ai, bo closed, RFA to RFB
+                 AIN --> amp --> AOUT                                   DIR=1: bi, ao closed, RFB to RFA
+ rfb' -- arm_bi --+                    +-- arm_ao -- MID                L: the kit's spiral ind_03_90
 
  ATT, DIR, EN --> ctrl (standard cells on VDD) --> drivers (buffers on the RC-filtered VSW) --> pads and arms
  cgm_ref (constant gm, start-up, EN power-down) --> trim_dac (TRIM) --> amp bias
@@ -96,6 +98,7 @@ All control pins are static CMOS levels on VDD.
 | series-bypass pi pad with phase correction (4, 8 and 16 dB) | spice/pad_pi.spice |
 | bridge arm | spice/arm.spice |
 | attenuator core: six pads, four arms, port bleed resistors | spice/core.spice |
+| port match: the kit's spiral sky130_fd_pr__ind_03_90 (1.525 nH, 2.04 ohm) in series at RFA and at RFB, centre tap open | spice/port.spice |
 | cascode shunt-feedback amplifier with a PMOS drain bleed and a supply ripple canceller, bias time constant near 23 ns under drive | spice/amp.spice |
 | constant-gm reference of 0.15 um devices, cascoded, with start-up and EN power-down | spice/cgm_ref.spice |
 | trim DAC, base 16 plus 1, 2, 4 and 8 units, with a temperature shaping and a filtered supply slope | spice/trim_dac.spice |
@@ -105,22 +108,23 @@ All control pins are static CMOS levels on VDD.
 | drawing of the attenuator core (gdstk), from the sizes in spice/ | layout/core.py |
 | extraction of the drawn core with its resistance | layout/extract.py |
 
-The drawn core is 355.1 by 348.1 um. Every poly bar of the pads carries its two contact heads in
-its r parameter (152 ohm a licon, three rows of licons at each end), and layout/core.py draws
-exactly those contacts. Magic's extraction puts a contact array's node at its centre, so each head
-extracts about 5 ohm above that rule for every 5.45 um segment, and the T pads' series bars are
-75 um wide to keep that small. The switch schematic carries the drain-to-source capacitance of its
-finger metal (0.111 fF per um of width), fitted to Magic's extraction of lone cells. Magic's
-resistance extraction crashes on metal resistors, so layout/extract.py cuts the strap markers out
-of met1, extracts the rest with its resistance, puts the straps back as the kit's res_generic_m1
-and adds the tub diodes from the drawn wells, which Magic does not extract, in place of the plain
-tub capacitance that Magic gives. It then eliminates every node inside a net, so that only device
-terminals and labels remain, names those from the drawn place of their device (Magic numbers its
-nodes differently in each run), merges the fingers of each switch into one transistor of m
-fingers, and spreads each net's capacitance over the kept nodes as Magic's resistance pass spreads
-it: 520 nodes, 3,030 resistors and 24 switch devices, read by ngspice in about 3 s.
-signoff/core.toml signs off on that netlist (its `extracted` key), which it holds to the schematic
-and to Magic's capacitance.
+The drawn core is 362.3 by 281.9 um. Its RF line is 10 um wide on met1 to met5
+with via stacks at every element, and the bottom arms mirror the top ones about the AOUT line, so
+that both directions see the same leads. Every poly bar of the pads carries its two contact heads
+in its r parameter (152 ohm a licon), and layout/core.py draws exactly those contacts, as unit
+segments with a dummy strip at each end. Magic's resistance extraction crashes on metal resistors,
+so layout/extract.py cuts the strap markers out of met1, extracts the rest with its resistance and
+puts the straps back as the kit's res_generic_m1. It leaves the diffusion contacts to the nfet
+model, which already carries their resistance, merges each bar's parallel segments and each
+switch's fingers, eliminates every node inside a net but the device terminals and the labelled
+nets between cells (n16, n05, n4, n1, n8, mid), and names the kept nodes from the drawn place of
+their device: 328 nodes, 173 resistors and 125 devices. The tub junctions, which Magic gives as
+plain capacitance, are set to the kit diodes' capacitance at their reverse bias, so the leaf
+schematics hold the drawn devices only and lvs matches them. signoff/core.toml signs off on that
+netlist (its `extracted` key), which it holds to the schematic and to Magic's capacitance, and
+signoff/snostep.toml simulates it in place of the core's schematic in every row. layout/core.py
+also writes each cell's box into build/layout/core.json, by which the budgets bench and the model
+cut the extraction into its pads and arms.
 
 ![drawn core](doc/plots/core_layout.png)
 
@@ -182,17 +186,19 @@ cascade as its driving-point admittance at each end, with its other end grounded
 the resistor mismatch of the pads' and the gain stage's poly bars, the noise of every cell, and the
 production trim.
 
-The model cuts the macro at the nets that spice/core.spice names between its cells (rfa, n16, n05,
-n4, n1, n8, mid, ain, aout and rfb). Everything inside a pad or arm subcircuit belongs to that cell,
-its own wire and poly load estimates included, and each cell is simulated in both of its states
-between two 50 ohm ports of its own, with its gates at the drivers' VSW level or at ground. The
-elements that spice/core.spice and spice/snostep.spice place directly on a named net (the port
-bleed resistors and the wire loads at rfa, rfb, ain, aout and mid) are gathered by net and
-simulated as one shunt admittance at that net. The gain stage is simulated from AIN to AOUT with
+The model cuts the macro at the nets between the core's cells (the core's rfa, n16, n05, n4, n1, n8,
+mid, ain, aout and rfb). Each cell is simulated in both of its states between two 50 ohm ports of
+its own, with its gates at the drivers' VSW level or at ground. The elements placed directly on a
+named net (the port bleed resistors, the wiring left on the nets, and the top level's wire loads)
+are gathered by net and simulated as one shunt admittance at that net. The gain stage is simulated from AIN to AOUT with
 the reference and trim DAC that spice/snostep.spice joins to it. The top level's wire loads at AIN
-and AOUT belong to those nets and not to the stage. When the core's extraction replaces its
-schematic, the wiring from a labelled net into a cell will go with that cell, and the capacitance
-on the labelled node itself with the net.
+and AOUT belong to those nets and not to the stage, and each port spiral is a two-port of its own,
+simulated from the kit's subcircuit through the port instances of spice/snostep.spice. The rows
+simulate the core's extraction, so the model cuts that netlist: each device goes to the cell whose
+drawn box (build/layout/core.json) holds its place, a resistor that joins two cells on a labelled
+net is split in halves at the label's node, and a capacitor between two cells (12.9 fF in all at tt)
+goes to ground on each side. The cut cells in cascade give the uncut core's reference-state S21
+within 0.025 dB at tt (budgets, extracted_cascade_error_db).
 
 | part | how the model takes it |
 |---|---|

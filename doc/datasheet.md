@@ -2,10 +2,11 @@
 
 snostep is a 6-bit step attenuator (0 to 31.5 dB in 0.5 dB steps) with one bidirectional gain stage
 between two 50 ohm ports, for one element of a 2.4 GHz phased-array radar on SKY130. Pins and blocks
-are described in the README. Every figure on this page is a schematic figure from one whole
-`signoff run signoff/snostep.toml` of this tree in a clean clone (the attenuator core is drawn, but
-the macro's rows still simulate its schematic, and the control logic is simulated as the kit's
-standard cells). The plots are drawn from that run's records by python/snostep/plots.py
+are described in the README. Every figure on this page comes from one whole
+`signoff run signoff/snostep.toml` of this tree in a clean clone, which simulates the attenuator
+core from its extraction (wire, via and contact resistance with Magic's capacitance), the port
+spirals from the kit's model, the control logic as the kit's standard cells, and the gain stage, its
+bias and the drivers from their schematics. The plots are drawn from that run's records by python/snostep/plots.py
 (`make plots`), and are generated files.
 
 ## Operating conditions
