@@ -571,7 +571,7 @@ signoff/snostep.toml.
        change to the gain stage reaches 10 dB.
      - high
      - A kit spiral (sky130_fd_pr__ind_03_90, 1.525 nH) in series at RFA and at RFB, outside the
-       drawn core (spice/port.spice), 250 um input arms, 200 um output arms, 40 um T bars, and
+       drawn core (spice/port.spice), 250 um arms (ao 200 um), 40 um T bars, and
        the pads refitted on the extraction over all 64 states in both directions at the four
        corners, with a return-loss floor on every state.
      - budgets: return loss at RFA of the core alone 8.26 dB without and 13.98 dB with the
@@ -631,8 +631,9 @@ signoff/snostep.toml.
        corner, where AOUT's conductance rises.
      - high
      - Confirmed in effect at ff_cold: RFB read 11.28 dB with 250 um output arms, AOUT being
-       25.3 + j12.8 mS at code 15, its susceptance above the +10 mS window. The output arms were
-       narrowed to 200 um (11.75 dB). The windows themselves belong to the gain stage.
+       25.3 + j12.8 mS at code 15, its susceptance above the +10 mS window. 200 um output arms
+       gave 11.75 dB, but put forward minus reverse gain at -0.26 dB, so only ao stays at 200 um.
+       The windows themselves belong to the gain stage.
      - states at ff_cold and ss_cold: return_loss_reference (signoff/pending).
    * - Q2
      - The shunt capacitance split (1.05 pF) does not add up with the kit's switches: a closed

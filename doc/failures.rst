@@ -245,6 +245,15 @@ Reference return loss at the cold corners
    about 1.37 pF along the path (without the tub junctions the core alone reads 14.8 dB at tt),
    and a spiral about 10 % larger than this capacitance wants.
 
+Direction difference on the extraction
+   With both output arms at 200 um, forward minus reverse gain read -0.16 to -0.26 dB over the
+   sixteen supply and temperature points of the trim bench (whole CI run of that tree, 9 of 16
+   outside +-0.2 dB, worst at ff_cold, 85 C, 1.62 V). Each direction then had one 250 um and one
+   200 um conducting arm, so the offset came from the rest of the path (the pads and a spiral on the
+   stage's input side forward and on its output side in reverse, and which open arm loads MID and
+   rfb'); it was not split further. bo went back to 250 um: -0.09 to +0.08 dB at tt, ss_cold and
+   ff_cold (trim by hand at each), for a reference return loss at ff_cold of 11.20 dB against 11.65.
+
 Couplings moved to ground
    Putting every coupling capacitor under 2 fF onto vss at both ends cut the extraction's
    capacitors from 1,597 to 529 and a 30 ns transient of the whole circuit from 12.6 to 7.7 s, but

@@ -19,10 +19,10 @@ xpad2 n8 mid a2 vsw vss pad_t series_w=40 series_l=0.5 series_r=0.8661 shunt_w=6
 
 * bridge, 40 um shunts for isolation
 * wider pairs lose more in the system, because each open arm loads mid or ain with its off capacitance
-* the pairs from aout are 200 um, because at ff_cold aout's admittance pulls rfb's match low,
-* and a narrower pair there adds series resistance and takes off capacitance
+* ao is 200 um and bo 250 um: with both at 200 um the reverse gain ran about 0.2 dB over the forward,
+* and the narrower bo held rfb's match at ff_cold 0.45 dB higher but put forward minus reverse at -0.26 dB
 xarm_ai mid ain ai aib vsw vss arm switch_w=250 switch_nf=50 shunt_w=40 shunt_nf=8
-xarm_bo aout rfb bo bob vsw vss arm switch_w=200 switch_nf=40 shunt_w=40 shunt_nf=8
+xarm_bo aout rfb bo bob vsw vss arm switch_w=250 switch_nf=50 shunt_w=40 shunt_nf=8
 xarm_bi rfb ain bi bib vsw vss arm switch_w=250 switch_nf=50 shunt_w=40 shunt_nf=8
 xarm_ao aout mid ao aob vsw vss arm switch_w=200 switch_nf=40 shunt_w=40 shunt_nf=8
 
