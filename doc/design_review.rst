@@ -574,8 +574,9 @@ signoff/snostep.toml.
        drawn core (spice/port.spice), 250 um arms (ao 200 um), 40 um T bars, and
        the pads refitted on the extraction over all 64 states in both directions at the four
        corners, with a return-loss floor on every state.
-     - budgets: return loss at RFA of the core alone 8.26 dB without and 13.98 dB with the
-       inductor. states: return_loss and return_loss_reference at every corner.
+     - budgets: return loss at RFA of the core alone 8.18 dB without and 13.87 dB with the
+       inductor. states in the CI run: return_loss 11.80 dB at tt, 10.43 dB worst (ff_cold);
+       return_loss_reference 12.57 dB at tt, 11.20 dB at ff_cold (signoff/pending).
    * - G1
      - The first drawing extracted 30.8 ohm from RFA to AIN against 17.1 on the schematic: metal
        4.4 ohm on a 4 um met1 and met2 line, head poly 3.9, diffusion contacts 3.8, li1 1.6, vias
@@ -588,7 +589,7 @@ signoff/snostep.toml.
        still carries met1 and met2, and the switch buses are fed from their foot, not along their
        length. The row stays open (signoff/pending).
      - series in signoff/core.toml: the first drawing at today's sizes read 42.9 ohm at tt, the
-       new one 33.3 ohm (schematic 24.3). Split at tt by giving one of Magic's resistances a
+       new one 33.3 ohm at tt and 40.3 ohm at ss_hot in the CI run (schematic 24.2 at tt). Split at tt by giving one of Magic's resistances a
        milliohm (layout/extract.py --without): poly contacts 7.6 ohm (5.2 of it the designed
        heads), head poly 4.7, metal 3.4, li1 0.6, mcon 0.5, vias 0.5.
    * - G2
@@ -625,7 +626,8 @@ signoff/snostep.toml.
        250 um, so the budget is missed, and the drift of the switches' loss is not cancelled yet
        (it belongs to the bias and VSW).
      - budgets: extracted_arm_ai_loss_db 0.76 dB; bench/switch.sp: Ron 3.05 ohm per 250 um
-       switch.
+       switch. The passive loss from RFA to RFB with both spirals, 4.96 dB, meets its 5.0 dB
+       budget (row passive_loss).
    * - Q1
      - The gain stage's port admittance windows break the reference-state return loss at a fast
        corner, where AOUT's conductance rises.
@@ -639,7 +641,7 @@ signoff/snostep.toml.
      - The shunt capacitance split (1.05 pF) does not add up with the kit's switches: a closed
        arm carries 139 to 322 fF, and 10 um lines 0.14 to 0.21 fF/um.
      - high
-     - None yet. On the extraction the path holds about 1.37 pF: pads 873 fF, closed arm 123 fF,
+     - None yet. On the extraction the path holds 1.37 pF: pads 873 fF, closed arm 123 fF,
        open arms 274 fF, nets between cells 112 fF; without the tub junctions the pads would
        hold about 133 fF less.
      - budgets: row path_shunt of signoff/core.toml (signoff/pending).
@@ -656,13 +658,14 @@ signoff/snostep.toml.
      - medium
      - None here. On the extraction the trim clamps at code 15 at every corner (code 24 wanted
        at tt), so the gain rows stay open until the gain stage is sized for the extracted path.
-     - trim: trim_exact 24.2 at tt; gain_fwd and gain_rev (signoff/pending).
+     - trim in the CI run: trim_exact 23.7 at tt; gain_fwd and gain_rev down to -2.56 dB
+       (signoff/pending).
    * - Q5
      - The 5.0 dB passive loss does not close from the plan's own figures.
      - medium
-     - None beyond the redraw: 5.08 dB on the extraction with both inductors (schematic
-       3.44 dB).
-     - budgets: row passive_loss of signoff/core.toml (signoff/pending).
+     - The redraw and arm bo at 250 um: 4.96 dB on the extraction with both inductors
+       (schematic 3.43 dB), met by 0.04 dB (5.08 dB with bo at 200 um).
+     - budgets: row passive_loss of signoff/core.toml.
    * - Q6
      - The kit's spiral model has no corner or temperature terms, and the install has no layout
        cell for it.
@@ -690,9 +693,9 @@ signoff/snostep.toml.
      - low
      - The reviewer found no peak. mu is taken at the pins with the spirals in place from 10 MHz
        to 20 GHz, beyond their self-resonance of about 15.5 GHz.
-     - stability: mu_min 1.057 at tt.
+     - stability in the CI run: mu_min 1.058 at tt, 1.052 at ss_hot.
    * - Q10
      - Each spiral's 2 ohm adds about 0.18 dB of noise figure at 27 C.
      - low
      - The noise bench simulates the spirals' model (typical resistance).
-     - noise: nf_db 10.4 dB at tt (stretch row 10 dB).
+     - noise in the CI run: nf_db 10.4 dB at tt, 11.6 dB at ss_hot (stretch row 10 dB, missed).

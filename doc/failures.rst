@@ -237,10 +237,12 @@ Pads fitted at one corner
    -0.30 dB step on the redrawn core, where a longer shunt leg changed more than its bar. The kept
    sizes were fitted on the redrawn core's own extraction at all four corners.
 
-Reference return loss at the cold corners
-   With the port inductors the reference state reads 12.6 dB at tt, but 11.75 dB at ff_cold and
-   11.87 dB at ss_cold against the 12 dB budget (states, extracted core). 250 um output arms gave
-   11.28 and 11.80 dB, 200 um ones 11.75 and 11.87 dB, and the 80 um bar variant 9.5 dB. Causes,
+Reference return loss at the slow and fast corners
+   With the port inductors the reference state reads 12.57 dB at tt, but 11.20 dB at ff_cold,
+   11.67 dB at ss_cold and 11.88 dB at ss_hot against the 12 dB budget (states in the CI run,
+   extracted core). 250 um output arms gave 11.28 and 11.80 dB at ff_cold and ss_cold, 200 um ones
+   11.75 and 11.87 dB, and the 80 um bar variant 9.5 dB; bo went back to 250 um for the direction
+   difference (below). Causes,
    from each cell's pi equivalent: AOUT's conductance and capacitive susceptance at a fast corner,
    about 1.37 pF along the path (without the tub junctions the core alone reads 14.8 dB at tt),
    and a spiral about 10 % larger than this capacitance wants.

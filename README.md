@@ -23,58 +23,61 @@ stays inductorless. The gain is trimmed once in production through TRIM[3:0].
 
 ## Results
 
-Every figure below is a schematic figure: the attenuator core is drawn and extracted, but the
-macro's rows still simulate its schematic (see the drawn core under Blocks, and signoff/pending).
-The control logic is simulated as the kit's standard cells in every bench of the whole circuit.
-The figures come from one whole `signoff run signoff/snostep.toml` of this tree in a clean clone,
-at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_cold
-(ff, 1.98 V, -40 C), with the resistor and capacitor corners following the process. "Worst" is the
-worst corner, and a row marked open is listed in signoff/pending with its reason.
+Every figure below comes from one whole `signoff run signoff/snostep.toml` of this tree in a clean
+clone (the CI run of the Verification section), which simulates the attenuator core from its
+extraction, the port spirals from the kit's model, the control logic as the kit's standard cells,
+and the gain stage, its bias and the drivers from their schematics. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_cold (ff, 1.98 V, -40 C), with
+the resistor and capacitor corners following the process. "Worst" is the worst corner, and a row
+marked open is listed in signoff/pending with its reason.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.13 dB | 0.31 dB (ss_cold) | met |
-| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.23 dB (sample 22) | met |
-| RMS relative phase, 64 states | at most 6 deg | 3.46 deg | 4.02 deg (ff_cold) | met |
-| smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.18 dB | 0.06 dB (ss_hot) | met |
-| the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.07 dB (sample 11) | met |
-| return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 6.77 dB | 6.18 dB (ss_cold) | open |
-| reference-state return loss (project row) | at least 12 dB | 6.77 dB | 6.18 dB (ss_cold) | open |
-| gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -0.63 to +0.25 dB | -1.39 dB (ff_cold, 85 C, 1.62 V) | open |
-| gain after trim, RFB to RFA | 0 +- 0.75 dB | -0.49 to +0.42 dB | -1.22 dB (ff_cold, 85 C, 1.62 V) | open |
-| forward minus reverse gain (project row) | +-0.2 dB | -0.14 to -0.17 dB | -0.18 dB (ff_cold, -40 C, 1.98 V) | met |
-| output P1dB, RFA to RFB | at least -8 dBm | -0.74 dBm | -4.94 dBm (ss_hot) | met |
-| output P1dB, RFB to RFA | at least -8 dBm | -3.12 dBm | -7.76 dBm (ss_hot) | met |
-| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -49.9 dBc | -44.92 dBc (ss_cold) | open |
+| RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.17 dB | 0.34 dB (ss_cold) | met |
+| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.28 dB (sample 7) | met |
+| RMS relative phase, 64 states | at most 6 deg | 1.77 deg | 2.16 deg (ff_cold) | met |
+| smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.22 dB | 0.08 dB (ff_cold) | met |
+| the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.08 dB (sample 18) | met |
+| return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 11.80 dB | 10.43 dB (ff_cold) | met |
+| reference-state return loss (project row) | at least 12 dB | 12.57 dB | 11.20 dB (ff_cold) | open |
+| gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -1.55 to -0.78 dB | -2.56 dB (ff_cold, 85 C, 1.62 V) | open |
+| gain after trim, RFB to RFA | 0 +- 0.75 dB | -1.57 to -0.72 dB | -2.54 dB (ff_cold, 85 C, 1.62 V) | open |
+| forward minus reverse gain (project row) | +-0.2 dB | -0.07 to +0.03 dB | -0.09 dB (ff_cold, -40 C, 1.98 V), +0.08 dB (ss, 85 C, 1.62 V) | met |
+| output P1dB, RFA to RFB | at least -8 dBm | -0.96 dBm | -5.16 dBm (ss_hot) | met |
+| output P1dB, RFB to RFA | at least -8 dBm | -4.56 dBm | -9.10 dBm (ss_hot) | open |
+| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -50.1 dBc | -45.04 dBc (ss_cold) | met |
 | power, code 15 | at most 36 mW | 34.4 mW | | met |
-| stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.060 | 1.054 (ss_hot) | met |
+| stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.058 | 1.052 (ss_hot) | met |
 | start-up time | at most 10 us | 2.2 us | 3.5 us (ss_cold) | met |
-| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.28 dB | | met |
-| whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.25 dB | 0.58 dB (ss_cold) | met |
-| attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 14.1 dBm | 13.7 dBm (ss_hot) | met |
-| noise figure, reference state (stretch) | at most 10 dB | 9.3 dB | 10.8 dB (ss_hot) | missed |
-| model against transistors, RMS attenuation error | at most 0.15 dB | 0.003 dB | 0.015 dB (ss_hot) | met |
-| model's predicted RMS error (project row) | at most 0.5 dB | 0.13 dB | 0.31 dB (ss_cold) | met |
+| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.21 dB | | met |
+| whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.21 dB | 0.55 dB (ss_cold) | met |
+| attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 15.1 dBm | 14.8 dBm (ss_hot) | met |
+| noise figure, reference state (stretch) | at most 10 dB | 10.4 dB | 11.6 dB (ss_hot) | missed |
+| model against transistors, RMS attenuation error | at most 0.15 dB | 0.004 dB | 0.004 dB (tt) | met |
+| model's predicted RMS error (project row) | at most 0.5 dB | 0.17 dB | 0.34 dB (ss_cold) | met |
 | control logic testbench and reset test, failures | 0 | 0 | | met |
 | control logic worst slack, slow and fast, 5 % derate | at least 0 ns | 0.154 ns (hold, fast) | | met |
 | control logic routing and DRC violations | 0 | 0 | | met |
 
-The drawn core (signoff/core.toml) passes Magic's and KLayout's DRC and its extraction matches the
-schematic, but its series resistance from RFA to AIN in the reference state is 30.8 ohm at tt and
-36.2 ohm at ss_hot on the extraction (17.1 and 22.6 ohm on the schematic) against 26 ohm, and its
-LVS stays open (see signoff/pending). By hand, with the core's extraction in place of its schematic,
-states at tt wants trim code 33.6 (clamped at 15) and reads 0.80 dB RMS error and 7.34 dB return
-loss (signoff sim of states at tt with the core's layout key, nominal run); the extraction's
-wiring holds 15.9 ohm of the 30.8.
+The drawn core alone (signoff/core.toml, extracted) passes Magic's and KLayout's DRC and netgen's
+LVS, and its layout fault is caught. Its own rows, from the same CI run:
 
+| row | limit | tt | worst (corner) | status |
+|---|---|---|---|---|
+| series resistance from RFA to AIN, reference state, DC (project row) | at most 26 ohm | 33.3 ohm | 40.3 ohm (ss_hot) | open |
+| passive loss from RFA to RFB with both port spirals (plan budget) | at most 5.0 dB at tt | 4.96 dB | | met |
+| shunt capacitance along the reference path, 2.4 GHz (plan budget) | at most 1,050 fF at tt | 1,375 fF | | open |
+
+The trim clamps at code 15 at every corner (23.7 wanted at tt, 21.6 at ss, 26.7 at ff_cold),
+because the extracted path with its port spirals loses 4.96 dB at tt where the schematic lost
+3.43 dB, and the gain stage was sized for the schematic. That is most of the gain rows' miss, and
+with the longer reverse output path it takes the reverse P1dB at ss_hot below its row. The ripple
+row and the passive loss are met by 0.04 dB, and the smallest step at ff_cold, 0.08 dB, is thin.
 At 31.5 dB the attenuator can expand rather than compress, so its stretch figure is the input power
 at which the gain has moved by 1 dB. The compression figures are taken after the gain stage's bias
-has settled under drive, on levels held for five of its 25 ns time constants, and always between two
-held levels 2 dB apart. The gain rows at tt give the range over the four supply and temperature
-points. The trim picks code 13 at tt, 15 at ss_cold and ss_hot (clamped, 15.6 wanted) and 10 at
-ff_cold. The smallest step at ss_hot, 0.06 dB, is thin, and in a hand run of the 30 mismatch samples
-at ss_hot, made before the gain stage's drain bleed, it fell below 0 in four of them (signoff/pending,
-mismatch_corners).
+has settled under drive: the first held level for five of its 25 ns time constants, each later one,
+which starts from the settled bias of the level 2 dB below, for three, always between two held
+levels 2 dB apart.
 
 ## Pins
 
@@ -208,27 +211,27 @@ within 0.025 dB at tt (budgets, extracted_cascade_error_db).
 
 The model bench (python/snostep/modelbench.py, bench model in signoff/snostep.toml) makes its own
 trim search and 64-state run of the whole netlist, and prints the model's figures beside the
-transistors'. In the last whole run (schematic), model and transistors read:
+transistors'. In the CI run (extracted core), model and transistors read:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| RMS attenuation error, model / transistors (dB) | 0.129 / 0.131 | 0.314 / 0.306 | 0.180 / 0.194 | 0.234 / 0.232 |
-| agreement, worse direction (dB, at most 0.15) | 0.003 | 0.009 | 0.015 | 0.002 |
-| RMS relative phase (deg) | 3.34 / 3.45 | 1.99 / 2.08 | 2.94 / 3.02 | 3.93 / 4.02 |
-| noise figure, reference state, code 8 (dB) | 9.42 / 9.32 | 8.68 / 8.58 | 10.94 / 10.82 | 7.36 / 7.27 |
-| trim code (exact) | 13 (13.42) / 13 (13.17) | 15 (15.65) / 15 (15.57) | 15 (15.65) / 15 (15.57) | 10 (10.20) / 10 (9.90) |
+| RMS attenuation error, model / transistors (dB) | 0.166 / 0.171 | 0.340 / 0.343 | 0.138 / 0.135 | 0.239 / 0.236 |
+| agreement, worse direction (dB, at most 0.15) | 0.004 | 0.003 | 0.003 | 0.003 |
+| RMS relative phase (deg) | 1.84 / 1.77 | 1.61 / 1.62 | 1.61 / 1.63 | 2.18 / 2.16 |
+| noise figure, reference state, code 8 (dB) | 10.44 / 10.36 | 9.56 / 9.48 | 11.70 / 11.62 | 8.59 / 8.49 |
+| trim code (exact) | 15 (24.0) / 15 (23.7) | 15 (21.8) / 15 (21.6) | 15 (21.8) / 15 (21.6) | 15 (27.1) / 15 (26.7) |
 
-Most of the remaining difference is the leakage through the open arms that the shunt loads leave
-out. With the open arms kept as whole two-ports in a nodal solution of the same cell data (a hand
-calculation on the model bench's records, made before the control logic moved into standard
-cells), the forward RMS error at tt reads 0.0928 dB against the cascade's 0.0960 and the
-transistors' 0.0926, and at ss_hot 0.1395 against 0.1296 and 0.1415. The model's noise figure is about 0.1 dB high,
-because a conducting switch of the kit makes less noise in .noise than its conductance would at
-the device temperature (a closed arm by 0.058 dB, pi pads in the reference state by 0.03 to
-0.05 dB), and because the model's reference path loses about 0.04 dB more than the transistors'.
+The model's noise figure is about 0.1 dB high, because a conducting switch of the kit makes less
+noise in .noise than its conductance would at the device temperature (a closed arm by 0.058 dB, pi
+pads in the reference state by 0.03 to 0.05 dB, hand runs on the schematic before the core was
+redrawn). The leakage through the open arms, which the shunt loads leave out, was the largest part
+of the remaining RMS-error difference on the schematic (a hand calculation on the model bench's
+records before the control logic moved into standard cells); it has not been split again on the
+extraction.
 
-Two runs of the model are too long for CI and are make targets at tt, outside sign-off, on the
-schematic:
+Two runs of the model are too long for CI and are make targets at tt, outside sign-off. The
+figures below were made on the schematic of the tree before the core was redrawn and its extraction
+entered the rows, and have not been run again:
 
 | command | result |
 |---|---|
@@ -259,27 +262,32 @@ scikit-rf and gdstk, and `signoff` installed:
 | `make gmid` | writes the gm/ID tables of nfet_01v8 and pfet_01v8 to build/gmid/ |
 
 CI runs `.ci/run`, which stops at once if iverilog, yosys or openroad is missing, installs the
-Python packages and calls `make check`. The last whole CI run of this tree in a clean clone on 8
-cores with an empty HOME took 1,919 s, and the tree before the model, the control logic and the
-flow took 1,899 s on the same machine just before it, so the 30 minute aim is still not held
-(signoff/pending, ci_time). In that run the model bench took 61 to 154 s a corner and the flow
-137 s on two cores, both beside the long transients, and the four planted faults took 124 s. The
-longest jobs were the settled compression staircases (16 to 21 minutes a corner, the longest at
-ss_hot, where held levels are added below the first guess). A 2-core machine has not been timed.
+Python packages and calls `make check`. The CI run of this tree in a clean clone on 8 cores with an
+empty HOME took 1,241 s and ended with SIGNOFF OPEN for both configurations. Its longest jobs were
+the function run at typical (482 s), the settled compression runs (321 to 465 s a corner, the
+longest at ss_hot, where held levels are added below the first guess) and the ripple runs (426 to
+461 s a corner); the 30 mismatch samples of states took 21 to 50 s each and the four planted
+faults 136 s. A 2-core machine has not been timed.
 
 Two configurations are signed off. signoff/snostep.toml (kind models) holds every row of the
 specification on the macro's transistor netlist at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_cold (ff, 1.98 V, -40 C), with the resistor and capacitor
 corners following the process, and a 30-sample fixed-seed mismatch run at tt. signoff/core.toml
-(kind analog) holds the drawn core: Magic and KLayout DRC, netgen LVS, the extraction, and the
-core's series resistance at the same four corners.
+(kind analog) holds the drawn core: Magic and KLayout DRC, netgen LVS, the extraction, the core's
+series resistance at the same four corners, and two of the plan's budgets at tt from the budgets
+bench (python/snostep/budgets.py): the passive loss from RFA to RFB with both port spirals, and the
+shunt capacitance along the reference path. The budgets bench also prints, on the extraction and on
+the schematic, the core's reference-state S21, its return loss at RFA and RFB with and without the
+spirals, and the series resistance and shunt capacitance of each cell's pi equivalent.
 
 The benches are in bench/ and signoff/snostep.toml. states, trim, p1db, ip1db, stability, noise,
 func_tt and func are command benches (python/snostep/benches.py) that write their own decks around the
 macro, model is the model bench (python/snostep/modelbench.py), logic runs the Icarus testbench
 (python/snostep/logicbench.py) and flow runs the OpenROAD flow (flow/run.py). The others are plain
 ngspice decks, some with a post script (python/snostep/posts.py).
-The two-port benches take each state's S-parameters from one operating point (an `sp` analysis),
+Every operating point of the whole circuit needs gmin stepping, so signoff/snostep.toml skips the
+direct attempt (noopiter) and runs ngspice on KLU; the noise decks go back to the sparse solver,
+because KLU breaks .noise. The two-port benches take each state's S-parameters from one operating point (an `sp` analysis),
 and the function and compression benches run the two directions as two ngspice processes side by
 side. The function benches' decks are also written to bench/func_tt.sp and bench/func.sp (`make
 decks`) for a run by hand, with both directions one after the other. A corner's model
@@ -292,9 +300,9 @@ must then fail the named check:
 | fault | patch | caught by |
 |---|---|---|
 | the reference's start-up device disconnected | startup_disconnected.patch | startup_current |
-| the 8 dB pad's series resistor given the 4 dB pad's length | pad8_series.patch | rms_error (0.89 to 1.15 dB over the corners), and model_rms_error (the model predicts 0.89 to 1.13 dB) |
+| the 8 dB pad's series resistor given the 4 dB pad's length | pad8_series.patch, the core drawn and extracted again | rms_error (1.39 to 1.60 dB over the corners), and model_rms_error (the model predicts 1.40 to 1.60 dB) |
 | DIR decoded with the wrong polarity | dir_polarity.patch | logic_bench (132 failed checks) |
-| a gate resistor of one arm shorted in the drawing | arm_gate_short.patch (signoff/core.toml) | lvs of the core, open (signoff/pending) |
+| a gate resistor of one arm shorted in the drawing | arm_gate_short.patch (signoff/core.toml) | lvs of the core |
 
 The crossed corners of bench/crossed.toml (ss transistors with low resistors and capacitors, ff
 transistors with high ones, and ff at 85 C and 1.62 V) are not sign-off corners. They are run by

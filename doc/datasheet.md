@@ -26,26 +26,28 @@ are listed in signoff/pending.
 
 | parameter | condition | tt | worst | limit | unit |
 |---|---|---|---|---|---|
-| RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.13 | 0.31 (ss_cold) | 0.5 max | dB |
-| RMS attenuation error, mismatch | 30 samples at tt | | 0.23 (sample 22) | 0.5 max | dB |
-| RMS relative phase | 64 states, 2.4 GHz | 3.46 | 4.02 (ff_cold) | 6 max | deg |
-| smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.18 | 0.06 (ss_hot) | 0 min | dB |
-| smallest attenuation step, mismatch | 30 samples at tt | | 0.07 (sample 11) | 0 min (project row) | dB |
-| return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 6.8 | 6.2 (ss_cold, not met) | 10 min | dB |
-| return loss, reference state | 2.2 to 2.6 GHz | 6.8 | 6.2 (ss_cold, not met) | 12 min (project row) | dB |
-| reference-state gain after trim | over supply and temperature, both directions | -0.63 to +0.42 | -1.39 (ff_cold, 85 C, 1.62 V, not met) | 0 +- 0.75 | dB |
-| forward minus reverse gain | trimmed code | -0.14 to -0.17 | -0.18 (ff_cold, -40 C, 1.98 V) | +-0.2 (project row) | dB |
-| output P1dB, RFA to RFB | reference state, bias settled | -0.7 | -4.9 (ss_hot) | -8 min | dBm |
-| output P1dB, RFB to RFA | reference state, bias settled | -3.1 | -7.8 (ss_hot) | -8 min | dBm |
-| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -49.9 | -44.92 (ss_cold, not met) | -45 max | dBc |
+| RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.17 | 0.34 (ss_cold) | 0.5 max | dB |
+| RMS attenuation error, mismatch | 30 samples at tt | | 0.28 (sample 7) | 0.5 max | dB |
+| RMS relative phase | 64 states, 2.4 GHz | 1.77 | 2.16 (ff_cold) | 6 max | deg |
+| smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.22 | 0.08 (ff_cold) | 0 min | dB |
+| smallest attenuation step, mismatch | 30 samples at tt | | 0.08 (sample 18) | 0 min (project row) | dB |
+| return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 11.8 | 10.4 (ff_cold) | 10 min | dB |
+| return loss, reference state | 2.2 to 2.6 GHz | 12.6 | 11.2 (ff_cold, not met) | 12 min (project row) | dB |
+| reference-state gain after trim | over supply and temperature, both directions | -1.57 to -0.72 | -2.56 (ff_cold, 85 C, 1.62 V, not met) | 0 +- 0.75 | dB |
+| forward minus reverse gain | trimmed code | -0.07 to +0.03 | -0.09 (ff_cold, -40 C, 1.98 V) | +-0.2 (project row) | dB |
+| output P1dB, RFA to RFB | reference state, bias settled | -1.0 | -5.2 (ss_hot) | -8 min | dBm |
+| output P1dB, RFB to RFA | reference state, bias settled | -4.6 | -9.1 (ss_hot, not met) | -8 min | dBm |
+| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -50.1 | -45.04 (ss_cold) | -45 max | dBc |
 | power | EN high, code 15 | 34.4 | | 36 max | mW |
-| stability factor mu | 10 MHz to 20 GHz, code 15 | 1.060 | 1.054 (ss_hot) | 1.0 min | |
+| stability factor mu | 10 MHz to 20 GHz, code 15 | 1.058 | 1.052 (ss_hot) | 1.0 min | |
 | start-up time | VDD ramp of 1 us or 100 us, or EN | 2.2 | 3.5 (ss_cold) | 10 max | us |
-| noise figure | reference state, 2.4 GHz, source at 290 K | 9.3 | 10.8 (ss_hot, not met) | 10 max (stretch) | dB |
-| attenuator 1 dB gain change | 31.5 dB state, input power | 14.1 | 13.7 (ss_hot) | 8 min (stretch) | dBm |
-| trim code chosen | trim at 27 C, 1.8 V | 13 | 15 (ss_cold, ss_hot, clamped), 10 (ff_cold) | 0 to 15 | |
-| trim step | at the chosen code, tt | 0.14 | | 0.25 max (project budget) | dB |
-| trim range about code 8 | tt | -2.05 to +1.05 | | | dB |
+| noise figure | reference state, 2.4 GHz, source at 290 K | 10.4 | 11.6 (ss_hot, not met) | 10 max (stretch) | dB |
+| attenuator 1 dB gain change | 31.5 dB state, input power | 15.1 | 14.8 (ss_hot) | 8 min (stretch) | dBm |
+| trim code chosen | trim at 27 C, 1.8 V | 15 (clamped, 23.7 wanted) | 15 at every corner (clamped) | 0 to 15 | |
+| trim step | at the chosen code, tt | 0.11 | | 0.25 max (project budget) | dB |
+| trim range about code 8 | tt | -1.87 to +0.93 | | | dB |
+| passive loss, RFA to RFB | reference state, both port spirals, core alone | 4.96 | | 5.0 max at tt (plan budget) | dB |
+| series resistance, RFA to AIN | reference state, DC, core alone | 33.3 | 40.3 (ss_hot, not met) | 26 max (project row) | ohm |
 | control logic, testbench and reset test | 256 input combinations, EN low with the other inputs unknown | 0 failures | | 0 | |
 | control logic, worst slack | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate, 2 ns pin to pin | 0.154 (hold, fast) | | 0 min | ns |
 | control logic, routing and DRC violations | stock OpenROAD flow, sky130hd | 0 | | 0 | |
@@ -57,15 +59,16 @@ The model cascades two-ports of each cell, simulated at the same corner from the
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit | unit |
 |---|---|---|---|---|---|---|
-| RMS attenuation error, worse direction | 0.129 / 0.131 | 0.314 / 0.306 | 0.180 / 0.194 | 0.234 / 0.232 | | dB |
-| agreement in RMS attenuation error | 0.003 | 0.009 | 0.015 | 0.002 | 0.15 max | dB |
-| RMS relative phase, worse direction | 3.34 / 3.45 | 1.99 / 2.08 | 2.94 / 3.02 | 3.93 / 4.02 | | deg |
-| noise figure, reference state, code 8 | 9.42 / 9.32 | 8.68 / 8.58 | 10.94 / 10.82 | 7.36 / 7.27 | | dB |
-| trim code | 13 / 13 | 15 / 15 | 15 / 15 | 10 / 10 | | |
+| RMS attenuation error, worse direction | 0.166 / 0.171 | 0.340 / 0.343 | 0.138 / 0.135 | 0.239 / 0.236 | | dB |
+| agreement in RMS attenuation error | 0.004 | 0.003 | 0.003 | 0.003 | 0.15 max | dB |
+| RMS relative phase, worse direction | 1.84 / 1.77 | 1.61 / 1.62 | 1.61 / 1.63 | 2.18 / 2.16 | | deg |
+| noise figure, reference state, code 8 | 10.44 / 10.36 | 9.56 / 9.48 | 11.70 / 11.62 | 8.59 / 8.49 | | dB |
+| trim code | 15 / 15 | 15 / 15 | 15 / 15 | 15 / 15 | | |
 
-Over 1,000 resistor-mismatch samples of the model at tt (`make model-mismatch`), the RMS error has
-a mean of 0.146 dB and a largest value of 0.241 dB, the smallest step never falls below 0.110 dB,
-and the trim picks code 12, 13 or 14.
+On the schematic of the tree before the core was redrawn (not run again since), over 1,000
+resistor-mismatch samples of the model at tt (`make model-mismatch`), the RMS error had
+a mean of 0.146 dB and a largest value of 0.241 dB, the smallest step never fell below 0.110 dB,
+and the trim picked code 12, 13 or 14.
 
 ## Curves
 
