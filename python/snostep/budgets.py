@@ -99,10 +99,7 @@ def cell_states(core):
 def load_groups(core):
     groups = {}
     for part in core.loads:
-        nets = set(part.nodes) - {"vss", "0"}
-        if len(nets) != 1:
-            raise ValueError(f"{part.name} is not a load from one net to vss")
-        groups.setdefault(nets.pop(), []).append(part)
+        cells.add_load(groups, part, part.nodes)
     return groups
 
 
