@@ -1,6 +1,7 @@
-drivers: logic levels, vsw dip on a full code step and vsw ripple
+drivers: logic levels, vsw and vleg dips on a full code step and vsw ripple
 .include ../build/logic/ctrl.spice
 .include ../spice/drivers.spice
+.include ../spice/leg_servo.spice
 
 * 50 mvpp, 10 mhz ripple on vdd from 30 us
 vdd vdd_dc 0 {vdd}
@@ -17,7 +18,8 @@ vatt4 att4 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd} 8u {v
 vatt5 att5 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 8u 0 8.001u {vdd} 10u {vdd} 10.001u 0 12u 0 12.001u {vdd} 14u {vdd} 14.001u 0 16u 0 16.001u {vdd})
 
 xctrl att0 att1 att2 att3 att4 att5 dir en a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n fwd_n fwdb_n rev_n revb_n vdd 0 ctrl
-xdut a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n fwd_n fwdb_n rev_n revb_n a0 a1 a2 a3 a3b a4 a4b a5 a5b fwd fwdb rev revb vsw vdd 0 drivers
+xservo vleg vdd 0 leg_servo
+xdut a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n fwd_n fwdb_n rev_n revb_n a0 a1 a2 a3 a3b a4 a4b a5 a5b fwd fwdb rev revb vsw vleg vdd 0 drivers
 
 * switch-cell gate loads, two on each arm line
 rg_a0 a0 g_a0 20k
@@ -57,7 +59,7 @@ cg_revb_2 g_revb_2 0 0.3p
 
 .control
 set num_threads=1
-save v(vsw) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_a3b) v(g_a4) v(g_a4b) v(g_a5) v(g_a5b) v(g_fwd) v(g_fwdb) v(g_rev) v(g_revb)
+save v(vsw) v(vleg) v(g_a0) v(g_a1) v(g_a2) v(g_a3) v(g_a3b) v(g_a4) v(g_a4b) v(g_a5) v(g_a5b) v(g_fwd) v(g_fwdb) v(g_rev) v(g_revb)
 tran 1n 38u 0 10n
 
 * vsw level, dip and ripple
@@ -68,8 +70,12 @@ meas tran ripple_min min v(vsw) from=36u to=38u
 let vsw_v = vsw_dc
 let vsw_ripple_mv = 1000*(ripple_max - ripple_min)
 let vsw_dip_pct = 100*(vsw_dc - vsw_low)/vsw_dc
+meas tran vleg_dc avg v(vleg) from=1u to=1.9u
+meas tran vleg_low min v(vleg) from=2u to=18u
+let vleg_v = vleg_dc
+let vleg_dip_pct = 100*(vleg_dc - vleg_low)/vleg_dc
 
-* levels 1 us after each step, within 10 % of the rails
+* levels 1 us after each step, within 10 % of the rails, vleg for the shunt-leg lines
 compose expect_a0 values 0 1 0 1 0 1 1 1 1
 compose expect_a1 values 0 1 0 0 1 1 1 1 1
 compose expect_a2 values 0 1 0 1 0 1 1 1 1
@@ -83,6 +89,19 @@ compose expect_fwd values 1 0 1 0 1 0 0 0 0
 compose expect_fwdb values 0 1 0 1 0 1 1 1 1
 compose expect_rev values 0 1 0 1 0 0 0 0 0
 compose expect_revb values 1 0 1 0 1 1 1 1 1
+let rail_a0 = vleg_dc
+let rail_a1 = vleg_dc
+let rail_a2 = vleg_dc
+let rail_a3 = vleg_dc
+let rail_a4 = vleg_dc
+let rail_a5 = vleg_dc
+let rail_a3b = vsw_dc
+let rail_a4b = vsw_dc
+let rail_a5b = vsw_dc
+let rail_fwd = vsw_dc
+let rail_fwdb = vsw_dc
+let rail_rev = vsw_dc
+let rail_revb = vsw_dc
 let errors = 0
 foreach out a0 a1 a2 a3 a3b a4 a4b a5 a5b fwd fwdb rev revb
   let row = expect_$out
@@ -92,8 +111,8 @@ foreach out a0 a1 a2 a3 a3b a4 a4b a5 a5b fwd fwdb rev revb
     let before = time lt check
     let level = v(g_$out)[length(before)*mean(before)]
     let wanted = row[state]
-    let high = level gt 0.9*vsw_dc
-    let low = level lt 0.1*vsw_dc
+    let high = level gt 0.9*rail_$out
+    let low = level lt 0.1*rail_$out
     let errors = errors + (wanted*(1 - high) + (1 - wanted)*(1 - low))
     let state = state + 1
   end
@@ -102,6 +121,8 @@ end
 echo "vsw_v = $&vsw_v"
 echo "vsw_ripple_mv = $&vsw_ripple_mv"
 echo "vsw_dip_pct = $&vsw_dip_pct"
+echo "vleg_v = $&vleg_v"
+echo "vleg_dip_pct = $&vleg_dip_pct"
 echo "errors = $&errors"
 .endc
 .end

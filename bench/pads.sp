@@ -3,6 +3,7 @@ pad chain and bridge: reference series resistance, bit steps and phases, arm los
 .include ../spice/pad_pi.spice
 .include ../spice/arm.spice
 .include ../spice/core.spice
+.include ../spice/leg_servo.spice
 
 * the switch cell of spice/sw.spice with the tub junctions that its leaf schematic leaves to the extraction
 * keep the bias resistors near 19 kohm: near 90 kohm the pw2dn model, whose series resistance is picoohms,
@@ -27,6 +28,10 @@ xdtub vss tub sky130_fd_pr__model__parasitic__diode_ps2dn area={(well_x+2*grow)*
 
 vsw vsw 0 dc {vdd}
 vhigh high 0 dc {vdd}
+
+* shunt legs on at vleg
+vservo servo 0 dc {vdd}
+xservo vleg servo 0 leg_servo
 
 * attenuation bits, stepped by alter
 va0 a0 0 dc 0
@@ -77,6 +82,8 @@ op
 let series_ohm = v(dc_rfa)/i(vdc_ain)
 let level = v(high)
 set level = "$&level"
+let legs = v(vleg)
+set legs = "$&legs"
 print series_ohm
 
 * reference state
@@ -94,28 +101,28 @@ set ref_re = "$&ref_re"
 set ref_im = "$&ref_im"
 
 * one bit at a time
-alter va0 dc = $level
+alter va0 dc = $legs
 ac lin 1 2.4e9 2.4e9
 let step_b0_db = $ref_db - db(v(ain))
 let phase_b0_deg = 180/pi*ph(v(ain)/($ref_re + j($ref_im)))
 print step_b0_db phase_b0_deg
 alter va0 dc = 0
 
-alter va1 dc = $level
+alter va1 dc = $legs
 ac lin 1 2.4e9 2.4e9
 let step_b1_db = $ref_db - db(v(ain))
 let phase_b1_deg = 180/pi*ph(v(ain)/($ref_re + j($ref_im)))
 print step_b1_db phase_b1_deg
 alter va1 dc = 0
 
-alter va2 dc = $level
+alter va2 dc = $legs
 ac lin 1 2.4e9 2.4e9
 let step_b2_db = $ref_db - db(v(ain))
 let phase_b2_deg = 180/pi*ph(v(ain)/($ref_re + j($ref_im)))
 print step_b2_db phase_b2_deg
 alter va2 dc = 0
 
-alter va3 dc = $level
+alter va3 dc = $legs
 alter va3b dc = 0
 ac lin 1 2.4e9 2.4e9
 let step_b3_db = $ref_db - db(v(ain))
@@ -124,7 +131,7 @@ print step_b3_db phase_b3_deg
 alter va3 dc = 0
 alter va3b dc = $level
 
-alter va4 dc = $level
+alter va4 dc = $legs
 alter va4b dc = 0
 ac lin 1 2.4e9 2.4e9
 let step_b4_db = $ref_db - db(v(ain))
@@ -133,7 +140,7 @@ print step_b4_db phase_b4_deg
 alter va4 dc = 0
 alter va4b dc = $level
 
-alter va5 dc = $level
+alter va5 dc = $legs
 alter va5b dc = 0
 ac lin 1 2.4e9 2.4e9
 let step_b5_db = $ref_db - db(v(ain))

@@ -495,7 +495,9 @@ gain stage's drain bleed, states, trim and every block bench ran again at each c
 RMS error 0.84 dB at ss_hot_reslow and 0.85 dB at ff_cold_reshigh, RMS phase 7.28 deg at
 ss_hot_reslow (X6), trim code 18.2 wanted at ss with res low, gain -1.39 dB at ff_hot_lowvdd,
 return loss 6.45 dB at ff_hot_reshigh, and a cascode margin at code 15 of -0.02 V at
-ff_hot_reshigh and ss_hot_reslow with up to 24.6 mA at ff_hot_lowvdd.
+ff_hot_reshigh and ss_hot_reslow with up to 24.6 mA at ff_hot_lowvdd. On the extracted core with the
+leg servo, states at every crossed corner, each over 1.62 and 1.98 V and -40 and 85 C, read an RMS
+error of 0.41 dB, an RMS phase of 5.24 deg and a return loss of 10.32 dB at worst.
 
 .. list-table::
    :header-rows: 1
@@ -510,9 +512,9 @@ ff_hot_reshigh and ss_hot_reslow with up to 24.6 mA at ff_hot_lowvdd.
      - ss transistors with res and cap low, 85 C, 1.62 V: the 16 dB step falls to 15.4 dB and the
        RMS error reaches 0.94 dB (0.5 dB row).
      - high
-     - None yet. The 16 dB pad's legs and series bar follow the resistor corner while its leg
-       switches follow the transistor corner.
-     - bench/pads.sp and states at ss_hot_reslow (signoff/pending, crossed).
+     - The leg servo holds the leg switches at a fixed ratio of res_generic_po, so they follow the
+       resistor corner with the bars (V1).
+     - states at ss_hot_reslow on the extracted core: 0.41 dB (signoff/pending, crossed).
    * - X2
      - ff transistors at 85 C and 1.62 V: the gain rows reach -1.40 dB, and the gain stage's
        cascode margin at code 15 is -0.03 to +0.01 V against 0.1 V.
@@ -541,9 +543,10 @@ ff_hot_reshigh and ss_hot_reslow with up to 24.6 mA at ff_hot_lowvdd.
      - ss transistors with res and cap low: RMS phase 7.28 deg at 85 C and 6.16 deg at -40 C against
        6 deg, once the finger capacitance is in the switch schematic; ff at 85 C, 1.62 V reads 6.11 deg.
      - medium
-     - None yet. The phase capacitors follow the capacitor corner, and the finger capacitance and
-       the switches' off capacitance do not (M11).
-     - states at ss_hot_reslow, ss_cold_reslow and ff_hot_lowvdd.
+     - The phase capacitors follow the capacitor corner, and the finger capacitance and the
+       switches' off capacitance do not (M11). With the leg servo and the pads refitted over the
+       crossings the phase is met.
+     - states on the extracted core: 5.24 deg at ss_hot_reslow, 4.09 deg at ff_hot_lowvdd.
 
 Review of the port match and the core's budgets
 -----------------------------------------------
@@ -699,3 +702,66 @@ signoff/snostep.toml.
      - low
      - The noise bench simulates the spirals' model (typical resistance).
      - noise in the CI run: nf_db 10.4 dB at tt, 11.6 dB at ss_hot (stretch row 10 dB, missed).
+
+Review of the leg servo
+-----------------------
+
+V1 is the fault that the leg servo mends. S1 to S5 came from a reviewer who had only the
+specification and the plan with the new leg servo, before the block was built; the reviewer's
+figures are simulations of lone kit devices with an ideal op-amp, and hand calculations where the
+row says so. The covering figures are from the CI run of the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 33 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by, with the figure
+   * - V1
+     - RMS error 0.83 dB at ff, 85 C, 1.62 V: leg switches on VSW, pads fitted at four corners.
+     - high
+     - Leg switches on VLEG from the leg servo; pads refitted over every crossing.
+     - rms_error_crossings: 0.36 dB worst.
+   * - S1
+     - A replica at about 0.1 V, a fixed fraction of VDD, reads 9 to 23 % above a switch at 0 V DC,
+       so the pad switch's ratio to poly spreads 8 to 10 % at each process.
+     - high
+     - The replica runs near 25 mV, fed from a follower on VLEG, so its drain voltage scales with
+       its overdrive.
+     - leg_tracking at every corner and crossing: the ratio within -0.52 and +0.31 % of its tt
+       value.
+   * - S2
+     - Replica, bar and op-amp offset give about 3 % sigma of on-resistance, which the trim cannot
+       see because every leg is off in the reference state.
+     - medium
+     - Input pair of 320 um2 a device (0.55 mV sigma), a 700 um2 bar and two replica fingers: 2.3 %
+       sigma at tt. The ratio is not trimmed, because the 30 mismatch samples at tt, servo
+       included, stay well inside the row.
+     - rms_error_mismatch: 0.28 dB worst of 30 samples. monotonic_mismatch: 0.19 dB.
+   * - S3
+     - One finger at 0.1 V with an equal reference arm draws 0.68 mA against the 0.25 mA budget.
+     - medium
+     - 25 mV on two fingers and a reference arm ten times higher: 233 uA at tt.
+     - power: 34.9 mW at tt (36 mW row). leg_servo prints servo_ua.
+   * - S4
+     - A filter outside the loop lets a code change dip VLEG by 34 to 48 mV for about 2 us.
+     - low
+     - VLEG's 36 pF is the loop's own load and the replica's gate sits on VLEG: 485 um of legs
+       dip it by 14 to 26 mV, back within 1 mV in 0.12 to 0.34 us. A larger capacitor cost loop
+       margin (doc/failures.rst). The leg drivers take VDD-level inputs from the logic.
+     - leg_servo (vleg_dip_mv, vleg_restore_us); func windows within 0.07 dB.
+   * - S5
+     - A bench that checks the replica sees none of S1, S2 or S4, and the worst points lie off the
+       locked corners.
+     - medium
+     - The bench measures a 100 um switch at 0 V DC, driven through its inverter and gate
+       resistor, against a poly bar, and its row runs at every crossing.
+     - leg_tracking, 16 points.
+
+The reviewer found sound: the PMOS input pair at 0.09 V with 1.62 V, the headroom at ff, 85 C,
+1.62 V (1.40 V needed), start-up without a stuck state, the 10 MHz ripple through the capacitor,
+the loop's poles with the replica's gate resistor, and the bench's CPU time. Not checked by the
+reviewer: the op-amp as built (its margin is a row), the sf and fs corners, and layout.

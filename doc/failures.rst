@@ -262,6 +262,33 @@ Couplings moved to ground
    moved the trim from code 23.3 to 26.4 (states at tt), because the floating wells and tubs follow
    the RF line and a coupling to them is not a load. The couplings stay as extracted.
 
+Pads drifting with supply and temperature
+   The pads were fitted at the four locked corners, where slow transistors run only at 1.62 V and
+   fast ones only at -40 C. At the other crossings of supply and temperature the RMS error read
+   0.83 dB at ff, 85 C, 1.62 V, 0.66 dB at ff, 85 C, 1.98 V and 0.51 dB at ss, -40 C, 1.98 V
+   (states, extracted core). The shunt legs' and bypasses' on-resistance followed VSW, an
+   RC-filtered VDD, and temperature. Between ff, -40 C, 1.98 V and ff, 85 C, 1.62 V the T bits
+   moved by 0.03 to 0.04 dB and the 4, 8 and 16 dB bits by 0.23, 0.26 and 0.47 dB (states), the
+   31.5 dB state of the passive path from RFA to AIN went from 32.07 to 30.60 dB (ideal gate
+   levels), and a 100 um switch from 4.9 to 10.1 ohm (kit model in the extraction's form). The
+   shunt switches now turn on at VLEG, which the leg servo sets so that their on-resistance is a
+   fixed ratio of res_generic_po, and the pads were refitted over every crossing. Three gate levels
+   were tried first on a copy of the macro with ideal sources (states at the twelve crossings, worst
+   RMS error about the mean of all points): a level tracking poly for the shunt legs and the
+   bypasses 0.27 dB, but the bypasses' loss in the reference path rose at tt; the same for the
+   shunt legs alone 0.30 dB, kept; and a supply-independent level with a temperature slope of
+   2 mV/K for every switch 0.50 dB. What remains is a process spread: at equal on-resistance the
+   pads attenuate more at ss than at ff. On the passive chain at tt, swapping the capacitor corner
+   from low to high moves the 31.5 dB state by 0.5 to 0.7 dB, and a 100 um switch is off at 32 fF
+   at ff and 39 fF at ss. The fit balances ss against ff.
+
+Refit on the former extraction
+   The first refit, made in the cascade model on the extraction of the former sizes, predicted
+   0.29 dB but read 0.68 dB at ff_cold on its own redrawn core, because the shorter leg bars'
+   heads and the larger phase capacitors moved the extraction. Two more rounds of fitting on the
+   newest extraction gave 0.46 and then 0.36 dB, the sizes kept. A fit that weighted the worst
+   point more moved the worst error between ss and ff without lowering it.
+
 Gain stage and trim DAC
 -----------------------
 
@@ -491,6 +518,43 @@ Cascode gate at a fixed level
    since a pfet_01v8 needs 1.2 to 1.3 V between gate and source there. The cascode bias is
    ratioed from the core instead and sits near VSS, which leaves 0.24 V across the output
    device at ss, 1.62 V, -40 C.
+
+Leg servo
+---------
+
+Replica in the many-finger form
+   The first law for VLEG came from a switch of w = 100 um, nf = 20. The core's extraction gives
+   its switches as 5 um devices with a multiplier, whose on-resistance at ff, -40 C and 1.16 V reads
+   10.8 ohm against 8.1 ohm in the nf form, so a law from the nf form left the fast corner's 31.5 dB
+   state about 0.5 dB low at -40 C against 27 C (passive path, ideal gate levels). The replica and
+   the servo's bench use the extraction's form.
+
+Bridge fed from VDD
+   With the bridge fed from VDD, the replica's drain voltage followed VDD while its overdrive
+   moved with the corner, and its reading above a switch at 0 V ran from 2.4 to 5.8 %: the pad
+   switch's ratio to poly spread from -1.92 to +1.91 % over the corners and crossings. The bridge
+   now hangs from a follower on VLEG, so the drain voltage scales with the overdrive: -0.52 to
+   +0.31 % (leg_servo bench).
+
+Mirror offset of the first op-amp
+   The first op-amp met every corner figure, but its mirror devices gave 10 to 18 mV of offset
+   in a Monte Carlo check against a 25 mV bridge signal. The pair is now 320 um2 a device and the
+   mirror 100 um2, for 0.55 mV offset sigma and 2.3 % sigma of on-resistance at tt (30 samples by
+   hand).
+
+Slow turn-on of the legs
+   With 0.84 um pull-ups on VLEG the function run at ss_cold read code 32 8.3 dB short in the middle
+   of its 40 ns hold and still 0.7 dB short at its end (func), because VLEG is 1.14 V there, which
+   leaves the pull-up little drive, and the leg's gate settled for over 40 ns. A pull-up of 4 um
+   still left the on-resistance 8 % high 18 ns after the edge, 8 um 3 %, so the pull-ups are 8 um
+   and the function runs hold each code for 60 ns, after which the two windows agree within
+   0.07 dB.
+
+Larger VLEG capacitor
+   Doubling VLEG's capacitor to 72 pF halved the dip of a code change (8 to 10 mV at tt for 485 um
+   of legs), but cut the loop's phase margin to 57 deg at ff_cold and stretched its start-up to
+   9.3 us at ss_hot, and the function run's windows still differed by 0.2 dB at ss_cold, since
+   that came from the gates. The capacitor stays at 36 pF.
 
 Switch drivers
 --------------

@@ -270,7 +270,7 @@ def top_text(inductors):
 
 def project_netlist(inductors=True):
     spice = harness.ROOT / "spice"
-    text = "\n".join((spice / f"{cell}.spice").read_text() for cell in ("sw", "pad_t", "pad_pi", "arm", "core", "amp"))
+    text = "\n".join((spice / f"{cell}.spice").read_text() for cell in ("sw", "pad_t", "pad_pi", "arm", "core", "amp", "drivers"))
     return cells.cut(text + PORT_TEXT, top_text(inductors))
 
 
@@ -297,9 +297,9 @@ def test_cells_are_driven_into_their_states():
     netlist = project_netlist()
     body, _ = cells.passive_deck(netlist, 1.8, "ac lin 3 2.2e9 2.6e9", "cells", False)
     lines = {line.split()[0]: line.split() for line in body.splitlines() if line.startswith("x")}
-    # pad_pi ports a b att attb vsw vss, arm ports a b on off vsw vss
-    assert lines["xpad16_0"][3:5] == ["0", "vsw"] and lines["xpad16_1"][3:5] == ["vsw", "0"]
-    assert lines["xpad05_0"][3] == "0" and lines["xpad05_1"][3] == "vsw"
+    # pad_pi ports a b att attb vsw vss, arm ports a b on off vsw vss; shunt legs on vleg
+    assert lines["xpad16_0"][3:5] == ["0", "vsw"] and lines["xpad16_1"][3:5] == ["vleg", "0"]
+    assert lines["xpad05_0"][3] == "0" and lines["xpad05_1"][3] == "vleg"
     assert lines["xarm_ai_0"][3:5] == ["0", "vsw"] and lines["xarm_ai_1"][3:5] == ["vsw", "0"]
     assert lines["xport_a_0"] == ["xport_a_0", "xport_a_0_a", "xport_a_0_b", "0", "port"] and "xport_a_1" not in lines
 

@@ -26,6 +26,9 @@ MAGIC_UNIT = 0.005
 PLACE = re.compile(r"\.x(m?\d+)y(m?\d+)t\d+$")
 # control ports of a cell, and whether each is high in the cell's active state (attenuating or conducting)
 CONTROLS = {"att": True, "attb": False, "on": True, "off": False}
+# the drivers' level that each control port is high at: the pads' shunt legs at vleg, the rest at vsw
+LEVELS = {"att": "vleg", "attb": "vsw", "on": "vsw", "off": "vsw"}
+SERVO = "leg_servo"
 STEP = 0.01
 NOISE_SOURCES = [(50, 0), (25, 0), (100, 0), (50, 50), (25, 40), (100, 100), (35, -30)]
 
@@ -381,6 +384,11 @@ class Netlist:
     ports: tuple = ("rfa", "rfb")
     inductors: list = field(default_factory=list)
     definitions: str = ""
+    vleg: str = ""
+
+    def level(self, port):
+        """The net that drives a control port high."""
+        return self.vleg if LEVELS[port] == "vleg" else self.vsw
 
 
 def cut(netlist_text, top_text, schematic=None, boxes=None):
@@ -423,7 +431,7 @@ def cut(netlist_text, top_text, schematic=None, boxes=None):
     for part in parts:
         if part.model in ("core", PORT):
             continue
-        if part.model in ("ctrl", "drivers"):
+        if part.model in ("ctrl", "drivers", SERVO):
             drivers.append(part)
         elif part.name[0] in "rcl" and set(part.nodes) - {"vss"} <= named:
             add_load(loads, part, part.nodes)
@@ -432,9 +440,13 @@ def cut(netlist_text, top_text, schematic=None, boxes=None):
     amp = next((part for part in gain_stage if {"ain", "aout"} <= set(part.nodes)), None)
     if amp is None or [part.model for part in drivers].count("drivers") != 1:
         raise ValueError("the top level has no gain stage between ain and aout, or not one drivers instance")
+    buffers = next(part for part in drivers if part.model == "drivers")
+    if "drivers" not in library or "vleg" not in library["drivers"].ports:
+        raise ValueError("the netlist holds no drivers subcircuit with a vleg port")
+    vleg = dict(zip(library["drivers"].ports, buffers.nodes))["vleg"]
     gain_bars = bars_of(library[amp.model], amp.params, amp.name)
     return Netlist(chain(pads, outside["rfa"]), arms, loads, outside["vsw"], drivers, gain_stage, gain_bars,
-                   inductors=inductors, definitions=core.definitions)
+                   inductors=inductors, definitions=core.definitions, vleg=vleg)
 
 
 def add_load(loads, part, nets):
@@ -484,8 +496,8 @@ def sp_ports(nodes):
 
 def passive_deck(netlist, vdd, sweep, name, bars):
     """Every pad and arm in both of its states and each port inductor, each between two 50 ohm
-    ports of its own, and each net's loads on a port of their own, gates at the drivers' VSW level
-    or at ground. All cells are driven at once from their a ports, then from their b ports. With
+    ports of its own, and each net's loads on a port of their own, gates at the drivers' VLEG or
+    VSW level or at ground. All cells are driven at once from their a ports, then from their b ports. With
     bars, two more pairs of runs for each bar position, with that bar of every pad raised and then
     lowered by STEP."""
     lines = [netlist.definitions, "vvdd vdd 0 dc {vdd}", harness.control_sources(harness.levels(), vdd),
@@ -497,7 +509,7 @@ def passive_deck(netlist, vdd, sweep, name, bars):
             wiring = {"a": f"{instance}_a", "b": f"{instance}_b", "vsw": netlist.vsw, "vss": "0"}
             for port in cell.ports:
                 if port in CONTROLS:
-                    wiring[port] = netlist.vsw if CONTROLS[port] == bool(state) else "0"
+                    wiring[port] = netlist.level(port) if CONTROLS[port] == bool(state) else "0"
             if set(cell.ports) - set(wiring):
                 raise ValueError(f"{cell.name}: ports {sorted(set(cell.ports) - set(wiring))} that the model does not drive")
             lines.append(cell.line(instance, wiring))

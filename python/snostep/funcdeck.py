@@ -8,7 +8,9 @@ AMPLITUDE = 63.2e-3  # -20 dBm available from 50 ohm
 RAMP_START = 0.1e-6
 RAMP = 1e-6
 CARRIER_ON = 12e-6
-HOLD = 40e-9
+# a shunt leg on vleg reaches its on-resistance about 30 ns after its line at ss, so each code is held
+# twice that and measured at the middle and the end of its hold
+HOLD = 60e-9
 EDGE = 1e-9
 CYCLES = 5
 CODES = {

@@ -8,7 +8,9 @@ DIR changes. Every switch is an nfet_01v8 in a deep n-well with its gate, p-well
 each fed through a res_high_po (the double-well body-floating switch of the X-band bi-directional
 T/R module article, Section 2.1.2). A spiral inductor of the kit in series at each RF pin, outside the
 drawn core, absorbs the core's shunt capacitance into a low-pass match, so that the gain stage
-stays inductorless. The gain is trimmed once in production through TRIM[3:0].
+stays inductorless. The pads' shunt switches turn on at VLEG, a level that the leg servo sets so
+that their on-resistance is a fixed ratio of the pads' own poly resistors, which holds each step
+over supply and temperature. The gain is trimmed once in production through TRIM[3:0].
 
 ```
  RFA -- L -- rfa' -- P16 -- P0.5 -- P4 -- P1 -- P8 -- P2 -- MID    (attenuator core, passive)
@@ -17,7 +19,8 @@ stays inductorless. The gain is trimmed once in production through TRIM[3:0].
                  AIN --> amp --> AOUT                                   DIR=1: bi, ao closed, RFB to RFA
  rfb' -- arm_bi --+                    +-- arm_ao -- MID                L: the kit's spiral ind_03_90
 
- ATT, DIR, EN --> ctrl (standard cells on VDD) --> drivers (buffers on the RC-filtered VSW) --> pads and arms
+ ATT, DIR, EN --> ctrl (standard cells on VDD) --> drivers (leg buffers on VLEG, the rest on the RC-filtered VSW) --> pads and arms
+ leg_servo (replica switch against a poly bar) --> VLEG
  cgm_ref (constant gm, start-up, EN power-down) --> trim_dac (TRIM) --> amp bias
 ```
 
@@ -106,7 +109,8 @@ All control pins are static CMOS levels on VDD.
 | constant-gm reference of 0.15 um devices, cascoded, with start-up and EN power-down | spice/cgm_ref.spice |
 | trim DAC, base 16 plus 1, 2, 4 and 8 units, with a temperature shaping and a filtered supply slope | spice/trim_dac.spice |
 | control logic: EN gating and DIR decoding | rtl/snostep_ctrl.sv, synthesised to build/logic/ctrl.spice |
-| drivers: VSW filter and one inverter on VSW for each gate line | spice/drivers.spice |
+| drivers: VSW filter and one inverter for each gate line, on VLEG for the shunt legs and on VSW for the rest | spice/drivers.spice |
+| leg servo: sets VLEG from a replica switch against a res_generic_po bar | spice/leg_servo.spice |
 | top level | spice/snostep.spice |
 | drawing of the attenuator core (gdstk), from the sizes in spice/ | layout/core.py |
 | extraction of the drawn core with its resistance | layout/extract.py |
@@ -145,7 +149,8 @@ each gate).
 
 When EN is low every pad attenuates and every arm is open, whatever the other pins are. Each
 output of ctrl is the complement of one gate line of the core, and spice/drivers.spice inverts it
-onto the VSW level with one inverter, beside the VSW filter. The two arms that conduct together
+with one inverter, onto VLEG for the shunt-leg lines a0 to a5 and onto VSW for the others, beside
+the VSW filter. The two arms that conduct together
 share one series and one shunt line. The table gives the gate lines, so ctrl's output for line x
 is x_n.
 
@@ -171,6 +176,40 @@ buffers) times the block at ss, 1.60 V, -40 C and at ff, 1.95 V, -40 C with a 5 
 Liberty file is the cold one because these cells are slower cold than hot at 1.60 V, and the fast
 one is the fastest that the kit has, 30 mV under the macro's 1.98 V.
 
+## Leg servo
+
+A pad's step is set by its shunt legs, each a res_generic_po bar in series with a switch, against
+its series bar. spice/leg_servo.spice makes VLEG, the on level of the shunt switches (lines a0 to
+a5), such that a switch's on-resistance is a fixed ratio of res_generic_po, so that a leg keeps its
+value against the series bar over supply and temperature and moves with the resistor corner like
+the rest of the pad. A replica of two 5 um fingers, in the device form of the core's extraction,
+sits in a resistive bridge against a 700 um2 res_generic_po bar. The bridge hangs from a follower
+on VLEG, which keeps the replica's drain near 25 mV, so that its on-resistance stays close to that
+of a switch at 0 V DC. A two-stage op-amp with a PMOS input pair and a Miller capacitor drives
+VLEG, whose 36 pF capacitor is the loop's load. The block is biased from a resistor and is always
+on, because EN low turns every leg on. The bypass and arm switches stay on VSW, because a lower
+gate level would raise the reference path's loss.
+
+The leg servo bench (bench/leg_servo.sp) measures a 100 um switch at 0 V DC, driven through its
+inverter and gate resistor, against a 5 by 5 um bar, and runs the loop, the supply ripple, the
+start-up from every node at 0 V and a step that turns 485 um of legs on at once. In the CI run:
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| VLEG (V) | 1.191 | 1.139 | 1.213 | 1.135 |
+| on-resistance of a 100 um switch (ohm) | 13.30 | 14.50 | 16.29 | 10.86 |
+| current from VDD (uA) | 233 | 164 | 201 | 270 |
+| loop phase margin (deg) | 74.4 | 72.8 | 75.7 | 70.2 |
+| start-up to 1 % (us) | 3.7 | 5.5 | 5.8 | 2.2 |
+| dip for 485 um of legs (mV), back within 1 mV (us) | 19.2, 0.21 | 15.6, 0.25 | 17.8, 0.34 | 20.0, 0.12 |
+| 10 MHz from VDD to VLEG (dB) | -47.8 | -51.4 | -54.5 | -40.2 |
+
+Over every crossing of 1.62 and 1.98 V with -40 and 85 C at each corner, the switch's ratio to the
+bar stays within -0.52 and +0.31 % of its value at tt (row leg_tracking, 2 %), and VLEG reaches
+1.403 V at ff, 85 C, 1.62 V. At ss, -40 C VLEG leaves the legs' 8 um pull-ups little drive, and a
+leg reaches its on-resistance about 30 ns after its line changes, so the function runs hold each
+code for 60 ns.
+
 ## Production trim
 
 The gain of the reference state is measured at TRIM codes 4 and 12 at 27 C and 1.8 V, in both
@@ -191,7 +230,8 @@ production trim.
 
 The model cuts the macro at the nets between the core's cells (the core's rfa, n16, n05, n4, n1, n8,
 mid, ain, aout and rfb). Each cell is simulated in both of its states between two 50 ohm ports of
-its own, with its gates at the drivers' VSW level or at ground. The elements placed directly on a
+its own, with its gates at the drivers' VLEG or VSW level or at ground, the leg servo being
+simulated with the drivers. The elements placed directly on a
 named net (the port bleed resistors, the wiring left on the nets, and the top level's wire loads)
 are gathered by net and simulated as one shunt admittance at that net. The gain stage is simulated from AIN to AOUT with
 the reference and trim DAC that spice/snostep.spice joins to it. The top level's wire loads at AIN
