@@ -533,14 +533,18 @@ Bridge fed from VDD
    With the bridge fed from VDD, the replica's drain voltage followed VDD while its overdrive
    moved with the corner, and its reading above a switch at 0 V ran from 2.4 to 5.8 %: the pad
    switch's ratio to poly spread from -1.92 to +1.91 % over the corners and crossings. The bridge
-   now hangs from a follower on VLEG, so the drain voltage scales with the overdrive: -0.52 to
-   +0.31 % (leg_servo bench).
+   now hangs from a follower on VLEG, so the drain voltage scales with the overdrive: -0.53 to
+   +0.30 % (leg_servo in the CI run).
 
-Mirror offset of the first op-amp
-   The first op-amp met every corner figure, but its mirror devices gave 10 to 18 mV of offset
-   in a Monte Carlo check against a 25 mV bridge signal. The pair is now 320 um2 a device and the
-   mirror 100 um2, for 0.55 mV offset sigma and 2.3 % sigma of on-resistance at tt (30 samples by
-   hand).
+Offset of the servo's op-amp
+   The first op-amp met every corner figure, but its mirror devices gave 10 to 18 mV of offset in
+   a Monte Carlo check against a 25 mV bridge signal. With a pair of 320 um2 a device, a mirror of
+   100 um2 and the replica as one instance of two fingers, VLEG still spread by 15.7 mV sigma at tt,
+   2.9 % sigma of on-resistance with one sample at -7.2 % (30 samples by hand, the kit's mismatch
+   on), and at ss_cold one of the 30 fixed-seed samples of states read 0.55 dB. The pair is now
+   1,280 um2 a device, the mirror 400 um2 and the replica two instances, each with its own draw:
+   8.6 mV sigma, 1.6 % sigma, worst -3.5 % in the same check, and the reference bar was shortened
+   by 0.7 % to hold 13.3 ohm at tt.
 
 Slow turn-on of the legs
    With 0.84 um pull-ups on VLEG the function run at ss_cold read code 32 8.3 dB short in the middle

@@ -21,10 +21,11 @@ xfeed_reference6 feed6 feed7 vss sky130_fd_pr__res_high_po w=2.85 l=23.2
 xfeed_reference7 feed7 feed8 vss sky130_fd_pr__res_high_po w=2.85 l=23.2
 xfeed_reference8 feed8 feed9 vss sky130_fd_pr__res_high_po w=2.85 l=23.2
 xfeed_reference9 feed9 reference vss sky130_fd_pr__res_high_po w=2.85 l=23.2
-xreference reference vss sky130_fd_pr__res_generic_po w=5 l=139.6 r=7.238 $ trimmed for 13.3 ohm at tt, 700 um2
+xreference reference vss sky130_fd_pr__res_generic_po w=5 l=138.57 r=7.238 $ trimmed for 13.3 ohm at tt, 700 um2
 
 * replica
-xreplica sense vleg vss well sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=0.725 pd=5.29 as=0.7975 ps=5.819 $ two pad fingers
+xreplica_a sense vleg vss well sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=1 ad=0.725 pd=5.29 as=0.7975 ps=5.819 $ pad finger
+xreplica_b sense vleg vss well sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=1 ad=0.725 pd=5.29 as=0.7975 ps=5.819 $ a second instance, for its own mismatch draw
 xrbody well vss vss sky130_fd_pr__res_high_po w=0.69 l=40
 xrwell tub vdd vss sky130_fd_pr__res_high_po w=0.69 l=40
 
@@ -36,10 +37,10 @@ xbias bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.5
 
 * first stage
 xtail tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xin_sense first sense tail tail sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 320 um2 for offset, weak inversion
-xin_reference mirror reference tail tail sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 320 um2 for offset, weak inversion
-xmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 um2 for offset, vgs near xout's
-xload first mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 um2 for offset, vgs near xout's
+xin_sense first sense tail tail sky130_fd_pr__pfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 1280 um2 for offset, weak inversion
+xin_reference mirror reference tail tail sky130_fd_pr__pfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 1280 um2 for offset, weak inversion
+xmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 400 um2 for offset, vgs near xout's
+xload first mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 400 um2 for offset, vgs near xout's
 
 * output stage
 xout vleg first vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/cvleg near 2 mhz at 20 ua

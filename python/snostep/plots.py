@@ -77,32 +77,53 @@ def relative_phase(tables_by_corner, out):
               "phase relative to code 0 at 2.4 GHz (deg)", out / "relative_phase.png")
 
 
-def trimmed_gain(run, out):
-    """Reference-state gain at the trimmed code at each supply and temperature point of each corner,
-    from the run's table of row values."""
+def row_points(run, rows, corners):
+    """{corner: {where: {row: value}}} of rows taken at several supply and temperature points of
+    each corner, from the run's table of row values."""
     points = {}
     with open(run / "values.csv", newline="") as table:
         for record in csv.DictReader(table):
-            if record["row"] in ("gain_fwd", "gain_rev"):
+            if record["row"] in rows:
                 corner, *where = record["where"].split()
                 points.setdefault(corner, {}).setdefault(" ".join(where), {})[record["row"]] = float(record["value"])
-    missing = [corner for corner in CORNERS if corner not in points]
+    missing = [corner for corner in corners if corner not in points]
     if missing:
-        raise measure.MeasureError(f"no gain rows in {run / 'values.csv'} for {', '.join(missing)}")
+        raise measure.MeasureError(f"no {', '.join(rows)} rows in {run / 'values.csv'} for {', '.join(missing)}")
+    return points
+
+
+def point_figure(points, corners, series, path, ylabel, limits):
+    """One column of markers a supply and temperature point of each corner; series holds
+    (row, marker, colour, label)."""
     figure, axis = plt.subplots(figsize=(8, 3.4))
     labels = []
-    for corner in CORNERS:
-        for where, gains in sorted(points[corner].items()):
+    for corner in corners:
+        for where, values in sorted(points[corner].items()):
             position = len(labels)
             temp, vdd = (value.split("=")[1] for value in where.split())
             labels.append(f"{corner}\n{temp} C\n{vdd} V")
-            axis.plot([position], [gains["gain_fwd"]], "o", color="C0")
-            axis.plot([position], [gains["gain_rev"]], "s", color="C1")
-    axis.plot([], [], "o", color="C0", label="RFA to RFB")
-    axis.plot([], [], "s", color="C1", label="RFB to RFA")
+            for row, marker, colour, _ in series:
+                axis.plot([position], [values[row]], marker, color=colour)
+    for _, marker, colour, label in series:
+        axis.plot([], [], marker, color=colour, label=label)
     axis.set_xticks(range(len(labels)))
     axis.set_xticklabels(labels, fontsize=6)
-    finish(figure, axis, out / "trimmed_gain.png", None, "gain after trim at 2.4 GHz (dB)", (-0.75, 0.75))
+    finish(figure, axis, path, None, ylabel, limits)
+
+
+def trimmed_gain(run, out):
+    """Reference-state gain at the trimmed code at each supply and temperature point of each corner."""
+    points = row_points(run, ("gain_fwd", "gain_rev"), CORNERS)
+    point_figure(points, CORNERS, [("gain_fwd", "o", "C0", "RFA to RFB"), ("gain_rev", "s", "C1", "RFB to RFA")],
+                 out / "trimmed_gain.png", "gain after trim at 2.4 GHz (dB)", (-0.75, 0.75))
+
+
+def crossing_error(run, out):
+    """RMS attenuation error, worse direction, at each crossing of supply and temperature."""
+    corners = [corner for corner in CORNERS if corner != "ss_hot"]
+    points = row_points(run, ("rms_error_crossings",), corners)
+    point_figure(points, corners, [("rms_error_crossings", "o", "C0", "worse direction")],
+                 out / "crossing_error.png", "RMS attenuation error at 2.4 GHz (dB)", (0.5,))
 
 
 def return_loss(tables_by_corner, out):
@@ -180,6 +201,7 @@ def main():
     return_loss(tables_by_corner, out)
     compression(run, out)
     trimmed_gain(run, out)
+    crossing_error(run, out)
     noise_figure(run, out)
     model_against_transistors(run, out)
 

@@ -29,35 +29,44 @@ over supply and temperature. The gain is trimmed once in production through TRIM
 Every figure below comes from one whole `signoff run signoff/snostep.toml` of this tree in a clean
 clone (the CI run of the Verification section), which simulates the attenuator core from its
 extraction, the port spirals from the kit's model, the control logic as the kit's standard cells,
-and the gain stage, its bias and the drivers from their schematics. The corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_cold (ff, 1.98 V, -40 C), with
-the resistor and capacitor corners following the process. "Worst" is the worst corner, and a row
-marked open is listed in signoff/pending with its reason.
+and the gain stage, its bias, the leg servo and the drivers from their schematics. The corners are
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_cold (ff, 1.98 V,
+-40 C), with the resistor and capacitor corners following the process. The crossings are every
+combination of 1.62 and 1.98 V with -40 and 85 C at tt, ss (ss_cold's corners) and ff (ff_cold's).
+"Worst" is the worst corner or point, and a row marked open is listed in signoff/pending with its
+reason.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.17 dB | 0.34 dB (ss_cold) | met |
-| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.28 dB (sample 7) | met |
-| RMS relative phase, 64 states | at most 6 deg | 1.77 deg | 2.16 deg (ff_cold) | met |
-| smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.22 dB | 0.08 dB (ff_cold) | met |
-| the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.08 dB (sample 18) | met |
-| return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 11.80 dB | 10.43 dB (ff_cold) | met |
-| reference-state return loss (project row) | at least 12 dB | 12.57 dB | 11.20 dB (ff_cold) | open |
-| gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -1.55 to -0.78 dB | -2.56 dB (ff_cold, 85 C, 1.62 V) | open |
-| gain after trim, RFB to RFA | 0 +- 0.75 dB | -1.57 to -0.72 dB | -2.54 dB (ff_cold, 85 C, 1.62 V) | open |
-| forward minus reverse gain (project row) | +-0.2 dB | -0.07 to +0.03 dB | -0.09 dB (ff_cold, -40 C, 1.98 V), +0.08 dB (ss, 85 C, 1.62 V) | met |
-| output P1dB, RFA to RFB | at least -8 dBm | -0.96 dBm | -5.16 dBm (ss_hot) | met |
-| output P1dB, RFB to RFA | at least -8 dBm | -4.56 dBm | -9.10 dBm (ss_hot) | open |
-| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -50.1 dBc | -45.04 dBc (ss_cold) | met |
-| power, code 15 | at most 36 mW | 34.4 mW | | met |
+| RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.15 dB | 0.36 dB (ff_cold) | met |
+| the same at each crossing | at most 0.5 dB | 0.15 to 0.17 dB | 0.36 dB (ff, -40 C, 1.98 V) | met |
+| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.28 dB (sample 29) | met |
+| RMS relative phase, 64 states | at most 6 deg | 2.31 deg | 2.72 deg (ff_cold) | met |
+| the same at each crossing | at most 6 deg | 2.01 to 2.83 deg | 4.09 deg (ff, 85 C, 1.62 V) | met |
+| smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.30 dB | 0.14 dB (ff_cold) | met |
+| the same at each crossing | at least 0 dB | 0.26 to 0.32 dB | 0.14 dB (ff, -40 C, 1.98 V) | met |
+| the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.19 dB (sample 28) | met |
+| return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 11.58 dB | 10.32 dB (ff_cold) | met |
+| the same at each crossing | at least 10 dB | 10.83 to 12.14 dB | 10.32 dB (ff, -40 C, 1.98 V) | met |
+| reference-state return loss (project row) | at least 12 dB | 12.10 dB | 11.24 dB (ff_cold) | open |
+| gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -1.58 to -0.82 dB | -2.59 dB (ff_cold, 85 C, 1.62 V) | open |
+| gain after trim, RFB to RFA | 0 +- 0.75 dB | -1.60 to -0.75 dB | -2.56 dB (ff_cold, 85 C, 1.62 V) | open |
+| forward minus reverse gain (project row) | +-0.2 dB | -0.07 to +0.02 dB | -0.09 dB (ff_cold, -40 C, 1.98 V), +0.07 dB (ss, 85 C, 1.62 V) | met |
+| output P1dB, RFA to RFB | at least -8 dBm | -0.97 dBm | -5.17 dBm (ss_hot) | met |
+| output P1dB, RFB to RFA | at least -8 dBm | -4.59 dBm | -9.13 dBm (ss_hot) | open |
+| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -50.1 dBc | -45.03 dBc (ss_cold) | met |
+| power, code 15 | at most 36 mW | 34.9 mW | | met |
 | stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.058 | 1.052 (ss_hot) | met |
 | start-up time | at most 10 us | 2.2 us | 3.5 us (ss_cold) | met |
-| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.21 dB | | met |
-| whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.21 dB | 0.55 dB (ss_cold) | met |
-| attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 15.1 dBm | 14.8 dBm (ss_hot) | met |
-| noise figure, reference state (stretch) | at most 10 dB | 10.4 dB | 11.6 dB (ss_hot) | missed |
-| model against transistors, RMS attenuation error | at most 0.15 dB | 0.004 dB | 0.004 dB (tt) | met |
-| model's predicted RMS error (project row) | at most 0.5 dB | 0.17 dB | 0.34 dB (ss_cold) | met |
+| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.41 dB | | met |
+| whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.42 dB | 0.75 dB (ff_cold) | met |
+| attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 16.2 dBm | 15.8 dBm (ss_hot) | met |
+| noise figure, reference state (stretch) | at most 10 dB | 10.4 dB | 11.7 dB (ss_hot) | missed |
+| model against transistors, RMS attenuation error | at most 0.15 dB | 0.003 dB | 0.015 dB (ss_hot) | met |
+| model's predicted RMS error (project row) | at most 0.5 dB | 0.14 dB | 0.37 dB (ff_cold) | met |
+| shunt switch's on-resistance over a poly bar at each crossing (project row) | within 2 % of tt | | -0.53 % (ff, -40 C, 1.98 V), +0.30 % (tt, 85 C, 1.98 V) | met |
+| leg servo's loop phase margin (project row) | at least 60 deg | 74.4 deg | 70.2 deg (ff_cold) | met |
+| leg servo's start-up to 1 % from every node at 0 V (project row) | at most 10 us | 3.7 us | 5.8 us (ss_hot) | met |
 | control logic testbench and reset test, failures | 0 | 0 | | met |
 | control logic worst slack, slow and fast, 5 % derate | at least 0 ns | 0.154 ns (hold, fast) | | met |
 | control logic routing and DRC violations | 0 | 0 | | met |
@@ -67,20 +76,21 @@ LVS, and its layout fault is caught. Its own rows, from the same CI run:
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| series resistance from RFA to AIN, reference state, DC (project row) | at most 26 ohm | 33.3 ohm | 40.3 ohm (ss_hot) | open |
-| passive loss from RFA to RFB with both port spirals (plan budget) | at most 5.0 dB at tt | 4.96 dB | | met |
-| shunt capacitance along the reference path, 2.4 GHz (plan budget) | at most 1,050 fF at tt | 1,375 fF | | open |
+| series resistance from RFA to AIN, reference state, DC (project row) | at most 26 ohm | 33.3 ohm | 40.2 ohm (ss_hot) | open |
+| passive loss from RFA to RFB with both port spirals (plan budget) | at most 5.0 dB at tt | 4.99 dB | | met |
+| shunt capacitance along the reference path, 2.4 GHz (plan budget) | at most 1,050 fF at tt | 1,421 fF | | open |
 
-The trim clamps at code 15 at every corner (23.7 wanted at tt, 21.6 at ss, 26.7 at ff_cold),
-because the extracted path with its port spirals loses 4.96 dB at tt where the schematic lost
-3.43 dB, and the gain stage was sized for the schematic. That is most of the gain rows' miss, and
+The trim clamps at code 15 at every corner (24.0 wanted at tt, 21.9 at ss, 27.1 at ff_cold),
+because the extracted path with its port spirals loses 4.99 dB at tt where the schematic loses
+3.41 dB, and the gain stage was sized for the schematic. That is most of the gain rows' miss, and
 with the longer reverse output path it takes the reverse P1dB at ss_hot below its row. The ripple
-row and the passive loss are met by 0.04 dB, and the smallest step at ff_cold, 0.08 dB, is thin.
-At 31.5 dB the attenuator can expand rather than compress, so its stretch figure is the input power
-at which the gain has moved by 1 dB. The compression figures are taken after the gain stage's bias
-has settled under drive: the first held level for five of its 25 ns time constants, each later one,
-which starts from the settled bias of the level 2 dB below, for three, always between two held
-levels 2 dB apart.
+row is met by 0.03 dB and the passive loss by 0.01 dB. The RMS attenuation error is largest at ff
+and at ss, which the pads' fit balances, because at the same on-resistance the pads attenuate more
+at ss than at ff. At 31.5 dB the attenuator can expand rather than compress, so its stretch figure
+is the input power at which the gain has moved by 1 dB. The compression figures are taken after
+the gain stage's bias has settled under drive: the first held level for five of its 25 ns time
+constants, each later one, which starts from the settled bias of the level 2 dB below, for three,
+always between two held levels 2 dB apart.
 
 ## Pins
 
@@ -115,7 +125,7 @@ All control pins are static CMOS levels on VDD.
 | drawing of the attenuator core (gdstk), from the sizes in spice/ | layout/core.py |
 | extraction of the drawn core with its resistance | layout/extract.py |
 
-The drawn core is 362.3 by 281.9 um. Its RF line is 10 um wide on met1 to met5
+The drawn core is 384.1 by 280.4 um. Its RF line is 10 um wide on met1 to met5
 with via stacks at every element, and the bottom arms mirror the top ones about the AOUT line, so
 that both directions see the same leads. Every poly bar of the pads carries its two contact heads
 in its r parameter (152 ohm a licon), and layout/core.py draws exactly those contacts, as unit
@@ -182,8 +192,8 @@ A pad's step is set by its shunt legs, each a res_generic_po bar in series with 
 its series bar. spice/leg_servo.spice makes VLEG, the on level of the shunt switches (lines a0 to
 a5), such that a switch's on-resistance is a fixed ratio of res_generic_po, so that a leg keeps its
 value against the series bar over supply and temperature and moves with the resistor corner like
-the rest of the pad. A replica of two 5 um fingers, in the device form of the core's extraction,
-sits in a resistive bridge against a 700 um2 res_generic_po bar. The bridge hangs from a follower
+the rest of the pad. A replica of two 5 um fingers, each its own device in the form of the core's
+extraction, sits in a resistive bridge against a 700 um2 res_generic_po bar. The bridge hangs from a follower
 on VLEG, which keeps the replica's drain near 25 mV, so that its on-resistance stays close to that
 of a switch at 0 V DC. A two-stage op-amp with a PMOS input pair and a Miller capacitor drives
 VLEG, whose 36 pF capacitor is the loop's load. The block is biased from a resistor and is always
@@ -205,7 +215,7 @@ start-up from every node at 0 V and a step that turns 485 um of legs on at once.
 | 10 MHz from VDD to VLEG (dB) | -47.8 | -51.4 | -54.5 | -40.2 |
 
 Over every crossing of 1.62 and 1.98 V with -40 and 85 C at each corner, the switch's ratio to the
-bar stays within -0.52 and +0.31 % of its value at tt (row leg_tracking, 2 %), and VLEG reaches
+bar stays within -0.53 and +0.30 % of its value at tt (row leg_tracking, 2 %), and VLEG reaches
 1.403 V at ff, 85 C, 1.62 V. At ss, -40 C VLEG leaves the legs' 8 um pull-ups little drive, and a
 leg reaches its on-resistance about 30 ns after its line changes, so the function runs hold each
 code for 60 ns.
@@ -231,17 +241,16 @@ production trim.
 The model cuts the macro at the nets between the core's cells (the core's rfa, n16, n05, n4, n1, n8,
 mid, ain, aout and rfb). Each cell is simulated in both of its states between two 50 ohm ports of
 its own, with its gates at the drivers' VLEG or VSW level or at ground, the leg servo being
-simulated with the drivers. The elements placed directly on a
-named net (the port bleed resistors, the wiring left on the nets, and the top level's wire loads)
+simulated with the drivers. The elements placed directly on a named net (the port bleed resistors, the wiring left on the nets, and the top level's wire loads)
 are gathered by net and simulated as one shunt admittance at that net. The gain stage is simulated from AIN to AOUT with
 the reference and trim DAC that spice/snostep.spice joins to it. The top level's wire loads at AIN
 and AOUT belong to those nets and not to the stage, and each port spiral is a two-port of its own,
 simulated from the kit's subcircuit through the port instances of spice/snostep.spice. The rows
 simulate the core's extraction, so the model cuts that netlist: each device goes to the cell whose
 drawn box (build/layout/core.json) holds its place, a resistor that joins two cells on a labelled
-net is split in halves at the label's node, and a capacitor between two cells (12.9 fF in all at tt)
+net is split in halves at the label's node, and a capacitor between two cells (12.2 fF in all at tt)
 goes to ground on each side. The cut cells in cascade give the uncut core's reference-state S21
-within 0.025 dB at tt (budgets, extracted_cascade_error_db).
+within 0.012 dB at tt (budgets, extracted_cascade_error_db).
 
 | part | how the model takes it |
 |---|---|
@@ -255,11 +264,11 @@ transistors'. In the CI run (extracted core), model and transistors read:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| RMS attenuation error, model / transistors (dB) | 0.166 / 0.171 | 0.340 / 0.343 | 0.138 / 0.135 | 0.239 / 0.236 |
-| agreement, worse direction (dB, at most 0.15) | 0.004 | 0.003 | 0.003 | 0.003 |
-| RMS relative phase (deg) | 1.84 / 1.77 | 1.61 / 1.62 | 1.61 / 1.63 | 2.18 / 2.16 |
-| noise figure, reference state, code 8 (dB) | 10.44 / 10.36 | 9.56 / 9.48 | 11.70 / 11.62 | 8.59 / 8.49 |
-| trim code (exact) | 15 (24.0) / 15 (23.7) | 15 (21.8) / 15 (21.6) | 15 (21.8) / 15 (21.6) | 15 (27.1) / 15 (26.7) |
+| RMS attenuation error, model / transistors (dB) | 0.143 / 0.146 | 0.293 / 0.297 | 0.249 / 0.259 | 0.370 / 0.365 |
+| agreement, worse direction (dB, at most 0.15) | 0.003 | 0.004 | 0.015 | 0.005 |
+| RMS relative phase (deg) | 2.37 / 2.31 | 1.56 / 1.55 | 2.20 / 2.07 | 2.74 / 2.72 |
+| noise figure, reference state, code 8 (dB) | 10.48 / 10.41 | 9.61 / 9.52 | 11.76 / 11.67 | 8.63 / 8.53 |
+| trim code (exact) | 15 (24.3) / 15 (24.0) | 15 (22.1) / 15 (21.9) | 15 (22.1) / 15 (21.9) | 15 (27.5) / 15 (27.1) |
 
 The model's noise figure is about 0.1 dB high, because a conducting switch of the kit makes less
 noise in .noise than its conductance would at the device temperature (a closed arm by 0.058 dB, pi
@@ -303,11 +312,11 @@ scikit-rf and gdstk, and `signoff` installed:
 
 CI runs `.ci/run`, which stops at once if iverilog, yosys or openroad is missing, installs the
 Python packages and calls `make check`. The CI run of this tree in a clean clone on 8 cores with an
-empty HOME took 1,241 s and ended with SIGNOFF OPEN for both configurations. Its longest jobs were
-the function run at typical (482 s), the settled compression runs (321 to 465 s a corner, the
-longest at ss_hot, where held levels are added below the first guess) and the ripple runs (426 to
-461 s a corner); the 30 mismatch samples of states took 21 to 50 s each and the four planted
-faults 136 s. A 2-core machine has not been timed.
+empty HOME took 808 s and ended with SIGNOFF OPEN for both configurations. Its longest jobs, timed
+from their run folders, were the function run at typical (about 320 s), the function runs at the
+other corners (170 to 200 s), the settled compression runs (130 to 185 s a corner, the longest at
+ss_hot) and the ripple runs (155 to 175 s a corner); the 30 mismatch samples of states took 23 to
+38 s each and the four planted faults 99 s. A 2-core machine has not been timed.
 
 Two configurations are signed off. signoff/snostep.toml (kind models) holds every row of the
 specification on the macro's transistor netlist at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,

@@ -6,7 +6,7 @@ are described in the README. Every figure on this page comes from one whole
 `signoff run signoff/snostep.toml` of this tree in a clean clone, which simulates the attenuator
 core from its extraction (wire, via and contact resistance with Magic's capacitance), the port
 spirals from the kit's model, the control logic as the kit's standard cells, and the gain stage, its
-bias and the drivers from their schematics. The plots are drawn from that run's records by python/snostep/plots.py
+bias, the leg servo and the drivers from their schematics. The plots are drawn from that run's records by python/snostep/plots.py
 (`make plots`), and are generated files.
 
 ## Operating conditions
@@ -21,33 +21,38 @@ bias and the drivers from their schematics. The plots are drawn from that run's 
 ## Electrical characteristics
 
 Limits are the specification's. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C),
-ss_hot (ss, 1.62 V, 85 C) and ff_cold (ff, 1.98 V, -40 C). Rows that are not met yet are marked and
-are listed in signoff/pending.
+ss_hot (ss, 1.62 V, 85 C) and ff_cold (ff, 1.98 V, -40 C). The crossings are every combination of
+1.62 and 1.98 V with -40 and 85 C at tt, ss (res and cap high) and ff (res and cap low). Rows that
+are not met yet are marked and are listed in signoff/pending.
 
 | parameter | condition | tt | worst | limit | unit |
 |---|---|---|---|---|---|
-| RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.17 | 0.34 (ss_cold) | 0.5 max | dB |
-| RMS attenuation error, mismatch | 30 samples at tt | | 0.28 (sample 7) | 0.5 max | dB |
-| RMS relative phase | 64 states, 2.4 GHz | 1.77 | 2.16 (ff_cold) | 6 max | deg |
-| smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.22 | 0.08 (ff_cold) | 0 min | dB |
-| smallest attenuation step, mismatch | 30 samples at tt | | 0.08 (sample 18) | 0 min (project row) | dB |
-| return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 11.8 | 10.4 (ff_cold) | 10 min | dB |
-| return loss, reference state | 2.2 to 2.6 GHz | 12.6 | 11.2 (ff_cold, not met) | 12 min (project row) | dB |
-| reference-state gain after trim | over supply and temperature, both directions | -1.57 to -0.72 | -2.56 (ff_cold, 85 C, 1.62 V, not met) | 0 +- 0.75 | dB |
-| forward minus reverse gain | trimmed code | -0.07 to +0.03 | -0.09 (ff_cold, -40 C, 1.98 V) | +-0.2 (project row) | dB |
+| RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.15 | 0.36 (ff_cold) | 0.5 max | dB |
+| RMS attenuation error | the same at each crossing | 0.15 to 0.17 | 0.36 (ff, -40 C, 1.98 V) | 0.5 max | dB |
+| RMS attenuation error, mismatch | 30 samples at tt | | 0.28 (sample 29) | 0.5 max | dB |
+| RMS relative phase | 64 states, 2.4 GHz | 2.31 | 2.72 (ff_cold) | 6 max | deg |
+| RMS relative phase | the same at each crossing | 2.01 to 2.83 | 4.09 (ff, 85 C, 1.62 V) | 6 max | deg |
+| smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.30 | 0.14 (ff_cold) | 0 min | dB |
+| smallest attenuation step | the same at each crossing | 0.26 to 0.32 | 0.14 (ff, -40 C, 1.98 V) | 0 min | dB |
+| smallest attenuation step, mismatch | 30 samples at tt | | 0.19 (sample 28) | 0 min (project row) | dB |
+| return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 11.6 | 10.3 (ff_cold) | 10 min | dB |
+| return loss, RFA and RFB | the same at each crossing | 10.8 to 12.1 | 10.3 (ff, -40 C, 1.98 V) | 10 min | dB |
+| return loss, reference state | 2.2 to 2.6 GHz | 12.1 | 11.2 (ff_cold, not met) | 12 min (project row) | dB |
+| reference-state gain after trim | over supply and temperature, both directions | -1.60 to -0.75 | -2.59 (ff_cold, 85 C, 1.62 V, not met) | 0 +- 0.75 | dB |
+| forward minus reverse gain | trimmed code | -0.07 to +0.02 | -0.09 (ff_cold, -40 C, 1.98 V) | +-0.2 (project row) | dB |
 | output P1dB, RFA to RFB | reference state, bias settled | -1.0 | -5.2 (ss_hot) | -8 min | dBm |
 | output P1dB, RFB to RFA | reference state, bias settled | -4.6 | -9.1 (ss_hot, not met) | -8 min | dBm |
-| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -50.1 | -45.04 (ss_cold) | -45 max | dBc |
-| power | EN high, code 15 | 34.4 | | 36 max | mW |
+| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -50.1 | -45.03 (ss_cold) | -45 max | dBc |
+| power | EN high, code 15 | 34.9 | | 36 max | mW |
 | stability factor mu | 10 MHz to 20 GHz, code 15 | 1.058 | 1.052 (ss_hot) | 1.0 min | |
 | start-up time | VDD ramp of 1 us or 100 us, or EN | 2.2 | 3.5 (ss_cold) | 10 max | us |
-| noise figure | reference state, 2.4 GHz, source at 290 K | 10.4 | 11.6 (ss_hot, not met) | 10 max (stretch) | dB |
-| attenuator 1 dB gain change | 31.5 dB state, input power | 15.1 | 14.8 (ss_hot) | 8 min (stretch) | dBm |
-| trim code chosen | trim at 27 C, 1.8 V | 15 (clamped, 23.7 wanted) | 15 at every corner (clamped) | 0 to 15 | |
+| noise figure | reference state, 2.4 GHz, source at 290 K | 10.4 | 11.7 (ss_hot, not met) | 10 max (stretch) | dB |
+| attenuator 1 dB gain change | 31.5 dB state, input power | 16.2 | 15.8 (ss_hot) | 8 min (stretch) | dBm |
+| trim code chosen | trim at 27 C, 1.8 V | 15 (clamped, 24.0 wanted) | 15 at every corner (clamped) | 0 to 15 | |
 | trim step | at the chosen code, tt | 0.11 | | 0.25 max (project budget) | dB |
 | trim range about code 8 | tt | -1.87 to +0.93 | | | dB |
-| passive loss, RFA to RFB | reference state, both port spirals, core alone | 4.96 | | 5.0 max at tt (plan budget) | dB |
-| series resistance, RFA to AIN | reference state, DC, core alone | 33.3 | 40.3 (ss_hot, not met) | 26 max (project row) | ohm |
+| passive loss, RFA to RFB | reference state, both port spirals, core alone | 4.99 | | 5.0 max at tt (plan budget) | dB |
+| series resistance, RFA to AIN | reference state, DC, core alone | 33.3 | 40.2 (ss_hot, not met) | 26 max (project row) | ohm |
 | control logic, testbench and reset test | 256 input combinations, EN low with the other inputs unknown | 0 failures | | 0 | |
 | control logic, worst slack | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate, 2 ns pin to pin | 0.154 (hold, fast) | | 0 min | ns |
 | control logic, routing and DRC violations | stock OpenROAD flow, sky130hd | 0 | | 0 | |
@@ -59,10 +64,10 @@ The model cascades two-ports of each cell, simulated at the same corner from the
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit | unit |
 |---|---|---|---|---|---|---|
-| RMS attenuation error, worse direction | 0.166 / 0.171 | 0.340 / 0.343 | 0.138 / 0.135 | 0.239 / 0.236 | | dB |
-| agreement in RMS attenuation error | 0.004 | 0.003 | 0.003 | 0.003 | 0.15 max | dB |
-| RMS relative phase, worse direction | 1.84 / 1.77 | 1.61 / 1.62 | 1.61 / 1.63 | 2.18 / 2.16 | | deg |
-| noise figure, reference state, code 8 | 10.44 / 10.36 | 9.56 / 9.48 | 11.70 / 11.62 | 8.59 / 8.49 | | dB |
+| RMS attenuation error, worse direction | 0.143 / 0.146 | 0.293 / 0.297 | 0.249 / 0.259 | 0.370 / 0.365 | | dB |
+| agreement in RMS attenuation error | 0.003 | 0.004 | 0.015 | 0.005 | 0.15 max | dB |
+| RMS relative phase, worse direction | 2.37 / 2.31 | 1.56 / 1.55 | 2.20 / 2.07 | 2.74 / 2.72 | | deg |
+| noise figure, reference state, code 8 | 10.48 / 10.41 | 9.61 / 9.52 | 11.76 / 11.67 | 8.63 / 8.53 | | dB |
 | trim code | 15 / 15 | 15 / 15 | 15 / 15 | 15 / 15 | | |
 
 On the schematic of the tree before the core was redrawn (not run again since), over 1,000
@@ -79,6 +84,10 @@ Attenuation error against the ideal 0.5 dB per code at 2.4 GHz, at the trimmed c
 Phase of S21 relative to the reference state at 2.4 GHz, at the trimmed code:
 
 ![relative phase](plots/relative_phase.png)
+
+RMS attenuation error, worse direction, at each crossing of 1.62 and 1.98 V with -40 and 85 C:
+
+![RMS error at the crossings](plots/crossing_error.png)
 
 Worst return loss at RFA and RFB over every state and in the reference state:
 
