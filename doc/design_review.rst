@@ -731,7 +731,7 @@ row says so. The covering figures are from the CI run of the extracted core.
      - high
      - The replica runs near 25 mV, fed from a follower on VLEG, so its drain voltage scales with
        its overdrive.
-     - leg_tracking at every corner and crossing: the ratio within -0.53 and +0.30 % of its tt
+     - leg_tracking at every corner and crossing: the ratio within -0.63 and +0.28 % of its tt
        value.
    * - S2
      - Replica, bar and op-amp offset give about 3 % sigma of on-resistance, which the trim cannot
@@ -740,7 +740,7 @@ row says so. The covering figures are from the CI run of the extracted core.
      - Input pair of 1,280 um2 a device, mirror of 400 um2, a 700 um2 bar and the replica as two
        instances: 1.6 % sigma at tt (30 samples by hand). The ratio is not trimmed, because the 30
        mismatch samples at tt, servo included, stay well inside the row.
-     - rms_error_mismatch: 0.28 dB worst of 30 samples. monotonic_mismatch: 0.19 dB.
+     - rms_error_mismatch: 0.30 dB worst of 30 samples. monotonic_mismatch: 0.19 dB.
    * - S3
      - One finger at 0.1 V with an equal reference arm draws 0.68 mA against the 0.25 mA budget.
      - medium
@@ -750,9 +750,9 @@ row says so. The covering figures are from the CI run of the extracted core.
      - A filter outside the loop lets a code change dip VLEG by 34 to 48 mV for about 2 us.
      - low
      - VLEG's 36 pF is the loop's own load and the replica's gate sits on VLEG: 485 um of legs
-       dip it by 16 to 28 mV, back within 1 mV in 0.12 to 0.34 us. A larger capacitor cost loop
+       dip it by 16 to 28 mV, back within 1 mV in 0.14 to 0.39 us. A larger capacitor cost loop
        margin (doc/failures.rst). The leg drivers take VDD-level inputs from the logic.
-     - leg_servo (vleg_dip_mv, vleg_restore_us); func windows within 0.07 dB.
+     - leg_servo (vleg_dip_mv, vleg_restore_us); the function runs' two windows agree within 0.07 dB.
    * - S5
      - A bench that checks the replica sees none of S1, S2 or S4, and the worst points lie off the
        locked corners.

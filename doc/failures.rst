@@ -533,8 +533,8 @@ Bridge fed from VDD
    With the bridge fed from VDD, the replica's drain voltage followed VDD while its overdrive
    moved with the corner, and its reading above a switch at 0 V ran from 2.4 to 5.8 %: the pad
    switch's ratio to poly spread from -1.92 to +1.91 % over the corners and crossings. The bridge
-   now hangs from a follower on VLEG, so the drain voltage scales with the overdrive: -0.53 to
-   +0.30 % (leg_servo in the CI run).
+   now hangs from a follower on VLEG, so the drain voltage scales with the overdrive: -0.63 to
+   +0.28 % (leg_servo in the CI run).
 
 Offset of the servo's op-amp
    The first op-amp met every corner figure, but its mirror devices gave 10 to 18 mV of offset in

@@ -40,12 +40,12 @@ reason.
 |---|---|---|---|---|
 | RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.15 dB | 0.36 dB (ff_cold) | met |
 | the same at each crossing | at most 0.5 dB | 0.15 to 0.17 dB | 0.36 dB (ff, -40 C, 1.98 V) | met |
-| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.28 dB (sample 29) | met |
+| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.30 dB (sample 14) | met |
 | RMS relative phase, 64 states | at most 6 deg | 2.31 deg | 2.72 deg (ff_cold) | met |
 | the same at each crossing | at most 6 deg | 2.01 to 2.83 deg | 4.09 deg (ff, 85 C, 1.62 V) | met |
 | smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.30 dB | 0.14 dB (ff_cold) | met |
 | the same at each crossing | at least 0 dB | 0.26 to 0.32 dB | 0.14 dB (ff, -40 C, 1.98 V) | met |
-| the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.19 dB (sample 28) | met |
+| the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.19 dB (sample 24) | met |
 | return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 11.58 dB | 10.32 dB (ff_cold) | met |
 | the same at each crossing | at least 10 dB | 10.83 to 12.14 dB | 10.32 dB (ff, -40 C, 1.98 V) | met |
 | reference-state return loss (project row) | at least 12 dB | 12.10 dB | 11.24 dB (ff_cold) | open |
@@ -58,15 +58,15 @@ reason.
 | power, code 15 | at most 36 mW | 34.9 mW | | met |
 | stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.058 | 1.052 (ss_hot) | met |
 | start-up time | at most 10 us | 2.2 us | 3.5 us (ss_cold) | met |
-| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.41 dB | | met |
-| whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.42 dB | 0.75 dB (ff_cold) | met |
+| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.43 dB | | met |
+| whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.43 dB | 0.77 dB (ff_cold) | met |
 | attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 16.2 dBm | 15.8 dBm (ss_hot) | met |
 | noise figure, reference state (stretch) | at most 10 dB | 10.4 dB | 11.7 dB (ss_hot) | missed |
-| model against transistors, RMS attenuation error | at most 0.15 dB | 0.003 dB | 0.015 dB (ss_hot) | met |
-| model's predicted RMS error (project row) | at most 0.5 dB | 0.14 dB | 0.37 dB (ff_cold) | met |
-| shunt switch's on-resistance over a poly bar at each crossing (project row) | within 2 % of tt | | -0.53 % (ff, -40 C, 1.98 V), +0.30 % (tt, 85 C, 1.98 V) | met |
-| leg servo's loop phase margin (project row) | at least 60 deg | 74.4 deg | 70.2 deg (ff_cold) | met |
-| leg servo's start-up to 1 % from every node at 0 V (project row) | at most 10 us | 3.7 us | 5.8 us (ss_hot) | met |
+| model against transistors, RMS attenuation error | at most 0.15 dB | 0.003 dB | 0.012 dB (ss_hot) | met |
+| model's predicted RMS error (project row) | at most 0.5 dB | 0.15 dB | 0.37 dB (ff_cold) | met |
+| shunt switch's on-resistance over a poly bar at each crossing (project row) | within 2 % of tt | | -0.63 % (ff, -40 C, 1.62 V), +0.28 % (tt, 85 C, 1.98 V) | met |
+| leg servo's loop phase margin (project row) | at least 60 deg | 76.3 deg | 71.7 deg (ff_cold) | met |
+| leg servo's start-up to 1 % from every node at 0 V (project row) | at most 10 us | 4.0 us | 6.1 us (ss_hot) | met |
 | control logic testbench and reset test, failures | 0 | 0 | | met |
 | control logic worst slack, slow and fast, 5 % derate | at least 0 ns | 0.154 ns (hold, fast) | | met |
 | control logic routing and DRC violations | 0 | 0 | | met |
@@ -207,16 +207,16 @@ start-up from every node at 0 V and a step that turns 485 um of legs on at once.
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | VLEG (V) | 1.191 | 1.139 | 1.213 | 1.135 |
-| on-resistance of a 100 um switch (ohm) | 13.30 | 14.50 | 16.29 | 10.86 |
+| on-resistance of a 100 um switch (ohm) | 13.30 | 14.48 | 16.30 | 10.86 |
 | current from VDD (uA) | 233 | 164 | 201 | 270 |
-| loop phase margin (deg) | 74.4 | 72.8 | 75.7 | 70.2 |
-| start-up to 1 % (us) | 3.7 | 5.5 | 5.8 | 2.2 |
-| dip for 485 um of legs (mV), back within 1 mV (us) | 19.2, 0.21 | 15.6, 0.25 | 17.8, 0.34 | 20.0, 0.12 |
-| 10 MHz from VDD to VLEG (dB) | -47.8 | -51.4 | -54.5 | -40.2 |
+| loop phase margin (deg) | 76.3 | 73.6 | 77.1 | 71.7 |
+| start-up to 1 % (us) | 4.0 | 5.7 | 6.1 | 3.4 |
+| dip for 485 um of legs (mV), back within 1 mV (us) | 19.2, 0.24 | 15.6, 0.29 | 17.9, 0.39 | 20.1, 0.14 |
+| 10 MHz from VDD to VLEG (dB) | -50.0 | -53.6 | -57.0 | -40.7 |
 
 Over every crossing of 1.62 and 1.98 V with -40 and 85 C at each corner, the switch's ratio to the
-bar stays within -0.53 and +0.30 % of its value at tt (row leg_tracking, 2 %), and VLEG reaches
-1.403 V at ff, 85 C, 1.62 V. At ss, -40 C VLEG leaves the legs' 8 um pull-ups little drive, and a
+bar stays within -0.63 and +0.28 % of its value at tt (row leg_tracking, 2 %), and VLEG reaches
+1.404 V at ff, 85 C, 1.62 V. At ss, -40 C VLEG leaves the legs' 8 um pull-ups little drive, and a
 leg reaches its on-resistance about 30 ns after its line changes, so the function runs hold each
 code for 60 ns.
 
@@ -264,9 +264,9 @@ transistors'. In the CI run (extracted core), model and transistors read:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| RMS attenuation error, model / transistors (dB) | 0.143 / 0.146 | 0.293 / 0.297 | 0.249 / 0.259 | 0.370 / 0.365 |
-| agreement, worse direction (dB, at most 0.15) | 0.003 | 0.004 | 0.015 | 0.005 |
-| RMS relative phase (deg) | 2.37 / 2.31 | 1.56 / 1.55 | 2.20 / 2.07 | 2.74 / 2.72 |
+| RMS attenuation error, model / transistors (dB) | 0.149 / 0.146 | 0.295 / 0.299 | 0.251 / 0.259 | 0.369 / 0.364 |
+| agreement, worse direction (dB, at most 0.15) | 0.003 | 0.004 | 0.012 | 0.005 |
+| RMS relative phase (deg) | 2.35 / 2.31 | 1.56 / 1.55 | 2.17 / 2.07 | 2.74 / 2.71 |
 | noise figure, reference state, code 8 (dB) | 10.48 / 10.41 | 9.61 / 9.52 | 11.76 / 11.67 | 8.63 / 8.53 |
 | trim code (exact) | 15 (24.3) / 15 (24.0) | 15 (22.1) / 15 (21.9) | 15 (22.1) / 15 (21.9) | 15 (27.5) / 15 (27.1) |
 
@@ -312,11 +312,11 @@ scikit-rf and gdstk, and `signoff` installed:
 
 CI runs `.ci/run`, which stops at once if iverilog, yosys or openroad is missing, installs the
 Python packages and calls `make check`. The CI run of this tree in a clean clone on 8 cores with an
-empty HOME took 808 s and ended with SIGNOFF OPEN for both configurations. Its longest jobs, timed
-from their run folders, were the function run at typical (about 320 s), the function runs at the
-other corners (170 to 200 s), the settled compression runs (130 to 185 s a corner, the longest at
-ss_hot) and the ripple runs (155 to 175 s a corner); the 30 mismatch samples of states took 23 to
-38 s each and the four planted faults 99 s. A 2-core machine has not been timed.
+empty HOME took 794 s and ended with SIGNOFF OPEN for both configurations. Its longest jobs, timed
+from their run folders, were the function run at typical (about 290 s), the ripple runs (205 to
+240 s a corner), the settled compression runs (155 to 205 s a corner, the longest at ss_hot) and
+the function runs at the other corners (about 190 s each); the 30 mismatch samples of states took
+22 to 37 s each and the four planted faults 95 s. A 2-core machine has not been timed.
 
 Two configurations are signed off. signoff/snostep.toml (kind models) holds every row of the
 specification on the macro's transistor netlist at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,

@@ -29,12 +29,12 @@ are not met yet are marked and are listed in signoff/pending.
 |---|---|---|---|---|---|
 | RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.15 | 0.36 (ff_cold) | 0.5 max | dB |
 | RMS attenuation error | the same at each crossing | 0.15 to 0.17 | 0.36 (ff, -40 C, 1.98 V) | 0.5 max | dB |
-| RMS attenuation error, mismatch | 30 samples at tt | | 0.28 (sample 29) | 0.5 max | dB |
+| RMS attenuation error, mismatch | 30 samples at tt | | 0.30 (sample 14) | 0.5 max | dB |
 | RMS relative phase | 64 states, 2.4 GHz | 2.31 | 2.72 (ff_cold) | 6 max | deg |
 | RMS relative phase | the same at each crossing | 2.01 to 2.83 | 4.09 (ff, 85 C, 1.62 V) | 6 max | deg |
 | smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.30 | 0.14 (ff_cold) | 0 min | dB |
 | smallest attenuation step | the same at each crossing | 0.26 to 0.32 | 0.14 (ff, -40 C, 1.98 V) | 0 min | dB |
-| smallest attenuation step, mismatch | 30 samples at tt | | 0.19 (sample 28) | 0 min (project row) | dB |
+| smallest attenuation step, mismatch | 30 samples at tt | | 0.19 (sample 24) | 0 min (project row) | dB |
 | return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 11.6 | 10.3 (ff_cold) | 10 min | dB |
 | return loss, RFA and RFB | the same at each crossing | 10.8 to 12.1 | 10.3 (ff, -40 C, 1.98 V) | 10 min | dB |
 | return loss, reference state | 2.2 to 2.6 GHz | 12.1 | 11.2 (ff_cold, not met) | 12 min (project row) | dB |
@@ -64,9 +64,9 @@ The model cascades two-ports of each cell, simulated at the same corner from the
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit | unit |
 |---|---|---|---|---|---|---|
-| RMS attenuation error, worse direction | 0.143 / 0.146 | 0.293 / 0.297 | 0.249 / 0.259 | 0.370 / 0.365 | | dB |
-| agreement in RMS attenuation error | 0.003 | 0.004 | 0.015 | 0.005 | 0.15 max | dB |
-| RMS relative phase, worse direction | 2.37 / 2.31 | 1.56 / 1.55 | 2.20 / 2.07 | 2.74 / 2.72 | | deg |
+| RMS attenuation error, worse direction | 0.149 / 0.146 | 0.295 / 0.299 | 0.251 / 0.259 | 0.369 / 0.364 | | dB |
+| agreement in RMS attenuation error | 0.003 | 0.004 | 0.012 | 0.005 | 0.15 max | dB |
+| RMS relative phase, worse direction | 2.35 / 2.31 | 1.56 / 1.55 | 2.17 / 2.07 | 2.74 / 2.71 | | deg |
 | noise figure, reference state, code 8 | 10.48 / 10.41 | 9.61 / 9.52 | 11.76 / 11.67 | 8.63 / 8.53 | | dB |
 | trim code | 15 / 15 | 15 / 15 | 15 / 15 | 15 / 15 | | |
 
