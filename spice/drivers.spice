@@ -1,7 +1,7 @@
 .subckt drivers a0_n a1_n a2_n a3_n a3b_n a4_n a4b_n a5_n a5b_n fwd_n fwdb_n rev_n revb_n a0 a1 a2 a3 a3b a4 a4b a5 a5b fwd fwdb rev revb vsw vleg vdd vss
 
 * vsw filter, corner near 120 khz (165 khz at res and cap low)
-* 65 pf is sized against the switch gate charge, so that a full code change dips vsw by about 5 %
+* 65 pf is sized against the switch gate charge, so that a full code change dips vsw by under 5 %
 xrsw vdd vsw vss sky130_fd_pr__res_high_po w=1.41 l=85
 xcsw0 vsw vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 xcsw1 vsw vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90
@@ -10,7 +10,7 @@ xcsw3 vsw vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 
 * buffers, one inverter a gate line from its complement in the logic
 * shunt-leg lines on vleg, bypass and arm lines on vsw
-* the vleg pull-ups are 8 um: at ss, -40 c vleg leaves them about 0.5 v of drive, and 0.84 um
+* the vleg pull-ups are 8 um: at ss, -40 c vleg is 1.14 v, which leaves them little drive, and 0.84 um
 * took over 40 ns to bring a 16 db leg to its on-resistance
 xout_a0_p a0 a0_n vleg vleg sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xout_a0_n a0 a0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
