@@ -47,7 +47,7 @@ xout vleg first vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80
 xsource vleg bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=7 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion: vleg reaches vdd - 0.1 v
 xmiller first vleg sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf: loop unity gain near 1.5 mhz
 
-* vleg capacitor, 36 pf: 485 um of legs turned on at once dip vleg by under 25 mv
+* vleg capacitor, 36 pf: 485 um of legs turned on at once dip vleg by under 30 mv
 xc0 vleg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1 vleg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 vleg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
