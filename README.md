@@ -57,7 +57,7 @@ reason.
 | ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -50.1 dBc | -45.03 dBc (ss_cold) | met |
 | power, code 15 | at most 36 mW | 34.9 mW | | met |
 | stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.058 | 1.052 (ss_hot) | met |
-| start-up time | at most 10 us | 2.2 us | 3.5 us (ss_cold) | met |
+| start-up time, gain stage current within 2 % | at most 10 us | 2.2 us | 3.5 us (ss_cold) | met |
 | whole circuit from power-up, every bit, both directions | at most 1 dB | 0.43 dB | | met |
 | whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.43 dB | 0.77 dB (ff_cold) | met |
 | attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 16.2 dBm | 15.8 dBm (ss_hot) | met |

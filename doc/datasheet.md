@@ -45,7 +45,7 @@ are not met yet are marked and are listed in signoff/pending.
 | ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -50.1 | -45.03 (ss_cold) | -45 max | dBc |
 | power | EN high, code 15 | 34.9 | | 36 max | mW |
 | stability factor mu | 10 MHz to 20 GHz, code 15 | 1.058 | 1.052 (ss_hot) | 1.0 min | |
-| start-up time | VDD ramp of 1 us or 100 us, or EN | 2.2 | 3.5 (ss_cold) | 10 max | us |
+| start-up time | VDD ramp of 1 us or 100 us, or EN, gain stage current within 2 % | 2.2 | 3.5 (ss_cold) | 10 max | us |
 | noise figure | reference state, 2.4 GHz, source at 290 K | 10.4 | 11.7 (ss_hot, not met) | 10 max (stretch) | dB |
 | attenuator 1 dB gain change | 31.5 dB state, input power | 16.2 | 15.8 (ss_hot) | 8 min (stretch) | dBm |
 | trim code chosen | trim at 27 C, 1.8 V | 15 (clamped, 24.0 wanted) | 15 at every corner (clamped) | 0 to 15 | |
@@ -56,6 +56,12 @@ are not met yet are marked and are listed in signoff/pending.
 | control logic, testbench and reset test | 256 input combinations, EN low with the other inputs unknown | 0 failures | | 0 | |
 | control logic, worst slack | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate, 2 ns pin to pin | 0.154 (hold, fast) | | 0 min | ns |
 | control logic, routing and DRC violations | stock OpenROAD flow, sky130hd | 0 | | 0 | |
+
+After a VDD ramp, VSW, the gate level of the bypass and arm switches, follows VDD through its RC
+filter (corner near 120 kHz) and settles after the gain stage. VLEG, the shunt legs' gate level,
+comes within 1 % of its final value 4.0 us after the end of a 1 us VDD ramp at tt and 6.1 us at
+worst (ss_hot), from the leg servo bench of the same run, which starts the servo alone with every
+node at 0 V.
 
 ## Model against transistors
 
