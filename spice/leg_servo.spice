@@ -5,6 +5,8 @@
 * with its overdrive; the replica then reads about 4 % above a switch at 0 v at every corner, and the
 * reference bar's length takes that out at tt
 xfollow vdd vleg feed feed sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=16 ad=0.725 pd=5.29 as=0.7975 ps=5.819 $ replica's l: tracks its vth
+* the follower and the replica sit in tubs of their own, each tied to vdd through about 19 kohm; like the
+* switch cell's leaf schematic, this one holds no tub junctions, so each tie resistor has one end open here
 xrfollow follow_tub vdd vss sky130_fd_pr__res_high_po w=0.69 l=40
 * xstart holds the feed up while vleg is low, so the sense side starts above the reference and vleg can only rise
 xstart vdd feed vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 6 ua
