@@ -725,6 +725,11 @@ row says so. The covering figures are from the CI run of the extracted core.
      - high
      - Leg switches on VLEG from the leg servo; pads refitted over every crossing.
      - rms_error_crossings: 0.36 dB worst.
+   * - V2
+     - The refit cost the reference path 0.03 dB; three gain points that held went past -0.75 dB.
+     - medium
+     - Load 47 to 49 ohm, feedback 151 ohm, 23 bleed fingers holding the drain's DC.
+     - trim: those points -0.66 to -0.67 dB.
    * - S1
      - A replica at about 0.1 V, a fixed fraction of VDD, reads 9 to 23 % above a switch at 0 V DC,
        so the pad switch's ratio to poly spreads 8 to 10 % at each process.

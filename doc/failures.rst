@@ -402,8 +402,8 @@ Reverse compression at ss, 85 C
    of gain, so the trim rose a code and the net was 0.07 dB. A 1.5 times wider cascode lost 0.7 dB.
    A 0.4 pF drain capacitor gained 0.65 dB but took the forward minus reverse gain to -0.20 dB, and
    a 7.5 ohm output resistor took the return loss at tt to 7.46 dB. A PMOS drain bleed mirrored from
-   the DAC's current now carries about an eighth of the stage current past the load, and the
-   figure is -7.21 dBm (p1db at ss_hot).
+   the DAC's current, then carrying about an eighth of the stage current past the load, took the
+   figure to -7.21 dBm (p1db at ss_hot).
 
 Supply ripple through the drain bleed
    The bleed's output conductance adds to the load's path for VDD ripple, and the sidebands at ss,
@@ -412,6 +412,25 @@ Supply ripple through the drain bleed
    ideal bias current the gain stage alone reads 1.6 dB better, so part of the rest comes through
    the DAC and the reference, and filtering it in the gain stage would slow the bias that the
    compression bench settles.
+
+Gain lost to the pads' refit
+   The pads refitted over the supply and temperature crossings added 48 fF along the reference
+   path and 0.03 dB of passive loss (budgets at tt, 4.96 to 4.99 dB). With the trim clamped at
+   code 15, the reference-state gain fell by 0.03 to 0.04 dB at every point of the trim bench, and
+   three points that had held went outside 0 +- 0.75 dB: ff, -40 C, 1.62 V forward -0.762 dB
+   (-0.730 dB before), ss, 85 C, 1.98 V forward -0.776 dB (-0.734 dB) and tt, -40 C, 1.8 V
+   reverse -0.760 dB (-0.731 dB); tt, -40 C, 1.98 V reverse read -0.749 dB (signoff sim of trim
+   at each corner, extracted core). On copies of the macro, each with trim at every corner and
+   supply and temperature point, the reference state at each corner, p1db at ss_hot and ripple at
+   ss_cold: a 49.4 ohm load alone gained 0.13 dB but took the reverse P1dB at ss_hot from -9.13
+   to -9.75 dBm, because the drain sat lower; a 1 ohm smaller output resistor gained 0.09 dB but
+   took the reference return loss at ff_cold from 11.24 to 10.92 dB; a 154 ohm feedback resistor
+   gained 0.10 dB but took the reference return loss at tt from 12.10 to 12.02 dB; the 49.4 ohm
+   load with 24 bleed fingers held the P1dB (-9.14 dBm) but left the ripple at ss_cold at
+   -45.01 dBc, and the same bleed at 0.75 um length read -44.85 dBc. Kept: a 49.3 ohm load, a
+   151.4 ohm feedback resistor and 23 bleed fingers, which hold the drain's DC within 2 mV at ss,
+   85 C, code 13 (amp block bench): the four points read -0.651 to -0.667 dB, the reverse P1dB at
+   ss_hot -9.18 dBm and the ripple at ss_cold -45.03 dBc.
 
 
 Benches

@@ -8,13 +8,15 @@
 xm1 x gate vss vss sky130_fd_pr__nfet_01v8 w=588 l=0.15 nf=84 ad=85.26 as=87.29 pd=612.4 ps=626.9
 * m2: 1.2 times m1, keeps the cascode node pole near 20 ghz
 xm2 d vcas x vss sky130_fd_pr__nfet_01v8 w=700 l=0.15 nf=100 ad=101.5 as=103.5 pd=729.0 ps=743.6
-* load 47 ohm
-xload vdd d sky130_fd_pr__res_generic_po w=24 l=22.9 r=1.45
-* feedback 150 ohm
+* load 49 ohm
+* Set for the gain at code 15 against the extracted path's loss; the bleed holds the drain's dc
+* level that a 47 ohm load gave.
+xload vdd d sky130_fd_pr__res_generic_po w=24 l=23.8 r=1.45
+* feedback 151 ohm
 * The feedback capacitor has its bottom plate (c1) on the drain and rf is on the gate side,
 * so that the plate loads the driven drain rather than the input.
 xcf f d sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-xrf f g sky130_fd_pr__res_generic_po w=6 l=18 r=5.96
+xrf f g sky130_fd_pr__res_generic_po w=6 l=18.1 r=5.96
 xcin ain g sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 * gate resistor 10 ohm
 * It isolates the gate capacitance and makes the loop gain lag, so ain looks less capacitive to
@@ -49,22 +51,23 @@ xm7 stack stack vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
 * drain bleed
-* xmb carries about an eighth of the stage current past the load, so the drain sits near 0.1 v
+* xmb carries about a sixth of the stage current past the load, so the drain sits near 0.1 v
 * higher at 1.62 v while the load and the gain stay as they are. Its output conductance adds
-* to the load's supply ripple, which the canceller covers.
+* to the load's supply ripple, which the canceller covers; each finger more costs about 0.04 dB
+* of ripple at ss, -40 c.
 * m9: twice m4, about 95 ua at ss, 85 c, code 13
 xm9 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=4.56 l=0.15 nf=1 ad=1.322 as=1.322 pd=9.70 ps=9.70
 xm10 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* xmb: 18 times m10, about 1.7 ma at ss, 85 c, code 13 (schematic operating point)
-xmb d pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=0.5 nf=18 ad=18.27 as=20.3 pd=131.2 ps=145.8
+* xmb: 23 times m10, about 2.2 ma at ss, 85 c, code 13 (schematic operating point)
+xmb d pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=161 l=0.5 nf=23 ad=22.33 as=24.36 pd=160.38 ps=174.96
 xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ripple canceller
 * The load brings vdd ripple onto the drain, and the feedback capacitor passes it to the
 * gate, where it modulates the gain. mc sinks the same ripple current at node x so the
 * drain stays mostly quiet.
-* mc: 30 ms at 1.8 ma at tt, code 8 (schematic operating point), against 1/rload of 21 ms and
-* the bleed's 0.7 ms. At ss, -40 c its gm falls to about 0.9/rload, so it is set high at tt.
+* mc: 30 ms at 1.8 ma at tt, code 8 (schematic operating point), against 1/rload of 20 ms and
+* the bleed's 0.85 ms. At ss, -40 c its gm falls to about 0.9/rload, so it is set high at tt.
 xmc x cancel vss vss sky130_fd_pr__nfet_01v8 w=588 l=0.15 nf=84 ad=85.26 as=87.29 pd=612.4 ps=626.9
 xccancel vdd cancel sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xrcancel stack cancel sky130_fd_pr__res_generic_po w=0.5 l=400
