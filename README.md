@@ -38,31 +38,33 @@ reason.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.15 dB | 0.36 dB (ff_cold) | met |
+| RMS attenuation error, 64 states, 2.4 GHz | at most 0.5 dB | 0.14 dB | 0.36 dB (ff_cold) | met |
 | the same at each crossing | at most 0.5 dB | 0.15 to 0.17 dB | 0.36 dB (ff, -40 C, 1.98 V) | met |
-| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.30 dB (sample 14) | met |
-| RMS relative phase, 64 states | at most 6 deg | 2.31 deg | 2.72 deg (ff_cold) | met |
-| the same at each crossing | at most 6 deg | 2.01 to 2.83 deg | 4.09 deg (ff, 85 C, 1.62 V) | met |
-| smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.30 dB | 0.14 dB (ff_cold) | met |
-| the same at each crossing | at least 0 dB | 0.26 to 0.32 dB | 0.14 dB (ff, -40 C, 1.98 V) | met |
+| the same, 30 mismatch samples at tt | at most 0.5 dB | | 0.29 dB (sample 14) | met |
+| RMS relative phase, 64 states | at most 6 deg | 2.29 deg | 2.71 deg (ff_cold) | met |
+| the same at each crossing | at most 6 deg | 1.98 to 2.82 deg | 4.07 deg (ff, 85 C, 1.62 V) | met |
+| smallest attenuation step, 2.2 to 2.6 GHz | at least 0 dB | 0.29 dB | 0.14 dB (ff_cold) | met |
+| the same at each crossing | at least 0 dB | 0.25 to 0.32 dB | 0.14 dB (ff, -40 C, 1.98 V) | met |
 | the same, 30 mismatch samples at tt (project row) | at least 0 dB | | 0.19 dB (sample 24) | met |
-| return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 11.58 dB | 10.32 dB (ff_cold) | met |
-| the same at each crossing | at least 10 dB | 10.83 to 12.14 dB | 10.32 dB (ff, -40 C, 1.98 V) | met |
-| reference-state return loss (project row) | at least 12 dB | 12.10 dB | 11.24 dB (ff_cold) | open |
-| gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -1.58 to -0.82 dB | -2.59 dB (ff_cold, 85 C, 1.62 V) | open |
-| gain after trim, RFB to RFA | 0 +- 0.75 dB | -1.60 to -0.75 dB | -2.56 dB (ff_cold, 85 C, 1.62 V) | open |
-| forward minus reverse gain (project row) | +-0.2 dB | -0.07 to +0.02 dB | -0.09 dB (ff_cold, -40 C, 1.98 V), +0.07 dB (ss, 85 C, 1.62 V) | met |
-| output P1dB, RFA to RFB | at least -8 dBm | -0.97 dBm | -5.17 dBm (ss_hot) | met |
-| output P1dB, RFB to RFA | at least -8 dBm | -4.59 dBm | -9.13 dBm (ss_hot) | open |
-| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -50.1 dBc | -45.03 dBc (ss_cold) | met |
+| return loss, every state, 2.2 to 2.6 GHz | at least 10 dB | 11.59 dB | 10.33 dB (ff_cold) | met |
+| the same at each crossing | at least 10 dB | 10.84 to 12.14 dB | 10.33 dB (ff, -40 C, 1.98 V) | met |
+| reference-state return loss (project row) | at least 12 dB | 12.11 dB | 11.24 dB (ss_cold) | open |
+| gain after trim, RFA to RFB, over supply and temperature | 0 +- 0.75 dB | -1.46 to -0.71 dB | -2.47 dB (ff_cold, 85 C, 1.62 V) | open |
+| gain after trim, RFB to RFA | 0 +- 0.75 dB | -1.50 to -0.65 dB | -2.45 dB (ff_cold, 85 C, 1.62 V) | open |
+| gain after trim at 1.8 V, -40 C, RFA to RFB (project row) | 0 +- 0.75 dB | -0.71 dB | -1.02 dB (ss) | open |
+| the same, RFB to RFA (project row) | 0 +- 0.75 dB | -0.66 dB | -0.99 dB (ss) | open |
+| forward minus reverse gain (project row) | +-0.2 dB | -0.06 to +0.03 dB | -0.09 dB (ff_cold, -40 C, 1.98 V), +0.09 dB (ss, 85 C, 1.62 V) | met |
+| output P1dB, RFA to RFB | at least -8 dBm | -0.92 dBm | -5.20 dBm (ss_hot) | met |
+| output P1dB, RFB to RFA | at least -8 dBm | -4.56 dBm | -9.18 dBm (ss_hot) | open |
+| ripple sidebands, 50 mVpp at 10 MHz on VDD | at most -45 dBc | -50.2 dBc | -45.03 dBc (ss_cold) | met |
 | power, code 15 | at most 36 mW | 34.9 mW | | met |
 | stability factor mu, 10 MHz to 20 GHz | at least 1 | 1.058 | 1.052 (ss_hot) | met |
 | start-up time, gain stage current within 2 % | at most 10 us | 2.2 us | 3.5 us (ss_cold) | met |
-| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.43 dB | | met |
-| whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.43 dB | 0.77 dB (ff_cold) | met |
+| whole circuit from power-up, every bit, both directions | at most 1 dB | 0.42 dB | | met |
+| whole circuit from power-up, codes 0, 32 and 63 | at most 1 dB | 0.42 dB | 0.76 dB (ff_cold) | met |
 | attenuator 1 dB gain change at 31.5 dB (stretch) | at least 8 dBm | 16.2 dBm | 15.8 dBm (ss_hot) | met |
 | noise figure, reference state (stretch) | at most 10 dB | 10.4 dB | 11.7 dB (ss_hot) | missed |
-| model against transistors, RMS attenuation error | at most 0.15 dB | 0.003 dB | 0.012 dB (ss_hot) | met |
+| model against transistors, RMS attenuation error | at most 0.15 dB | 0.003 dB | 0.014 dB (ss_hot) | met |
 | model's predicted RMS error (project row) | at most 0.5 dB | 0.15 dB | 0.37 dB (ff_cold) | met |
 | shunt switch's on-resistance over a poly bar at each crossing (project row) | within 2 % of tt | | -0.63 % (ff, -40 C, 1.62 V), +0.28 % (tt, 85 C, 1.98 V) | met |
 | leg servo's loop phase margin (project row) | at least 60 deg | 76.3 deg | 71.7 deg (ff_cold) | met |
@@ -80,11 +82,11 @@ LVS, and its layout fault is caught. Its own rows, from the same CI run:
 | passive loss from RFA to RFB with both port spirals (plan budget) | at most 5.0 dB at tt | 4.99 dB | | met |
 | shunt capacitance along the reference path, 2.4 GHz (plan budget) | at most 1,050 fF at tt | 1,421 fF | | open |
 
-The trim clamps at code 15 at every corner (24.0 wanted at tt, 21.9 at ss, 27.1 at ff_cold),
+The trim clamps at code 15 at every corner (22.9 wanted at tt, 21.0 at ss, 25.5 at ff_cold),
 because the extracted path with its port spirals loses 4.99 dB at tt where the schematic loses
 3.41 dB, and the gain stage was sized for the schematic. That is most of the gain rows' miss, and
 with the longer reverse output path it takes the reverse P1dB at ss_hot below its row. The ripple
-row is met by 0.03 dB and the passive loss by 0.01 dB. The RMS attenuation error is largest at ff
+row is met by 0.025 dB and the passive loss by 0.01 dB. The RMS attenuation error is largest at ff
 and at ss, which the pads' fit balances, because at the same on-resistance the pads attenuate more
 at ss than at ff. At 31.5 dB the attenuator can expand rather than compress, so its stretch figure
 is the input power at which the gain has moved by 1 dB. The compression figures are taken after
@@ -264,11 +266,11 @@ transistors'. In the CI run (extracted core), model and transistors read:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| RMS attenuation error, model / transistors (dB) | 0.149 / 0.146 | 0.295 / 0.299 | 0.251 / 0.259 | 0.369 / 0.364 |
-| agreement, worse direction (dB, at most 0.15) | 0.003 | 0.004 | 0.012 | 0.005 |
-| RMS relative phase (deg) | 2.35 / 2.31 | 1.56 / 1.55 | 2.17 / 2.07 | 2.74 / 2.71 |
-| noise figure, reference state, code 8 (dB) | 10.48 / 10.41 | 9.61 / 9.52 | 11.76 / 11.67 | 8.63 / 8.53 |
-| trim code (exact) | 15 (24.3) / 15 (24.0) | 15 (22.1) / 15 (21.9) | 15 (22.1) / 15 (21.9) | 15 (27.5) / 15 (27.1) |
+| RMS attenuation error, model / transistors (dB) | 0.146 / 0.143 | 0.301 / 0.305 | 0.259 / 0.264 | 0.367 / 0.362 |
+| agreement, worse direction (dB, at most 0.15) | 0.003 | 0.004 | 0.014 | 0.005 |
+| RMS relative phase (deg) | 2.33 / 2.29 | 1.55 / 1.54 | 2.16 / 2.07 | 2.73 / 2.71 |
+| noise figure, reference state, code 8 (dB) | 10.48 / 10.40 | 9.60 / 9.51 | 11.74 / 11.66 | 8.63 / 8.53 |
+| trim code (exact) | 15 (23.2) / 15 (22.9) | 15 (21.2) / 15 (21.0) | 15 (21.2) / 15 (21.0) | 15 (25.9) / 15 (25.5) |
 
 The model's noise figure is about 0.1 dB high, because a conducting switch of the kit makes less
 noise in .noise than its conductance would at the device temperature (a closed arm by 0.058 dB, pi
@@ -312,11 +314,12 @@ scikit-rf and gdstk, and `signoff` installed:
 
 CI runs `.ci/run`, which stops at once if iverilog, yosys or openroad is missing, installs the
 Python packages and calls `make check`. The CI run of this tree in a clean clone on 8 cores with an
-empty HOME took 794 s and ended with SIGNOFF OPEN for both configurations. Its longest jobs, timed
-from their run folders, were the function run at typical (about 290 s), the ripple runs (205 to
-240 s a corner), the settled compression runs (155 to 205 s a corner, the longest at ss_hot) and
-the function runs at the other corners (about 190 s each); the 30 mismatch samples of states took
-22 to 37 s each and the four planted faults 95 s. A 2-core machine has not been timed.
+empty HOME took 537 s and ended with SIGNOFF OPEN for both configurations. Its longest jobs, timed
+from the first to the last file written in their run folders, were the function run at typical
+(about 200 s), the settled compression runs (90 to 150 s a corner, the longest at ss_hot), the
+ripple runs (120 to 140 s a corner) and the function runs at the other corners (about 120 s each);
+the 30 mismatch samples of states took 14 to 22 s each and the four planted faults 77 s. A 2-core
+machine has not been timed.
 
 Two configurations are signed off. signoff/snostep.toml (kind models) holds every row of the
 specification on the macro's transistor netlist at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,

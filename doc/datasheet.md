@@ -27,30 +27,31 @@ are not met yet are marked and are listed in signoff/pending.
 
 | parameter | condition | tt | worst | limit | unit |
 |---|---|---|---|---|---|
-| RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.15 | 0.36 (ff_cold) | 0.5 max | dB |
+| RMS attenuation error | 64 states, 2.4 GHz, trimmed code | 0.14 | 0.36 (ff_cold) | 0.5 max | dB |
 | RMS attenuation error | the same at each crossing | 0.15 to 0.17 | 0.36 (ff, -40 C, 1.98 V) | 0.5 max | dB |
-| RMS attenuation error, mismatch | 30 samples at tt | | 0.30 (sample 14) | 0.5 max | dB |
-| RMS relative phase | 64 states, 2.4 GHz | 2.31 | 2.72 (ff_cold) | 6 max | deg |
-| RMS relative phase | the same at each crossing | 2.01 to 2.83 | 4.09 (ff, 85 C, 1.62 V) | 6 max | deg |
-| smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.30 | 0.14 (ff_cold) | 0 min | dB |
-| smallest attenuation step | the same at each crossing | 0.26 to 0.32 | 0.14 (ff, -40 C, 1.98 V) | 0 min | dB |
+| RMS attenuation error, mismatch | 30 samples at tt | | 0.29 (sample 14) | 0.5 max | dB |
+| RMS relative phase | 64 states, 2.4 GHz | 2.29 | 2.71 (ff_cold) | 6 max | deg |
+| RMS relative phase | the same at each crossing | 1.98 to 2.82 | 4.07 (ff, 85 C, 1.62 V) | 6 max | deg |
+| smallest attenuation step | 2.2, 2.4, 2.6 GHz | 0.29 | 0.14 (ff_cold) | 0 min | dB |
+| smallest attenuation step | the same at each crossing | 0.25 to 0.32 | 0.14 (ff, -40 C, 1.98 V) | 0 min | dB |
 | smallest attenuation step, mismatch | 30 samples at tt | | 0.19 (sample 24) | 0 min (project row) | dB |
 | return loss, RFA and RFB | every state, 2.2 to 2.6 GHz | 11.6 | 10.3 (ff_cold) | 10 min | dB |
 | return loss, RFA and RFB | the same at each crossing | 10.8 to 12.1 | 10.3 (ff, -40 C, 1.98 V) | 10 min | dB |
-| return loss, reference state | 2.2 to 2.6 GHz | 12.1 | 11.2 (ff_cold, not met) | 12 min (project row) | dB |
-| reference-state gain after trim | over supply and temperature, both directions | -1.60 to -0.75 | -2.59 (ff_cold, 85 C, 1.62 V, not met) | 0 +- 0.75 | dB |
-| forward minus reverse gain | trimmed code | -0.07 to +0.02 | -0.09 (ff_cold, -40 C, 1.98 V) | +-0.2 (project row) | dB |
-| output P1dB, RFA to RFB | reference state, bias settled | -1.0 | -5.2 (ss_hot) | -8 min | dBm |
-| output P1dB, RFB to RFA | reference state, bias settled | -4.6 | -9.1 (ss_hot, not met) | -8 min | dBm |
-| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -50.1 | -45.03 (ss_cold) | -45 max | dBc |
+| return loss, reference state | 2.2 to 2.6 GHz | 12.1 | 11.2 (ss_cold, not met) | 12 min (project row) | dB |
+| reference-state gain after trim | over supply and temperature, both directions | -1.50 to -0.65 | -2.47 (ff_cold, 85 C, 1.62 V, not met) | 0 +- 0.75 | dB |
+| reference-state gain after trim | 1.8 V, -40 C, both directions | -0.71 to -0.66 | -1.02 (ss, not met) | 0 +- 0.75 (project row) | dB |
+| forward minus reverse gain | trimmed code | -0.06 to +0.03 | -0.09 (ff_cold, -40 C, 1.98 V), +0.09 (ss, 85 C, 1.62 V) | +-0.2 (project row) | dB |
+| output P1dB, RFA to RFB | reference state, bias settled | -0.9 | -5.2 (ss_hot) | -8 min | dBm |
+| output P1dB, RFB to RFA | reference state, bias settled | -4.6 | -9.2 (ss_hot, not met) | -8 min | dBm |
+| ripple sidebands | 50 mVpp 10 MHz on VDD, 2.4 GHz carrier | -50.2 | -45.03 (ss_cold) | -45 max | dBc |
 | power | EN high, code 15 | 34.9 | | 36 max | mW |
 | stability factor mu | 10 MHz to 20 GHz, code 15 | 1.058 | 1.052 (ss_hot) | 1.0 min | |
 | start-up time | VDD ramp of 1 us or 100 us, or EN, gain stage current within 2 % | 2.2 | 3.5 (ss_cold) | 10 max | us |
 | noise figure | reference state, 2.4 GHz, source at 290 K | 10.4 | 11.7 (ss_hot, not met) | 10 max (stretch) | dB |
 | attenuator 1 dB gain change | 31.5 dB state, input power | 16.2 | 15.8 (ss_hot) | 8 min (stretch) | dBm |
-| trim code chosen | trim at 27 C, 1.8 V | 15 (clamped, 24.0 wanted) | 15 at every corner (clamped) | 0 to 15 | |
+| trim code chosen | trim at 27 C, 1.8 V | 15 (clamped, 22.9 wanted) | 15 at every corner (clamped) | 0 to 15 | |
 | trim step | at the chosen code, tt | 0.11 | | 0.25 max (project budget) | dB |
-| trim range about code 8 | tt | -1.87 to +0.93 | | | dB |
+| trim range about code 8 | tt | -1.89 to +0.94 | | | dB |
 | passive loss, RFA to RFB | reference state, both port spirals, core alone | 4.99 | | 5.0 max at tt (plan budget) | dB |
 | series resistance, RFA to AIN | reference state, DC, core alone | 33.3 | 40.2 (ss_hot, not met) | 26 max (project row) | ohm |
 | control logic, testbench and reset test | 256 input combinations, EN low with the other inputs unknown | 0 failures | | 0 | |
@@ -70,10 +71,10 @@ The model cascades two-ports of each cell, simulated at the same corner from the
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit | unit |
 |---|---|---|---|---|---|---|
-| RMS attenuation error, worse direction | 0.149 / 0.146 | 0.295 / 0.299 | 0.251 / 0.259 | 0.369 / 0.364 | | dB |
-| agreement in RMS attenuation error | 0.003 | 0.004 | 0.012 | 0.005 | 0.15 max | dB |
-| RMS relative phase, worse direction | 2.35 / 2.31 | 1.56 / 1.55 | 2.17 / 2.07 | 2.74 / 2.71 | | deg |
-| noise figure, reference state, code 8 | 10.48 / 10.41 | 9.61 / 9.52 | 11.76 / 11.67 | 8.63 / 8.53 | | dB |
+| RMS attenuation error, worse direction | 0.146 / 0.143 | 0.301 / 0.305 | 0.259 / 0.264 | 0.367 / 0.362 | | dB |
+| agreement in RMS attenuation error | 0.003 | 0.004 | 0.014 | 0.005 | 0.15 max | dB |
+| RMS relative phase, worse direction | 2.33 / 2.29 | 1.55 / 1.54 | 2.16 / 2.07 | 2.73 / 2.71 | | deg |
+| noise figure, reference state, code 8 | 10.48 / 10.40 | 9.60 / 9.51 | 11.74 / 11.66 | 8.63 / 8.53 | | dB |
 | trim code | 15 / 15 | 15 / 15 | 15 / 15 | 15 / 15 | | |
 
 On the schematic of the tree before the core was redrawn (not run again since), over 1,000
